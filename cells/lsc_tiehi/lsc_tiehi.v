@@ -1,0 +1,14 @@
+`timescale 1ns / 1ps
+`celldefine
+module lsc_tiehi (HI
+`ifdef USE_POWER_PINS
+  , VDDH, VDDL, VSS, VPB, VNB
+`endif
+);
+  output HI;
+`ifdef USE_POWER_PINS
+  inout VDDH, VDDL, VSS, VPB, VNB;
+`endif
+  assign HI = 1'b1;
+endmodule
+`endcelldefine

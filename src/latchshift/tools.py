@@ -1,0 +1,45 @@
+"""Running the EDA tools: rendered decks, a fresh work folder per step, one-line failures."""
+from __future__ import annotations
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import jinja2
+
+from .config import TEMPLATES, LatchshiftError, pdk_root, tool
+
+_env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
+                          keep_trailing_newline=True)
+
+
+def render(name: str, dest: Path, **kw) -> Path:
+    dest.write_text(_env.get_template(name).render(**kw))
+    return dest
+
+
+def workdir(base: Path, step: str) -> Path:
+    d = base / step
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d
+
+
+def run(cmd: list[str], cwd: Path, log: Path, what: str, timeout: int = 1800) -> str:
+    tool(cmd[0])
+    with open(log, "w") as f:
+        try:
+            p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise LatchshiftError(f"{what}: {cmd[0]} timed out after {timeout} s (log {log})")
+    text = log.read_text(errors="replace")
+    if p.returncode != 0:
+        raise LatchshiftError(f"{what}: {cmd[0]} exited with {p.returncode} (log {log})")
+    return text
+
+
+def magic(script: Path, cwd: Path, what: str) -> str:
+    rc = pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc"
+    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd,
+               script.with_suffix(".log"), what)

@@ -1,0 +1,68 @@
+"""Library-wide facts: names, views present, the template's own consistency."""
+import re
+
+from latchshift import cells, layout
+from latchshift.config import template
+
+EXPECTED = {"inv": 3, "buf": 3, "tiehi": 1, "tielo": 1, "tap": 1, "fill": 4}
+
+
+def test_row_cells_present():
+    kinds = {}
+    for n in cells.names():
+        c = cells.get(n)
+        kinds.setdefault((c.kind, c.supply), []).append(n)
+    for kind, count in EXPECTED.items():
+        assert len(kinds.get((kind, "VDDH"), [])) == count, (kind, kinds)
+    for kind in ("inv", "buf"):
+        assert len(kinds.get((kind, "VDDL"), [])) == 3, kind
+    sites = sorted(cells.get(n).params["sites"] for n in kinds[("fill", "VDDH")])
+    assert sites == [1, 2, 4, 8]
+
+
+def test_every_cell_has_its_views():
+    prefix = template()["library"]["prefix"]
+    for n in cells.names():
+        c = cells.get(n)
+        assert n.startswith(prefix) and not n.startswith("sky130")
+        assert c.cdl_path.is_file() and c.verilog_path.is_file()
+        sub = c.netlist()
+        v = c.verilog_path.read_text()
+        assert re.search(rf"module\s+{n}\b", v)
+        assert "`ifdef USE_POWER_PINS" in v
+        for p in c.inputs + c.outputs:
+            assert p in sub.ports, (n, p)
+
+
+def test_vddl_cells_use_lvt_nmos_and_vddl_sources():
+    for n in cells.names():
+        c = cells.get(n)
+        sub = c.netlist()
+        for d in sub.devices:
+            if c.supply == "VDDL":
+                if d.kind == "n":
+                    assert d.model.endswith("_lvt"), (n, d.name)
+                else:   # PMOS of a VDDL cell: never on VDDH (its body, VPB, is biased there)
+                    assert "VDDH" not in (d.s, d.d), (n, d.name)
+            else:
+                assert not d.model.endswith("_lvt"), (n, d.name)
+
+
+def test_cell_widths_are_whole_sites_and_rails_match_template():
+    t = template()
+    site, H = t["row"]["site_width"], t["row"]["height"]
+    for n in cells.names():
+        cv = layout.canvas(cells.get(n))
+        assert abs(cv.width / site - round(cv.width / site)) < 1e-6, n
+        boundary = [s for s in cv.shapes if s[0] == "prBoundary"]
+        assert boundary == [("prBoundary", 0.0, 0.0, cv.width, H)], n
+        vddl = cv.pins["VDDL"][0]
+        assert vddl[0] == "met2" and abs((vddl[2] + vddl[4]) / 2 - t["vddl"]["y"]) < 1e-9, n
+        assert abs(vddl[4] - vddl[2] - t["vddl"]["width"]) < 1e-9 and vddl[1] == 0 and vddl[3] == cv.width
+
+
+def test_tap_pitch_meets_latchup_rule():
+    t = template()
+    pitch = t["tap"]["pitch_sites"] * t["row"]["site_width"]
+    # a diffusion midway between two taps is at most half a pitch plus a tap width from a tap
+    assert pitch <= t["tap"]["latchup_max_um"], pitch

@@ -1,0 +1,97 @@
+# latchshift
+
+A SKY130 standard-cell library and FPGA logic tile for clustered voltage scaling: LUTs and routing on
+VDDL = 1.25 V, level-converting flip-flops delivering VDDH = 1.8 V.
+
+## Two commands
+
+```
+make          # creates .venv, installs the Python packages, builds every cell's layout into build/
+make test     # every check of every cell, the damaged copies and the bad-input cases, then a summary
+```
+
+Needs on PATH: python3 (3.11+), magic, netgen, ngspice, klayout, iverilog/vvp; `PDK_ROOT` pointing at
+the folder holding `sky130A`. `make test` runs the checks in parallel (`JOBS=N` to change; default
+`nproc`). `.ci/run` runs exactly these two commands.
+
+## The row template
+
+`tech/template.toml` is the one table: row height 3.33 um, our site `lsc_core3v33` (0.48 um), track
+definitions, the VDDH/VSS met1 rails (0.48 um) over li1 rails, the VDDL met2 track (centre y = 2.72 um,
+0.30 um wide, crossing every cell so abutted cells form a continuous VDDL rail), the diffusion rows, poly
+contact rows, nwell, implant split, npc band, lvtn extent, the tap cell's geometry and pitch, the design
+rules the generators build to, the simulation corners and the pass limits. The generators and the checks
+read it; nothing repeats its numbers.
+
+## Nwell bias of VDDL cells
+
+Every nwell, in VDDH and VDDL cells alike, is biased at **VDDH** through the tap cell (`lsc_tap`: N+ tap
+to VDDH, P+ tap to VSS); the PMOS of VDDL cells have their source on VDDL and their body on VDDH. Why:
+
+- one continuous nwell along the row: VDDL and VDDH cells abut with no well break (two nwells at
+  different potentials would need the 1.27 um nwell.2a spacing between them);
+- the source-body junction of a VDDL PMOS is reverse-biased by VDDH - VDDL = 0.55 V, never forward,
+  so there is no latch-up trigger from the VDDL domain and the tap cell serves both domains;
+- the reverse body bias raises the VDDL PMOS threshold: less leakage, some drive lost (see
+  `reports/nwell_bias.md` for the measured effect).
+
+## Corners
+
+| corner | models | temperature | VDDH | VDDL |
+|---|---|---|---|---|
+| tt | tt | 25 C | 1.80 V | 1.25 V |
+| ss | ss | 100 C | 1.62 V | 1.125 V (both 10 % low) |
+
+## Cells
+
+| cell | function | supply | drive |
+|---|---|---|---|
+| lsc_inv_1/2/4 | Y = !A | VDDH | 1, 2, 4 fingers (Wn 0.55, Wp 0.90 per finger) |
+| lsc_buf_1/2/4 | Y = A | VDDH | one-finger first stage, 1/2/4-finger output |
+| lsc_invl_1/2/4 | Y = !A | VDDL (lvt NMOS, PMOS source on VDDL) | as lsc_inv |
+| lsc_bufl_1/2/4 | Y = A | VDDL | as lsc_buf |
+| lsc_tiehi, lsc_tielo | HI = 1, LO = 0 | VDDH | diode-connected device holds the driver's gate |
+| lsc_tap | nwell to VDDH, substrate to VSS | VDDH | 2 sites; every 28 sites (13.44 um) meets LU.2/LU.3 (15 um) |
+| lsc_fill_1/2/4/8 | filler | - | rails, nwell, VDDL track |
+
+Each folder `cells/<cell>/` holds `cell.toml` (kind, supply, pins, route), the hand-written CDL
+(`<cell>.cdl`, sky130 X-card devices: used by netgen) and the Verilog model with a specify block.
+
+### Which route made each cell, and why
+
+All row cells are currently drawn by the gdstk generator `src/latchshift/layout.py` from the template:
+
+- VDDL cells (`lsc_invl_*`, `lsc_bufl_*`) cannot be made by lclayout 0.0.18: it allows one supply and
+  one ground net, drops body pins (their PMOS source is VDDL, body VDDH) and draws lvt devices as plain
+  nfets (no lvtn layer).
+- `lsc_tap` and `lsc_fill_*` have no transistors, which is lclayout's only input.
+- `lsc_inv_*`, `lsc_buf_*`, `lsc_tiehi`, `lsc_tielo` are single-supply and within lclayout's reach; the
+  lclayout route (tech file generated from the template, placement committed) is not built yet, so these
+  too come from the gdstk generator today. Every cell's lclayout input netlist can be written from its
+  CDL (`latchshift.cdl.lclayout_netlist`: nmos/pmos model names, as lclayout decides channel type by the
+  model name's first letter).
+
+## Checks (`make test`)
+
+Per cell, each a pytest test and a column of the summary:
+
+- `drc_magic_taps`, `drc_magic_array`: Magic `drc(full)` with the cell between two tap cells, and in an
+  abutment array (two rows sharing the VDDH rail, the second flipped; the cell abutted to itself, to an
+  x-mirrored copy and to `lsc_invl_1`, `lsc_tiehi`, `lsc_inv_1`): zero errors.
+- `drc_klayout_taps`, `drc_klayout_array`: the kit's `sky130A_mr.drc` with feol, beol and offgrid on, on
+  the same layouts: zero errors.
+- `lvs`: Magic extraction, netgen with the kit's setup against the hand-written CDL. Cells without
+  devices (fill, tap) must show exactly the CDL's ports; the tap also passes LVS of an inverter placed
+  between two taps, flattened, with the bodies on the rails (the tap's purpose).
+- `sim_tt`, `sim_ss`: Magic extraction with parasitic capacitance, ngspice at the corner. Logic cells:
+  every input combination (and back) from the Verilog model's truth table (Icarus Verilog runs the
+  model), 5 fF load; outputs within 5 % of their rail (VDDL cells: of VDDL). Tie cells: DC, 1 MOhm load to
+  the other rail, output within 5 % of its rail. Tap and fill: DC, every supply draws under 1 nA.
+
+Damaged copies (tests/test_damaged.py) must be caught: a li1 spacing cut below li.3 (both decks), the only
+contact of an input removed, the inner node of a buffer cut, a buffer's input and output swapped in the
+CDL, a device missing from the CDL (all LVS), an inverter's pull-up cut (simulation). Bad input
+(tests/test_bad_input.py): malformed CDL files in tests/cases/, an unknown cell or check, no PDK_ROOT, a
+missing tool: one line naming the cause, nothing left in build/.
+
+Build outputs (GDS, extraction, decks, logs) go to `build/`, which is not committed.
