@@ -32,8 +32,10 @@ to VDDH, P+ tap to VSS); the PMOS of VDDL cells have their source on VDDL and th
   different potentials would need the 1.27 um nwell.2a spacing between them);
 - the source-body junction of a VDDL PMOS is reverse-biased by VDDH - VDDL = 0.55 V, never forward,
   so there is no latch-up trigger from the VDDL domain and the tap cell serves both domains;
-- the reverse body bias raises the VDDL PMOS threshold: less leakage, some drive lost (see
-  `reports/nwell_bias.md` for the measured effect).
+- the reverse body bias raises the VDDL PMOS threshold: measured on the extracted `lsc_invl_1`
+  (`reports/nwell_bias.md`), the PMOS-off leakage from VDDL falls by 96 % (tt) / 91 % (ss) and the
+  rising delay grows by 23 % (tt) / 30 % (ss) against an nwell at VDDL; the falling delay is unchanged.
+  We take the leakage and the shared well; the lost pull-up drive is bought back by sizing.
 
 ## Corners
 
