@@ -29,7 +29,7 @@ gds: $(GDS)
 test: all
 	@rm -rf build/results
 	@start=$$(date +%s); \
-	$(PY) -m pytest -n $(JOBS) -p no:cacheprovider -q tests; rc=$$?; \
+	$(PY) -m pytest -n $(JOBS) -p no:cacheprovider -v --no-header tests; rc=$$?; \
 	$(PY) -m latchshift summary; \
 	echo "make test: $$(( $$(date +%s) - start )) s"; exit $$rc
 
