@@ -9,7 +9,7 @@ SRC    := $(wildcard src/latchshift/*.py) tech/template.toml
 GDS    := $(CELLS:%=build/gds/%.gds)
 
 .SECONDEXPANSION:
-.PHONY: all venv gds test checks negative summary clean
+.PHONY: all venv gds lef lef-check block lclayout test summary clean
 all: gds
 
 venv: $(STAMP)
@@ -24,6 +24,18 @@ build/gds/%.gds: cells/%/cell.toml $$(wildcard cells/$$*/*.cdl) $(SRC) | $(STAMP
 	@$(PY) -m latchshift gds $* $@
 
 gds: $(GDS)
+
+# LEF views (committed; make test checks them against the layout), the routed OpenROAD block
+lef: $(STAMP)
+	$(PY) -m latchshift.lef
+lef-check: $(STAMP)
+	$(PY) -m latchshift.lef --check
+block: $(STAMP)
+	$(PY) -m latchshift.block run && $(PY) -m latchshift.block report
+
+# regenerate the committed lclayout results (slow, not deterministic; not part of make or make test)
+lclayout: $(STAMP)
+	$(PY) -m latchshift.lclayout_route run lsc_inv_1 lsc_inv_2 lsc_inv_4 lsc_buf_1 lsc_tiehi lsc_tielo --tries 3
 
 # every check of every cell, in parallel, then the damaged copies and bad inputs; a summary at the end
 test: all

@@ -34,18 +34,18 @@ def test_every_cell_has_its_views():
             assert p in sub.ports, (n, p)
 
 
-def test_vddl_cells_use_lvt_nmos_and_vddl_sources():
+def test_lvt_exactly_where_gates_see_vddl_signals():
+    """NMOS is lvt iff its gate sees a VDDL-swing signal; PMOS of VDDL cells never touch VDDH."""
     for n in cells.names():
         c = cells.get(n)
         sub = c.netlist()
+        nets = {t for d in sub.devices for t in (d.d, d.g, d.s)}
+        vddl_nets = nets if c.supply == "VDDL" else set(c.inputs if c.input_supply == "VDDL" else [])
         for d in sub.devices:
-            if c.supply == "VDDL":
-                if d.kind == "n":
-                    assert d.model.endswith("_lvt"), (n, d.name)
-                else:   # PMOS of a VDDL cell: never on VDDH (its body, VPB, is biased there)
-                    assert "VDDH" not in (d.s, d.d), (n, d.name)
-            else:
-                assert not d.model.endswith("_lvt"), (n, d.name)
+            if d.kind == "n":
+                assert d.model.endswith("_lvt") == (d.g in vddl_nets), (n, d.name)
+            elif c.supply == "VDDL":   # its body, VPB, is biased at VDDH; source and drain never
+                assert "VDDH" not in (d.s, d.d), (n, d.name)
 
 
 def test_cell_widths_are_whole_sites_and_rails_match_template():

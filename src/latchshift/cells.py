@@ -8,7 +8,7 @@ from pathlib import Path
 from .config import CELLS, LatchshiftError, template
 from . import cdl
 
-KINDS = ("inv", "buf", "tiehi", "tielo", "tap", "fill")
+KINDS = ("inv", "buf", "tiehi", "tielo", "tap", "fill", "cfglatch")
 
 
 @dataclass
@@ -36,6 +36,11 @@ class Cell:
     @property
     def inputs(self) -> list[str]:
         return list(self.params.get("inputs", []))
+
+    @property
+    def input_supply(self) -> str:
+        """The supply whose swing the inputs have (a level-converting cell's differs from its own)."""
+        return self.params.get("input_supply", self.supply)
 
     @property
     def outputs(self) -> list[str]:

@@ -154,19 +154,24 @@ class Builder:
         self.straps[(x, side)] = strap
         return strap
 
-    def diffusion(self, cols: list[float], gates: list[float]):
-        """One diffusion island per side spanning cols, with the gates over it."""
+    def diffusion(self, cols: list[float], gates: list[float], p_cols: list[float] | None = None,
+                  n_gates: dict | None = None):
+        """One diffusion island per side spanning its columns (p_cols: the PMOS island's, if it is
+        shorter), the gates over both islands, and n_gates {x: top y} over the NMOS island only."""
         cv, r = self.cv, self.r
-        x0, x1 = cols[0] - self.con_to_diff_edge, cols[-1] + self.con_to_diff_edge
+        ext = self.con_to_diff_edge
         for side, (y0, y1) in self.rows().items():
-            cv.rect("diff", x0, y0, x1, y1)
-            for x in cols:
+            sc = cols if side == "n" or p_cols is None else p_cols
+            cv.rect("diff", sc[0] - ext, y0, sc[-1] + ext, y1)
+            for x in sc:
                 self.contacts(x, side)
         gl = self.dv["gate_length"] / 2
         n_bot, p_top = self.rows()["n"][0], self.rows()["p"][1]
         for g in gates:
             cv.rect("poly", g - gl, n_bot - r["gate_ext"], g + gl, p_top + r["gate_ext"])
-        return x1
+        for g, top in (n_gates or {}).items():
+            cv.rect("poly", g - gl, n_bot - r["gate_ext"], g + gl, top)
+        return cols[-1] + ext
 
     def supply_col(self, x: float):
         """Source column: NMOS to the VSS rail, PMOS to VDDH rail or to the VDDL met2 track."""
@@ -292,6 +297,57 @@ class Builder:
             self.cv.pin(out, "li1", c1 - hc, self.straps[(c1, "n")][0], c1 + hc, pad[1] - gap)
         self.npc_band()
 
+    def cfglatch(self):
+        """Configuration latch: cross-coupled VDDH inverters written through two lvt NMOS pass gates.
+
+        NMOS row: BL | WL | Q | g(QN) | VSS | g(Q) | QN | WL | BLB;  PMOS row: Q | g(QN) | VDDH | g(Q) | QN.
+        Both cross-coupling poly contacts sit in the supply column (Q's at pc_low, QN's at pc_high); the
+        word line runs across the cell on met1 so that abutted latches share it.
+        """
+        dv, r, w = self.dv, self.r, self.t["wells"]
+        gp, gl, hc = dv["gate_pitch"], dv["gate_length"] / 2, self.half_con
+        half = gp / 2
+        c0 = dv["first_contact_x"]
+        g1, c1 = snap(c0 + half), snap(c0 + gp)
+        g2 = snap(c1 + half + dv["lvt_gap"])
+        c2 = snap(g2 + half + dv["cross_gap"])
+        g3 = snap(c2 + half + dv["cross_gap"])
+        c3 = snap(g3 + half + dv["lvt_gap"])
+        g4, c4 = snap(c3 + half), snap(c3 + gp)
+        px, py = hc + r["licon_poly_enc"], hc + r["licon_poly_enc_1dir"]
+        wl_top = dv["pc_low"] + py
+        right = self.diffusion([c0, c1, c2, c3, c4], [g2, g3], p_cols=[c1, c2, c3], n_gates={g1: wl_top, g4: wl_top})
+        self.set_width(right)
+        self.frame()
+        W = self.cv.width
+        self.supply_col(c2)
+        q, qn = self.cell.outputs
+        bl, blb = [p for p in self.cell.inputs if p != "WL"]
+        self.drain_col(c1, q)
+        self.drain_col(c3, qn)
+        for x, net in ((c0, bl), (c4, blb)):
+            s = self.straps[(x, "n")]
+            self.cv.pin(net, "li1", x - hc, s[0], x + hc, s[1])
+        # cross-coupling: g3 (input Q) contacted at (c2, pc_low), g2 (input QN) at (c2, pc_high)
+        pad = self.poly_contact(c2, dv["pc_low"], g3 + gl)
+        self.cv.pin(q, "li1", c1 - hc, pad[1], pad[2], pad[3])
+        pad = self.poly_contact(c2, dv["pc_high"], g2 - gl)
+        self.cv.pin(qn, "li1", pad[0], pad[1], c3 + hc, pad[3])
+        # word line: poly contacts left of g1 and right of g4, joined by a met1 line across the cell
+        m = r["mcon"] / 2
+        for x, g in ((c0, g1), (c4, g4)):
+            pad = self.poly_contact(x, dv["pc_low"], g)
+            self.cv.rect("li1", *pad)
+            self.cv.rect("mcon", x - m, dv["pc_low"] - m, x + m, dv["pc_low"] + m)
+        hm = m + r["m1_mcon_enc"]
+        self.cv.pin("WL", "met1", 0, dv["pc_low"] - hm, W, dv["pc_low"] + hm)
+        # lvtn over the two pass gates only
+        e = r["lvtn_gate_enc"]
+        n_bot, n_top = self.rows()["n"]
+        for g in (g1, g4):
+            self.cv.rect("lvtn", g - gl - e, n_bot - e, g + gl + e, n_top + e)
+        self.npc_band()
+
     def tap(self):
         tp = self.t["tap"]
         self.cv.width = snap(tp["width_sites"] * self.t["row"]["site_width"])
@@ -327,6 +383,8 @@ class Builder:
             self.buffer()
         elif kind in ("tiehi", "tielo"):
             self.tie(kind == "tiehi")
+        elif kind == "cfglatch":
+            self.cfglatch()
         elif kind == "tap":
             self.tap()
         elif kind == "fill":

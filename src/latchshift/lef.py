@@ -88,8 +88,10 @@ def macro(cell: cells.Cell) -> list[str]:
             lines.append(f"        {_rect(s[1:])}")
         lines += ["    END", f"  END {port}"]
     taken = {s for shapes in pins.values() for s in shapes}
-    obs = sorted({s for s in cv.shapes if s[0] in OBS_LAYERS and s not in taken},
+    # a shape inside a pin shape of the same layer is part of the pin, not a blockage of it
+    obs = sorted({s for s in cv.shapes if s[0] in OBS_LAYERS and not any(_inside(s, p) for p in taken)},
                  key=lambda s: (OBS_LAYERS.index(s[0]), s[1:]))
+    obs = [s for s in obs if not any(o != s and _inside(s, o) for o in obs)]
     if obs:
         lines.append("  OBS")
         layer = None
@@ -250,3 +252,34 @@ def check_ports(name: str, text: str) -> list[str]:
     for extra in sorted(set(m.pins) - set(want)):
         problems.append(f"{name}: PIN {extra} is not a CDL port")
     return problems
+
+
+def main(argv: list[str]) -> int:
+    """python -m latchshift.lef [--check]: write every LEF view, or compare the committed ones with
+    freshly generated ones and check every PORT against the layout (exit 1 on any problem)."""
+    import sys
+    if argv not in ([], ["--check"]):
+        print("usage: python -m latchshift.lef [--check]", file=sys.stderr)
+        return 2
+    try:
+        files = outputs()          # every text first: a failure leaves nothing half-written
+        if not argv:
+            write_all(files)
+            return 0
+        bad = [f"{p}: differs from the generated LEF (run python -m latchshift.lef)"
+               for p, text in files.items() if not p.is_file() or p.read_text() != text]
+        for n in cells.names():
+            print(f"[{n}] lef ports", flush=True)
+            bad += check_ports(n, files[cells.get(n).folder / f"{n}.lef"])
+        for line in bad:
+            print(line)
+        print(f"lef: {len(files)} files, {len(bad)} problems")
+        return 1 if bad else 0
+    except LatchshiftError as e:
+        print(f"latchshift: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main(sys.argv[1:]))

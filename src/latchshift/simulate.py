@@ -16,25 +16,41 @@ LOAD = "5f"         # output load for the truth-table run
 RLOAD = "1meg"      # tie cells: 1 MOhm to the opposite rail (1.8 uA, far above any gate leakage)
 
 
-def truth_table(cell: cells.Cell, d: Path) -> list[tuple[dict, dict]]:
-    """Run the cell's Verilog model over every input combination (Icarus Verilog)."""
+def model_outputs(cell: cells.Cell, codes: list[int], d: Path) -> list[dict]:
+    """Drive the cell's Verilog model (Icarus Verilog) with the input steps; its outputs after each step.
+    Input i of a step is bit i of its code."""
     ports = cell.inputs + cell.outputs
     tb = render("tb_truth.v.j2", d / "tb.v", cell=cell.name, inputs=cell.inputs, outputs=cell.outputs,
-                ports=ports)
+                ports=ports,
+                vectors=[[code >> i & 1 for i in range(len(cell.inputs))] for code in codes])
     what = f"{cell.name}: verilog model"
     run(["iverilog", "-o", str(d / "tb.vvp"), str(tb), str(cell.verilog_path)], d, d / "iverilog.log", what)
     text = run(["vvp", "-n", str(d / "tb.vvp")], d, d / "vvp.log", what)
     rows = []
     for line in text.splitlines():
         if line.startswith("ROW"):
-            ins, outs = line[3:].split(":")
-            iv, ov = ins.split(), outs.split()
-            if any(v not in "01" for v in iv + ov):
+            outs = line.split(":", 1)[1].split()
+            if any(v not in "01" for v in outs):
                 raise LatchshiftError(f"{what}: model gives '{line}' (not 0/1)")
-            rows.append((dict(zip(cell.inputs, map(int, iv))), dict(zip(cell.outputs, map(int, ov)))))
-    if len(rows) != 2 ** len(cell.inputs):
-        raise LatchshiftError(f"{what}: expected {2 ** len(cell.inputs)} rows from the model, got {len(rows)}")
+            rows.append(dict(zip(cell.outputs, map(int, outs))))
+    if len(rows) != len(codes):
+        raise LatchshiftError(f"{what}: expected {len(codes)} steps from the model, got {len(rows)}")
     return rows
+
+
+def steps(cell: cells.Cell) -> list[int]:
+    """The input steps: the cell's own sequence (vectors of 0/1 in input order), or for a combinational
+    cell every input combination and back to the first, so each output sees both edges where it has them."""
+    seq = cell.params.get("sequence")
+    if seq is None:
+        return list(range(2 ** len(cell.inputs))) + [0]
+    codes = []
+    for vec in seq:
+        if len(vec) != len(cell.inputs) or set(vec) - {"0", "1"}:
+            raise LatchshiftError(f"{cell.folder / 'cell.toml'}: sequence step '{vec}' is not "
+                                  f"{len(cell.inputs)} bits for {cell.inputs}")
+        codes.append(sum(int(b) << i for i, b in enumerate(vec)))
+    return codes
 
 
 def port_map(cell: cells.Cell, netlist: Path) -> list[str]:
@@ -60,11 +76,6 @@ def measures(log: str) -> dict[str, float]:
     for m in re.finditer(r"^\s*([A-Za-z_][\w().]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)", log, re.M | re.I):
         out[m.group(1).lower()] = float(m.group(2))
     return out
-
-
-def sequence(n_inputs: int) -> list[int]:
-    """Every input combination, then back to the first: each output sees both edges where it has them."""
-    return list(range(2 ** n_inputs)) + [0]
 
 
 def simulate(cell_name: str, corner: str, netlist: Path | None = None, step: str = "") -> Result:
@@ -97,9 +108,10 @@ def simulate(cell_name: str, corner: str, netlist: Path | None = None, step: str
         ok = all(abs(v) < limit for v in cur.values())
         return Result(cell_name, check, ok, "supply currents " + ", ".join(f"{k}={v:.3g} A" for k, v in cur.items())
                       + f" (limit {limit:g} A)", d)
-    table = truth_table(cell, d)
+    seq = steps(cell)
+    expected = model_outputs(cell, seq, d)
     if not cell.inputs:   # tie cells: DC with a load to the opposite rail
-        want = table[0][1]
+        want = expected[0]
         load_to = {o: ("VSS" if v else "VDDH") for o, v in want.items()}
         deck = render("sim_dc.spice.j2", d / "dc.spice", purpose="tie output under load", load_to=load_to,
                       rload=RLOAD, **common)
@@ -114,8 +126,7 @@ def simulate(cell_name: str, corner: str, netlist: Path | None = None, step: str
                 fails.append(o)
         return Result(cell_name, check, not fails, f"{', '.join(got)} with {RLOAD} to the other rail"
                       + (f"; wrong: {fails}" if fails else ""), d)
-    vin = cn["vddl"] if cell.supply == "VDDL" else cn["vddh"]
-    seq = sequence(len(cell.inputs))
+    vin = cn["vddl"] if cell.input_supply == "VDDL" else cn["vddh"]
     sources = []
     for i, name in enumerate(cell.inputs):
         pts, prev = [], None
@@ -129,12 +140,11 @@ def simulate(cell_name: str, corner: str, netlist: Path | None = None, step: str
             prev = level
         sources.append((name, " ".join(pts)))
     samples, expect = [], {}
-    for k, code in enumerate(seq):
-        row = table[code]
+    for k, row in enumerate(expected):
         for o in cell.outputs:
             name = f"s{k}_{o}".lower()
             samples.append((name, o, f"{(k + 1) * PERIOD - SAMPLE:.4g}"))
-            expect[name] = row[1][o]
+            expect[name] = row[o]
     deck = render("sim_logic.spice.j2", d / "tran.spice", sources=sources, samples=samples, load=LOAD,
                   step="10p", tstop=f"{len(seq) * PERIOD:.4g}", **common)
     m = measures(run(["ngspice", "-b", str(deck)], d, d / "ngspice.log", what))

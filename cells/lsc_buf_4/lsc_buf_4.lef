@@ -1,0 +1,89 @@
+# lsc_buf_4: written by latchshift.lef from tech/template.toml and the cell layouts; do not edit
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO lsc_buf_4
+  CLASS CORE ;
+  FOREIGN lsc_buf_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.360 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE lsc_core3v33 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.745 1.610 0.915 2.075 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.415 0.410 1.585 2.915 ;
+        RECT 1.415 1.405 2.545 1.575 ;
+        RECT 2.375 0.410 2.545 2.915 ;
+    END
+  END Y
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 3.360 3.570 ;
+    END
+  END VDDH
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 2.570 3.360 2.870 ;
+    END
+  END VDDL
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.360 0.240 ;
+    END
+  END VSS
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.550 3.550 3.520 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 1.630 0.725 1.730 0.825 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 3.360 0.085 ;
+      RECT 0.000 3.245 3.360 3.415 ;
+      RECT 0.395 0.410 0.565 2.915 ;
+      RECT 0.395 1.040 1.245 1.370 ;
+      RECT 0.875 0.000 1.045 0.740 ;
+      RECT 0.875 2.245 1.045 3.330 ;
+      RECT 1.895 0.000 2.065 0.740 ;
+      RECT 1.895 2.245 2.065 3.330 ;
+      RECT 2.855 0.000 3.025 0.740 ;
+      RECT 2.855 2.245 3.025 3.330 ;
+  END
+END lsc_buf_4
+
+END LIBRARY

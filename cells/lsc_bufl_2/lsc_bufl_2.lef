@@ -1,0 +1,88 @@
+# lsc_bufl_2: written by latchshift.lef from tech/template.toml and the cell layouts; do not edit
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO lsc_bufl_2
+  CLASS CORE ;
+  FOREIGN lsc_bufl_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.400 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE lsc_core3v33 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.745 1.610 0.915 2.075 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.415 0.410 1.585 2.915 ;
+    END
+  END Y
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 2.400 3.570 ;
+    END
+  END VDDH
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 2.570 2.400 2.870 ;
+    END
+  END VDDL
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.400 0.240 ;
+    END
+  END VSS
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.550 2.590 3.520 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 1.150 0.725 1.250 0.825 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 2.400 0.085 ;
+      RECT 0.000 3.245 2.400 3.415 ;
+      RECT 0.395 0.410 0.565 2.915 ;
+      RECT 0.395 1.040 1.245 1.370 ;
+      RECT 0.875 0.000 1.045 0.740 ;
+      RECT 0.875 2.245 1.045 2.915 ;
+      RECT 1.895 0.000 2.065 0.740 ;
+      RECT 1.895 2.245 2.065 2.915 ;
+    LAYER met1 ;
+      RECT 0.830 2.550 1.090 2.890 ;
+      RECT 1.850 2.550 2.110 2.890 ;
+  END
+END lsc_bufl_2
+
+END LIBRARY

@@ -1,0 +1,417 @@
+"""The routed OpenROAD block of the row cells: flow, GDS merge, DRC, LVS and its report.
+
+    python -m latchshift.block run       # flow + checks into build/block/, result in build/block/result.json
+    python -m latchshift.block report    # reports/block.md from build/block/result.json
+
+Steps (each prints a progress line): technology set-up under build/block/tech/ (the kit's sky130hs
+tech LEF copied, plus the nwell / pwell masterslice layers our body pins use, named as the kit's
+sky130_fd_sc_hd tech LEF names them; our site LEF; our library LEF), every cell's GDS, OpenROAD
+(flow/block.tcl), the DEF turned into GDS with our cell GDS merged in (KLayout), Magic full DRC and
+the kit's KLayout deck on it, Magic extraction and netgen LVS against a reference netlist made from
+flow/block.v and the cells' CDL.
+"""
+from __future__ import annotations
+
+import fcntl
+import json
+import os
+import re
+import shutil
+import sys
+import time
+from contextlib import contextmanager
+from pathlib import Path
+
+import gdstk
+
+from . import cells, layout, lef, verify
+from .config import BUILD, ROOT, LatchshiftError, pdk_root, template, tool
+from .tools import render, run
+
+FLOW = ROOT / "flow"
+TOP = "block"
+REPORT = ROOT / "reports" / "block.md"
+PIN_DATATYPE, LABEL_DATATYPE = 16, 5
+GDS_LAYERS = {   # LEF/DEF layer -> (GDS layer, drawing datatype, is a metal), the kit's numbers
+    "li1": (67, 20, True), "mcon": (67, 44, False), "met1": (68, 20, True), "via": (68, 44, False),
+    "met2": (69, 20, True), "via2": (69, 44, False), "met3": (70, 20, True), "via3": (70, 44, False),
+    "met4": (71, 20, True), "via4": (71, 44, False), "met5": (72, 20, True),
+}
+WELL_LAYERS = """LAYER nwell
+  TYPE MASTERSLICE ;
+  PROPERTY LEF58_TYPE "TYPE NWELL ;" ;
+END nwell
+
+LAYER pwell
+  TYPE MASTERSLICE ;
+  PROPERTY LEF58_TYPE "TYPE PWELL ;" ;
+END pwell
+
+"""
+
+
+def say(msg: str) -> None:
+    print(f"[block] {msg}", flush=True)
+
+
+def kit_tech_lef() -> Path:
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise LatchshiftError("FLOW_HOME is not set: point it at the flow folder holding platforms/sky130hs")
+    p = Path(home) / "platforms" / "sky130hs" / "lef" / "sky130_fd_sc_hs.tlef"
+    if not p.is_file():
+        raise LatchshiftError(f"{p}: the kit's sky130hs tech LEF is missing")
+    return p
+
+
+def tech_setup(d: Path) -> dict:
+    """build/block/tech: the kit tech LEF (+ well layers), our site LEF and library LEF."""
+    t = d / "tech"
+    t.mkdir(parents=True)
+    text = kit_tech_lef().read_text()
+    if "LAYER nwell" not in text:
+        i = text.find("LAYER li1")
+        if i < 0:
+            raise LatchshiftError(f"{kit_tech_lef()}: no LAYER li1 to put the well layers before")
+        text = text[:i] + WELL_LAYERS + text[i:]
+    paths = {"tech_lef": t / "sky130hs_wells.tlef", "site_lef": t / "site.lef", "lib_lef": t / "library.lef"}
+    paths["tech_lef"].write_text(text)
+    paths["site_lef"].write_text(lef.site_lef())
+    paths["lib_lef"].write_text(lef.library_lef())
+    return paths
+
+
+def cells_gds(path: Path) -> None:
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    for n in cells.names():
+        lib.add(layout.canvas(cells.get(n)).to_gds())
+    lib.write_gds(str(path))
+
+
+# ----- the block's Verilog ------------------------------------------------------------------------
+def read_verilog(path: Path) -> tuple[list[str], list[tuple[str, str, dict]]]:
+    """Ports of the module and its instances (cell, name, {pin: net}) from a structural netlist."""
+    if not path.is_file():
+        raise LatchshiftError(f"{path}: block netlist not found")
+    text = re.sub(r"//[^\n]*", "", path.read_text())
+    m = re.search(r"\bmodule\s+(\w+)\s*\(([^)]*)\)\s*;(.*?)\bendmodule", text, re.S)
+    if not m or m.group(1) != TOP:
+        raise LatchshiftError(f"{path}: no 'module {TOP} (...); ... endmodule'")
+    ports = [p.strip() for p in m.group(2).split(",") if p.strip()]
+    insts = []
+    known = set(cells.names())
+    for stmt in m.group(3).split(";"):
+        s = stmt.strip()
+        if not s or re.match(r"(input|output|inout|wire)\b", s):
+            continue
+        im = re.fullmatch(r"(\w+)\s+(\w+)\s*\((.*)\)", s, re.S)
+        if not im or im.group(1) not in known:
+            raise LatchshiftError(f"{path}: cannot read '{' '.join(s.split())}' (an instance of an lsc cell?)")
+        conns = dict(re.findall(r"\.(\w+)\s*\(\s*(\w+)\s*\)", im.group(3)))
+        c = cells.get(im.group(1))
+        if sorted(conns) != sorted(c.inputs + c.outputs):
+            raise LatchshiftError(f"{path}: instance {im.group(2)} connects {sorted(conns)}, "
+                                  f"{c.name} has signal pins {sorted(c.inputs + c.outputs)}")
+        insts.append((im.group(1), im.group(2), conns))
+    return ports, insts
+
+
+def reference_netlist(verilog: Path, dest: Path) -> dict:
+    """Top-level SPICE from the Verilog with the cells' CDL subcircuits; bodies on the rails."""
+    ports, insts = read_verilog(verilog)
+    body = {"VPB": "VDDH", "VNB": "VSS"}
+    used = sorted({c for c, _, _ in insts})
+    lines = [f"* {TOP}: reference netlist from {verilog.name} and the cells' CDL (written by latchshift.block)"]
+    for c in used:
+        lines += [l for l in cells.get(c).cdl_path.read_text().splitlines()]
+    lines.append(f".SUBCKT {TOP} {' '.join(ports)} VDDH VDDL VSS")
+    for c, name, conns in insts:
+        sub = cells.get(c).netlist()
+        nets = []
+        for p in sub.ports:
+            if p in conns:
+                nets.append(conns[p])
+            elif p in ("VDDH", "VDDL", "VSS"):
+                nets.append(p)
+            elif p in body:
+                nets.append(body[p])
+            else:
+                raise LatchshiftError(f"{verilog}: instance {name} leaves pin {p} of {c} open")
+        lines.append(f"X{name} {' '.join(nets)} {c}")
+    lines += [".ENDS", ""]
+    dest.write_text("\n".join(lines))
+    return {"ports": ports, "instances": len(insts), "cells_used": used}
+
+
+# ----- DEF -> GDS ---------------------------------------------------------------------------------
+def layer_map(path: Path) -> None:
+    lines = []
+    for name, (l, dt, metal) in GDS_LAYERS.items():
+        if not metal:
+            lines.append(f"{name} VIA {l} {dt}")
+            continue
+        # a block pin is metal, a pin shape and a label (Magic makes a port of a label on a pin shape)
+        lines.append(f"{name} NET,SPNET,VIA,PIN,FILL {l} {dt}")
+        lines.append(f"{name} PIN {l} {PIN_DATATYPE}")
+        lines.append(f"NAME {name}/PIN {l} {LABEL_DATATYPE}")
+    lines.append("DIEAREA ALL 235 4")          # prBoundary, as the cells draw theirs
+    path.write_text("\n".join(lines) + "\n")
+
+
+def def_to_gds(def_path: Path, lefs: list[Path], cell_gds: Path, out: Path, d: Path) -> None:
+    import klayout.db as db
+    cell_layout = db.Layout()
+    cell_layout.read(str(cell_gds))
+    opt = db.LoadLayoutOptions()
+    cfg = opt.lefdef_config
+    cfg.lef_files = [str(p) for p in lefs]
+    cfg.read_lef_with_def = False
+    mp = d / "def2gds.map"
+    layer_map(mp)
+    cfg.map_file = str(mp)
+    cfg.macro_layouts = [cell_layout]
+    cfg.macro_resolution_mode = 2          # always the cells' GDS, never LEF geometry
+    cfg.produce_lef_pins = False
+    cfg.produce_lef_labels = False
+    opt.lefdef_config = cfg
+    ly = db.Layout()
+    ly.read(str(def_path), opt)
+    tops = [c.name for c in ly.top_cells()]
+    if tops != [TOP]:
+        raise LatchshiftError(f"{def_path}: merged layout has top cells {tops}, expected [{TOP}]")
+    missing = [c.name for c in ly.each_cell() if c.name.startswith("lsc_") and c.is_empty()]
+    if missing:
+        raise LatchshiftError(f"{def_path}: cells without GDS in the merged layout: {missing}")
+    tmp = out.with_name(f"tmp{os.getpid()}.{out.name}")
+    ly.write(str(tmp))
+    os.replace(tmp, out)
+
+
+# ----- facts from the DEF -------------------------------------------------------------------------
+def def_facts(def_path: Path) -> dict:
+    text = def_path.read_text()
+    dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    x0, y0, x1, y1 = (int(v) for v in re.search(
+        r"DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", text).groups())
+    comps = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.S | re.M).group(1)
+    placed = re.findall(r"^\s*- (\S+) (\S+) .*?\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\S+)", comps, re.M)
+    by_master: dict[str, int] = {}
+    for _, master, *_ in placed:
+        by_master[master] = by_master.get(master, 0) + 1
+    rows = re.findall(r"^ROW \S+ \S+ (-?\d+) (-?\d+) (\S+) DO (\d+) BY 1 STEP (\d+)", text, re.M)
+    return {"dbu": dbu, "die_um": [(x1 - x0) / dbu, (y1 - y0) / dbu],
+            "die_area_um2": round((x1 - x0) * (y1 - y0) / dbu ** 2, 3),
+            "instances": len(placed), "by_master": dict(sorted(by_master.items())),
+            "placed": [(n, m, int(x) / dbu, int(y) / dbu, o) for n, m, x, y, o in placed],
+            "rows": [(int(x) / dbu, int(y) / dbu, o, int(n), int(s) / dbu) for x, y, o, n, s in rows]}
+
+
+def tap_gaps(facts: dict) -> dict:
+    """Per row: the largest distance (um) from any point of the row to the nearest tap cell."""
+    t = template()
+    tap = f"{t['library']['prefix']}tap"
+    tap_w = t["tap"]["width_sites"] * t["row"]["site_width"]
+    worst = {}
+    for x0, y, _, n, step in facts["rows"]:
+        x1 = x0 + n * step
+        taps = sorted(px for _, m, px, py, _ in facts["placed"] if m == tap and abs(py - y) < 1e-6)
+        if not taps:
+            worst[y] = float("inf")
+            continue
+        gaps = [taps[0] - x0, x1 - (taps[-1] + tap_w)]
+        gaps += [(b - (a + tap_w)) / 2 for a, b in zip(taps, taps[1:])]
+        worst[y] = round(max(gaps), 3)
+    return worst
+
+
+def router_violations(log: str, where: Path) -> int:
+    """The detailed router's violation count after its last iteration (TritonRoute DRT-0199)."""
+    counts = re.findall(r"DRT-0199\]\s+Number of violations = (\d+)", log)
+    if "DRT-0198] Complete detail routing" not in log or not counts:
+        raise LatchshiftError(f"block: the detailed router did not finish ({where})")
+    return int(counts[-1])
+
+
+@contextmanager
+def locked(d: Path):
+    """Hold an exclusive lock on the run folder d: concurrent runs in one tree wait instead of
+    deleting each other's files."""
+    d.parent.mkdir(parents=True, exist_ok=True)
+    with open(d.parent / f".{d.name}.lock", "w") as f:
+        fcntl.flock(f, fcntl.LOCK_EX)
+        try:
+            yield d
+        finally:
+            fcntl.flock(f, fcntl.LOCK_UN)
+
+
+# ----- the whole run ------------------------------------------------------------------------------
+def run_block(out: Path | None = None, verilog: Path | None = None) -> dict:
+    d = Path(out) if out else BUILD / "block"
+    verilog = Path(verilog) if verilog else FLOW / "block.v"
+    pdk_root()
+    kit_tech_lef()
+    for t in ("openroad", "magic", "netgen", "klayout"):
+        tool(t)
+    read_verilog(verilog)                      # a bad netlist stops before anything is made
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    times: dict[str, float] = {}
+    t0 = time.time()
+    try:
+        say("technology set-up")
+        paths = tech_setup(d)
+        say("cell GDS")
+        cgds = d / "cells.gds"
+        cells_gds(cgds)
+        t = template()
+        cfg = render("block_config.tcl.j2", d / "config.tcl", out=d, top=TOP, verilog=verilog,
+                     site=t["row"]["site_name"], site_width=t["row"]["site_width"],
+                     row_height=t["row"]["height"], rail_width=t["rails"]["met1_width"],
+                     vddl_y=t["vddl"]["y"], vddl_width=t["vddl"]["width"],
+                     tap_cell=f"{t['library']['prefix']}tap",
+                     tap_pitch=round(t["tap"]["pitch_sites"] * t["row"]["site_width"], 4),
+                     fill_cells=sorted((n for n in cells.names() if cells.get(n).kind == "fill"),
+                                       key=lambda n: -int(cells.get(n).params["sites"])),
+                     tracks=t["tracks"], flow_script=FLOW / "block.tcl", **paths)
+        say("OpenROAD: floorplan, taps, placement, PDN, fill, routing (flow/block.tcl)")
+        s = time.time()
+        log = run(["openroad", "-exit", "-no_init", str(cfg)], d, d / "openroad.log",
+                  "block: openroad", timeout=1200)
+        times["openroad"] = round(time.time() - s, 1)
+        for line in log.splitlines():
+            if line.startswith("[block]"):
+                print("  " + line, flush=True)
+        def_path = d / f"{TOP}.def"
+        if not def_path.is_file() or "[ERROR" in log:
+            raise LatchshiftError(f"block: openroad wrote no DEF or reported an error ({d / 'openroad.log'})")
+        facts = def_facts(def_path)
+        say("DEF -> GDS with the cells' GDS merged")
+        gds = d / f"{TOP}.gds"
+        def_to_gds(def_path, [paths["tech_lef"], paths["site_lef"], paths["lib_lef"]], cgds, gds, d)
+        res: dict = {"facts": {k: v for k, v in facts.items() if k != "placed"}}
+        res["tap_max_distance_um"] = max(tap_gaps(facts).values())
+        res["router_violations"] = router_violations(log, d / "openroad.log")
+        say("Magic DRC (full)")
+        s = time.time()
+        md = d / "drc_magic"
+        md.mkdir()
+        n, rules = verify.drc_magic_file(gds, TOP, md, "block: drc_magic")
+        res["drc_magic"] = {"count": n, "rules": rules}
+        times["drc_magic"] = round(time.time() - s, 1)
+        say(f"  {n} errors")
+        say("KLayout DRC (kit deck sky130A_mr.drc)")
+        s = time.time()
+        kd = d / "drc_klayout"
+        kd.mkdir()
+        n, rules = verify.drc_klayout_file(gds, TOP, kd, "block: drc_klayout")
+        res["drc_klayout"] = {"count": n, "rules": rules}
+        times["drc_klayout"] = round(time.time() - s, 1)
+        say(f"  {n} errors")
+        say("extraction and netgen LVS")
+        s = time.time()
+        ld = d / "lvs"
+        ld.mkdir()
+        ref = ld / f"{TOP}.ref.spice"
+        res["reference"] = reference_netlist(verilog, ref)
+        lvs_net, _ = verify.extract(gds, TOP, ld, "block: extraction")
+        ok, verdict = verify.netgen(lvs_net, ref, TOP, ld, "block: lvs")
+        res["lvs"] = {"match": ok, "verdict": verdict, "report": str(ld / "lvs.rpt")}
+        times["lvs"] = round(time.time() - s, 1)
+        say(f"  {verdict}")
+    except LatchshiftError:
+        shutil.rmtree(d, ignore_errors=True)
+        raise
+    times["total"] = round(time.time() - t0, 1)
+    res["times_s"] = times
+    res["liberty"] = sorted(str(p.relative_to(ROOT)) for g in ("cells/*/*.lib", "lib/*.lib") for p in ROOT.glob(g))
+    (d / "result.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+def report(result: Path | None = None, dest: Path = REPORT) -> str:
+    src = Path(result) if result else BUILD / "block" / "result.json"
+    if not src.is_file():
+        raise LatchshiftError(f"{src}: no block result (run: python -m latchshift.block run)")
+    r = json.loads(src.read_text())
+    f = r["facts"]
+    t = template()
+    tap = f"{t['library']['prefix']}tap"
+    logic = {m: n for m, n in f["by_master"].items() if cells.get(m).kind not in ("tap", "fill")}
+    fill = {m: n for m, n in f["by_master"].items() if cells.get(m).kind == "fill"}
+    H = t["row"]["height"]
+    core_w = max(n * step for _, _, _, n, step in f["rows"])
+    core_area = sum(n * step * H for _, _, _, n, step in f["rows"])
+    widths = {m: layout.canvas(cells.get(m)).width for m in logic}
+    logic_area = sum(widths[m] * H * n for m, n in logic.items())
+    lines = [
+        "# Routed block of the row cells",
+        "",
+        "Written by `python -m latchshift.block report` from the last `python -m latchshift.block run`",
+        "(flow/block.v placed and routed by flow/block.tcl on our site, tracks and tap pitch; DRC and",
+        "LVS of the merged GDS). Numbers measured, not edited.",
+        "",
+        "PDN: VDDH / VSS followpins on met1 (pdngen); met4 straps for VDDH, VSS and VDDL (pdngen); the",
+        "rows' met2 VDDL rails (over the cells' abutting VDDL track) are added to the VDDL special net by",
+        "flow/pdn.tcl before pdngen, which then drops the VDDL straps onto them with met2-met4 via stacks.",
+        "",
+        "| item | value |",
+        "|---|---|",
+        f"| die | {f['die_um'][0]:.2f} x {f['die_um'][1]:.2f} um = {f['die_area_um2']:.1f} um2 |",
+        f"| core (rows) | {len(f['rows'])} rows x {core_w:.2f} um = {core_area:.1f} um2; logic and tie cells "
+        f"fill {100 * logic_area / core_area:.0f} % of it |",
+        f"| instances (all) | {f['instances']} |",
+        f"| logic and tie cells | {sum(logic.values())} ({', '.join(f'{m} x{n}' for m, n in logic.items())}) |",
+        f"| tap cells ({tap}) | {f['by_master'].get(tap, 0)}; farthest row point from a tap: "
+        f"{r['tap_max_distance_um']} um (limit {t['tap']['latchup_max_um']} um) |",
+        f"| fill cells | {sum(fill.values())} ({', '.join(f'{m} x{n}' for m, n in fill.items())}) |",
+        f"| detailed-router violations | {r['router_violations']} |",
+        f"| Magic DRC (full) | {r['drc_magic']['count']} errors |",
+        f"| KLayout DRC (sky130A_mr.drc, feol beol offgrid) | {r['drc_klayout']['count']} errors |",
+        f"| netgen LVS vs flow/block.v + CDL | {r['lvs']['verdict']} |",
+        f"| run time | {r['times_s']['total']} s (OpenROAD {r['times_s']['openroad']} s, Magic DRC "
+        f"{r['times_s']['drc_magic']} s, KLayout DRC {r['times_s']['drc_klayout']} s, LVS {r['times_s']['lvs']} s) |",
+        "",
+    ]
+    for deck in ("drc_magic", "drc_klayout"):
+        if r[deck]["rules"]:
+            lines.append(f"{deck} rules: " + ", ".join(f"{w} x{n}" for w, n in r[deck]["rules"]))
+            lines.append("")
+    if r["liberty"]:
+        lines.append("Timing: not run. Liberty files were present at run time (" + ", ".join(r["liberty"])
+                     + ") but OpenSTA is not yet part of this flow.")
+    else:
+        lines.append("Timing: not run. OpenSTA needs the cells' Liberty files, which did not exist at run time.")
+    lines.append("")
+    text = "\n".join(lines)
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    tmp = dest.with_name(dest.name + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, dest)
+    return text
+
+
+def main(argv: list[str]) -> int:
+    usage = "usage: python -m latchshift.block run | report"
+    if argv not in (["run"], ["report"]):
+        print(usage, file=sys.stderr)
+        return 2
+    try:
+        if argv == ["run"]:
+            with locked(BUILD / "block"):
+                r = run_block(BUILD / "block")
+            ok = (r["drc_magic"]["count"] == 0 and r["drc_klayout"]["count"] == 0 and r["lvs"]["match"])
+            say(f"{'pass' if ok else 'FAIL'}: Magic DRC {r['drc_magic']['count']}, KLayout DRC "
+                f"{r['drc_klayout']['count']}, LVS: {r['lvs']['verdict']} ({r['times_s']['total']} s)")
+            return 0 if ok else 1
+        with locked(BUILD / "block"):
+            print(report())
+    except LatchshiftError as e:
+        print(f"latchshift: error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -55,6 +55,7 @@ to VDDH, P+ tap to VSS); the PMOS of VDDL cells have their source on VDDL and th
 | lsc_tiehi, lsc_tielo | HI = 1, LO = 0 | VDDH | diode-connected device holds the driver's gate |
 | lsc_tap | nwell to VDDH, substrate to VSS | VDDH | 2 sites; every 28 sites (13.44 um) meets LU.2/LU.3 (15 um) |
 | lsc_fill_1/2/4/8 | filler | - | rails, nwell, VDDL track |
+| lsc_cfglatch | configuration latch: WL ? Q = BL, QN = BLB : hold | VDDH state, VDDL WL/BL/BLB | cross-coupled inverters, lvt NMOS pass gates; WL on met1 across the cell |
 
 Each folder `cells/<cell>/` holds `cell.toml` (kind, supply, pins, route), the hand-written CDL
 (`<cell>.cdl`, sky130 X-card devices: used by netgen) and the Verilog model with a specify block.
@@ -87,7 +88,9 @@ Per cell, each a pytest test and a column of the summary:
   between two taps, flattened, with the bodies on the rails (the tap's purpose).
 - `sim_tt`, `sim_ss`: Magic extraction with parasitic capacitance, ngspice at the corner. Logic cells:
   every input combination (and back) from the Verilog model's truth table (Icarus Verilog runs the
-  model), 5 fF load; outputs within 5 % of their rail (VDDL cells: of VDDL). Tie cells: DC, 1 MOhm load to
+  model), 5 fF load; outputs within 5 % of their rail (VDDL cells: of VDDL). Sequential cells give
+  their own step sequence in cell.toml (the latch: write 1, hold while the bit lines flip, write 0,
+  hold, ...), and the Verilog model run on the same steps gives the expected outputs. Tie cells: DC, 1 MOhm load to
   the other rail, output within 5 % of its rail. Tap and fill: DC, every supply draws under 1 nA.
 
 Damaged copies (tests/test_damaged.py) must be caught: a li1 spacing cut below li.3 (both decks), the only
