@@ -9,8 +9,8 @@ SRC    := $(wildcard src/latchshift/*.py) tech/template.toml
 GDS    := $(CELLS:%=build/gds/%.gds)
 
 .SECONDEXPANSION:
-.PHONY: all venv gds lef lef-check block lclayout test summary clean
-all: gds
+.PHONY: all venv gds char liberty lef lef-check block lclayout test summary clean
+all: gds char
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml
@@ -24,6 +24,14 @@ build/gds/%.gds: cells/%/cell.toml $$(wildcard cells/$$*/*.cdl) $(SRC) | $(STAMP
 	@$(PY) -m latchshift gds $* $@
 
 gds: $(GDS)
+
+# characterisation into build/char_cache (make test reuses it); `make liberty` rewrites the committed
+# lib/*.lib and cells/*/*_datasheet.md, which make test compares with a fresh regeneration
+char: $(STAMP)
+	$(PY) -m latchshift.characterise
+liberty: $(STAMP)
+	$(PY) -m latchshift.views liberty
+	$(PY) -m latchshift.views datasheets
 
 # LEF views (committed; make test checks them against the layout), the routed OpenROAD block
 lef: $(STAMP)

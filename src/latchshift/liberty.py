@@ -1,0 +1,308 @@
+"""Liberty files from our own characterisation (latchshift.characterise), and reading them back.
+
+One file per corner, named in the kit's manner with both supplies:
+latchshift__<model>_<temp>C_<VDDH>_<VDDL>.lib, voltages truncated to two decimals (1.125 V -> 1v12).
+"""
+from __future__ import annotations
+
+import os
+from decimal import ROUND_DOWN, Decimal
+from pathlib import Path
+
+import numpy as np
+
+from . import cells, layout
+from .characterise import LOGIC, characterise_all, corner, row_cells, settings
+from .config import ROOT, LatchshiftError, template
+
+LIB_DIR = ROOT / "lib"
+SUPPLIES = ("VDDH", "VDDL", "VSS", "VPB", "VNB")
+DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWERS = ("rise_power", "fall_power")
+
+
+def _v(v: float) -> str:
+    d = Decimal(str(v)).quantize(Decimal("0.01"), rounding=ROUND_DOWN)
+    return f"{d:.2f}".replace(".", "v")
+
+
+def corner_tag(corner_name: str) -> str:
+    c = corner(corner_name)
+    temp = c["temp"]
+    t = f"n{-temp:02d}" if temp < 0 else f"{temp:03d}"
+    return f"{c['model']}_{t}C_{_v(c['vddh'])}_{_v(c['vddl'])}"
+
+
+def lib_name(corner_name: str) -> str:
+    return f"{template()['library']['name']}__{corner_tag(corner_name)}"
+
+
+def lib_path(corner_name: str, folder: Path = LIB_DIR) -> Path:
+    return Path(folder) / f"{lib_name(corner_name)}.lib"
+
+
+def num(v: float) -> str:
+    """v rounded to the template's significant digits, never in exponent form (deterministic text)."""
+    digits = settings()["digits"]
+    if v == 0:
+        return "0"
+    d = Decimal(f"{v:.{digits - 1}e}")
+    s = format(d, "f")
+    if "." in s:
+        s = s.rstrip("0").rstrip(".")
+    return "0" if s in ("-0", "") else s
+
+
+def _row(vals) -> str:
+    return ", ".join(num(v) for v in vals)
+
+
+def area(cell: cells.Cell) -> float:
+    return layout.canvas(cell).width * template()["row"]["height"]
+
+
+def function(cell: cells.Cell) -> str:
+    f = cell.params.get("function", "")
+    if "=" not in f:
+        raise LatchshiftError(f"{cell.folder / 'cell.toml'}: function '{f}' is not 'OUT = expression'")
+    return f.split("=", 1)[1].strip()
+
+
+def _pg_pins(cell: cells.Cell, out: list[str], ind: str):
+    bias = {"VDDH": "VPB", "VDDL": "VPB", "VSS": "VNB"}
+    for p in SUPPLIES:
+        out.append(f'{ind}pg_pin ("{p}") {{')
+        if p in ("VDDH", "VDDL"):
+            out.append(f"{ind}  pg_type : primary_power;")
+        elif p == "VSS":
+            out.append(f"{ind}  pg_type : primary_ground;")
+        else:
+            out.append(f'{ind}  pg_type : {"nwell" if p == "VPB" else "pwell"};')
+            out.append(f"{ind}  physical_connection : device_layer;")
+        # the rail the cell's devices use gets its bias pin; the other power rail only crosses the cell
+        if p == "VSS" or (p == cell.supply and cell.kind not in ("tap", "fill")):
+            out.append(f'{ind}  related_bias_pin : "{bias[p]}";')
+        out.append(f'{ind}  voltage_name : "{p}";')
+        out.append(f"{ind}}}")
+
+
+def _table(out: list[str], ind: str, name: str, tmpl: str, slews, loads, values):
+    out.append(f'{ind}{name} ("{tmpl}") {{')
+    out.append(f'{ind}  index_1 ("{_row(slews)}");')
+    out.append(f'{ind}  index_2 ("{_row(loads)}");')
+    rows = [f'"{_row(r)}"' for r in values]
+    cont = ", \\"
+    for k, r in enumerate(rows):
+        head = f"{ind}  values (" if k == 0 else f"{ind}    "
+        out.append(head + r + (cont if k < len(rows) - 1 else ");"))
+    out.append(f"{ind}}}")
+
+
+def cell_text(cell: cells.Cell, r: dict) -> list[str]:
+    s = settings()
+    out = [f'  cell ("{cell.name}") {{', f"    area : {num(area(cell))};"]
+    if cell.kind in ("tap", "fill"):
+        out += ["    dont_touch : true;", "    dont_use : true;", "    is_physical_only : true;"]
+    leak = r["leakage"]
+    out.append(f"    cell_leakage_power : {num(sum(x['nw'] for x in leak) / len(leak))};")
+    if cell.inputs:
+        for x in leak:
+            out += ["    leakage_power () {", f'      when : "{x["when"]}";', f"      value : {num(x['nw'])};", "    }"]
+    _pg_pins(cell, out, "    ")
+    rail = cell.supply
+    pd = f'power_down_function : "(!{rail} + VSS)";'
+    if cell.kind in LOGIC:
+        slews, loads = r["slews"], r["loads"]
+        tmpl = f"lsc_{len(slews)}x{len(loads)}"
+        cap = r["pin_cap"]
+        out += [f'    pin ("{r["pin"]}") {{', "      direction : input;",
+                f"      capacitance : {num((cap['rise'] + cap['fall']) / 2)};",
+                f"      rise_capacitance : {num(cap['rise'])};", f"      fall_capacitance : {num(cap['fall'])};",
+                f"      max_transition : {num(slews[-1])};",
+                f'      related_power_pin : "{rail}";', '      related_ground_pin : "VSS";', "    }"]
+        out += [f'    pin ("{r["out"]}") {{', "      direction : output;", f'      function : "{function(cell)}";',
+                f"      max_capacitance : {num(loads[-1])};", f"      {pd}",
+                f'      related_power_pin : "{rail}";', '      related_ground_pin : "VSS";',
+                "      timing () {", f'        related_pin : "{r["pin"]}";',
+                f"        timing_sense : {r['sense']};", "        timing_type : combinational;"]
+        for k in DELAYS:
+            _table(out, "        ", k, f"delay_{tmpl}", slews, loads, r["tables"][k])
+        out += ["      }", "      internal_power () {", f'        related_pin : "{r["pin"]}";',
+                f'        related_pg_pin : "{rail}";']
+        for k in POWERS:
+            _table(out, "        ", k, f"energy_{tmpl}", slews, loads, r["tables"][k])
+        out += ["      }", "    }"]
+    elif cell.kind in ("tiehi", "tielo"):
+        for o in cell.outputs:
+            out += [f'    pin ("{o}") {{', "      direction : output;", f'      function : "{function(cell)}";',
+                    f"      {pd}", f'      related_power_pin : "{rail}";', '      related_ground_pin : "VSS";',
+                    "    }"]
+    out.append("  }")
+    return out
+
+
+def library_text(corner_name: str, results: dict) -> str:
+    s = settings()
+    c = corner(corner_name)
+    name = lib_name(corner_name)
+    cond = corner_tag(corner_name)
+    lo, hi, dp = s["slew_lower_pct"], s["slew_upper_pct"], s["delay_pct"]
+    n1, n2 = len(s["slew_index"]), len(s["load_index"])
+    out = [
+        f"/* {name}: latchshift row cells at corner {corner_name} ({c['model']} models, {c['temp']} C,",
+        f"   VDDH {c['vddh']} V, VDDL {c['vddl']} V). Generated by `python -m latchshift.views liberty` from",
+        "   ngspice on the Magic-extracted cells with parasitic capacitance; do not edit.",
+        "   Input ramps are linear. VDDL cells: input and output swing 0..VDDL; VDDH cells: 0..VDDH.",
+        "   Internal energy of an output transition: energy drawn from VDDH and VDDL in that half period",
+        "   minus 1/2 C_load V_out^2. Leakage: sum over the supplies of V * I at DC, per input state.",
+        "   Every nwell (VPB) is biased at VDDH, every substrate (VNB) at VSS. */",
+        f'library ("{name}") {{',
+        '  technology ("cmos");',
+        '  delay_model : "table_lookup";',
+        '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
+        '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1nW";',
+        '  capacitive_load_unit (1, "pf");',
+        f"  nom_process : 1;", f"  nom_temperature : {num(c['temp'])};", f"  nom_voltage : {num(c['vddh'])};",
+        f'  operating_conditions ("{cond}") {{', "    process : 1;", f"    temperature : {num(c['temp'])};",
+        f"    voltage : {num(c['vddh'])};", "    tree_type : balanced_tree;", "  }",
+        f'  default_operating_conditions : "{cond}";',
+        f'  voltage_map ("VDDH", {num(c["vddh"])});', f'  voltage_map ("VDDL", {num(c["vddl"])});',
+        '  voltage_map ("VSS", 0);', f'  voltage_map ("VPB", {num(c["vddh"])});', '  voltage_map ("VNB", 0);',
+        f"  input_threshold_pct_rise : {dp};", f"  input_threshold_pct_fall : {dp};",
+        f"  output_threshold_pct_rise : {dp};", f"  output_threshold_pct_fall : {dp};",
+        f"  slew_lower_threshold_pct_rise : {lo};", f"  slew_lower_threshold_pct_fall : {lo};",
+        f"  slew_upper_threshold_pct_rise : {hi};", f"  slew_upper_threshold_pct_fall : {hi};",
+        "  slew_derate_from_library : 1;",
+        "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;", "  default_inout_pin_cap : 0;",
+        "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
+        f"  default_max_transition : {num(s['slew_index'][-1])};",
+        f'  lu_table_template ("delay_lsc_{n1}x{n2}") {{', "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{", ".join(str(k + 1) for k in range(n1))}");',
+        f'    index_2 ("{", ".join(str(k + 1) for k in range(n2))}");', "  }",
+        f'  power_lut_template ("energy_lsc_{n1}x{n2}") {{', "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{", ".join(str(k + 1) for k in range(n1))}");',
+        f'    index_2 ("{", ".join(str(k + 1) for k in range(n2))}");', "  }",
+    ]
+    for n in sorted(results):
+        out += cell_text(cells.get(n), results[n])
+    out.append("}")
+    return "\n".join(out) + "\n"
+
+
+def generate(folder: Path = LIB_DIR, corner_names: list[str] | None = None, jobs: int | None = None) -> list[Path]:
+    """Characterise (or take from the cache) every cell at every corner, then write one Liberty per corner.
+    Nothing is written unless every cell of every corner succeeded."""
+    corner_names = corner_names or list(template()["corners"])
+    names = row_cells()
+    skipped = sorted(set(cells.names()) - set(names))
+    if skipped:
+        print(f"[liberty] not characterised (no method for their kind): {', '.join(skipped)}", flush=True)
+    res = characterise_all(corner_names, names, jobs)
+    texts = {c: library_text(c, {n: res[(n, c)] for n in names}) for c in corner_names}
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for c, text in texts.items():
+        p = lib_path(c, folder)
+        tmp = p.with_suffix(f".tmp{os.getpid()}")
+        tmp.write_text(text)
+        os.replace(tmp, p)
+        print(f"[liberty {c}] {p}", flush=True)
+        paths.append(p)
+    return paths
+
+
+# ---------------------------------------------------------------- reading back
+
+def parse(path: Path):
+    from liberty.parser import parse_liberty
+    path = Path(path)
+    if not path.is_file():
+        raise LatchshiftError(f"{path}: Liberty file not found")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as e:   # the parser raises its own types; one line naming the file
+        raise LatchshiftError(f"{path}: Liberty does not parse: {str(e).splitlines()[0] if str(e) else type(e).__name__}")
+
+
+def cell_group(lib, name: str):
+    for g in lib.get_groups("cell"):
+        if g.args and str(g.args[0]).strip('"') == name:
+            return g
+    raise LatchshiftError(f"Liberty: no cell {name}")
+
+
+def pin_group(cell, name: str):
+    for g in cell.get_groups("pin"):
+        if g.args and str(g.args[0]).strip('"') == name:
+            return g
+    raise LatchshiftError(f"Liberty: cell has no pin {name}")
+
+
+def table(group, name: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    g = group.get_group(name)
+    if g is None:
+        raise LatchshiftError(f"Liberty: no table {name}")
+    i1 = g.get_array("index_1").ravel()
+    i2 = g.get_array("index_2").ravel()
+    v = g.get_array("values")
+    if v.shape != (len(i1), len(i2)):
+        raise LatchshiftError(f"Liberty: table {name} has shape {v.shape}, index {len(i1)}x{len(i2)}")
+    return i1, i2, v
+
+
+def bilinear(i1, i2, v, x: float, y: float) -> float:
+    """Bilinear interpolation inside the table (extrapolation from the edge cells outside it)."""
+    a = int(np.clip(np.searchsorted(i1, x) - 1, 0, len(i1) - 2))
+    b = int(np.clip(np.searchsorted(i2, y) - 1, 0, len(i2) - 2))
+    fx = (x - i1[a]) / (i1[a + 1] - i1[a])
+    fy = (y - i2[b]) / (i2[b + 1] - i2[b])
+    return float((1 - fx) * (1 - fy) * v[a, b] + fx * (1 - fy) * v[a + 1, b]
+                 + (1 - fx) * fy * v[a, b + 1] + fx * fy * v[a + 1, b + 1])
+
+
+def arc_tables(lib, cell_name: str) -> dict:
+    """The single timing arc of a logic cell: its delay/transition and energy tables by name."""
+    cell = cells.get(cell_name)
+    out_pin = pin_group(cell_group(lib, cell_name), cell.outputs[0])
+    timing = out_pin.get_group("timing")
+    power = out_pin.get_group("internal_power")
+    if timing is None or power is None:
+        raise LatchshiftError(f"Liberty: {cell_name} pin {cell.outputs[0]} lacks timing or internal_power")
+    t = {k: table(timing, k) for k in DELAYS}
+    t.update({k: table(power, k) for k in POWERS})
+    return t
+
+
+def off_grid_point(cell_name: str) -> tuple[float, float]:
+    s = settings()
+    slews, loads = s["slew_index"], s["load_index"]
+    f = s["resim_fraction"]
+    from .characterise import fingers
+    k = fingers(cells.get(cell_name))
+    sl = slews[3] + f * (slews[4] - slews[3])
+    ld = (loads[3] + f * (loads[4] - loads[3])) * k
+    return round(sl, 9), round(ld, 9)
+
+
+def resim_check(lib_path_: Path, cell_name: str, corner_name: str, step: str = "") -> list[tuple[str, float, float, bool]]:
+    """Re-simulate the cell's arc off the grid; compare with the Liberty's bilinear interpolation.
+    Returns (quantity, table value, simulated value, within tolerance) per delay/transition table."""
+    from .characterise import resimulate
+    lib = parse(lib_path_)
+    tabs = arc_tables(lib, cell_name)
+    sl, ld = off_grid_point(cell_name)
+    for k in DELAYS:
+        i1, i2, _ = tabs[k]
+        if any(abs(i1 - sl) < 1e-12) or any(abs(i2 - ld) < 1e-12):
+            raise LatchshiftError(f"{cell_name}: re-simulation point ({sl}, {ld}) lies on the grid of {k}")
+    sim = resimulate(cell_name, corner_name, sl, ld, step)
+    tol = settings()["resim_tolerance"]
+    out = []
+    for k in DELAYS:
+        want = bilinear(*tabs[k], sl, ld)
+        got = sim[k]
+        out.append((k, want, got, abs(got - want) <= tol * abs(got)))
+    return out

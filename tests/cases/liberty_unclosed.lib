@@ -1,0 +1,3 @@
+library ("garbage") {
+  cell ("a") {
+    area : ;
