@@ -10,8 +10,9 @@ make          # creates .venv, installs the Python packages, builds every cell's
 make test     # every check of every cell, the damaged copies and the bad-input cases, then a summary
 ```
 
-Needs on PATH: python3 (3.11+), magic, netgen, ngspice, klayout, iverilog/vvp; `PDK_ROOT` pointing at
-the folder holding `sky130A`. `make test` runs the checks in parallel (`JOBS=N` to change; default
+Needs on PATH: python3 (3.11+), magic, netgen, ngspice, klayout, iverilog/vvp, openroad, sta;
+`PDK_ROOT` pointing at the folder holding `sky130A`; `FLOW_HOME` pointing at OpenROAD-flow-scripts' `flow`
+folder (the block reads the kit's sky130hs technology LEF from its platform at run time). `make test` runs the checks in parallel (`JOBS=N` to change; default
 `nproc`). `.ci/run` runs exactly these two commands.
 
 ## The row template
@@ -68,11 +69,17 @@ All row cells are currently drawn by the gdstk generator `src/latchshift/layout.
   one ground net, drops body pins (their PMOS source is VDDL, body VDDH) and draws lvt devices as plain
   nfets (no lvtn layer).
 - `lsc_tap` and `lsc_fill_*` have no transistors, which is lclayout's only input.
-- `lsc_inv_*`, `lsc_buf_*`, `lsc_tiehi`, `lsc_tielo` are single-supply and within lclayout's reach; the
-  lclayout route (tech file generated from the template, placement committed) is not built yet, so these
-  too come from the gdstk generator today. Every cell's lclayout input netlist can be written from its
-  CDL (`latchshift.cdl.lclayout_netlist`: nmos/pmos model names, as lclayout decides channel type by the
-  model name's first letter).
+- `lsc_cfglatch` has lvt pass gates beside regular NMOS (lclayout draws no lvtn) and a met1 word line.
+- `lsc_inv_*`, `lsc_buf_*`, `lsc_tiehi`, `lsc_tielo` are single-supply and within lclayout's reach. The
+  lclayout route exists beside the gdstk one: `src/latchshift/lclayout_tech.py` generates lclayout's tech
+  file from the template, `src/latchshift/lclayout_route.py` runs lclayout on the cell's CDL (nmos/pmos
+  model names, as lclayout decides channel type by the model name's first letter), post-processes the
+  result on the template (implants, npc, rails, VDDL track, body pins, pin purposes) and stores it as a
+  committed source, `cells/<cell>/<cell>.lclayout.json`, because lclayout's output differs run to run.
+  `lsc_inv_1/2/4`, `lsc_tiehi` and `lsc_tielo` are DRC (both decks, both contexts) and LVS clean from
+  that source (`tests/test_lclayout.py`, `reports/lclayout.md`); the buffers never routed in lclayout's
+  router. The production layouts of these cells are still the gdstk ones (same widths); the lclayout
+  results are checked on every `make test` so that the switch can be made per cell.
 
 ## Checks (`make test`)
 
@@ -98,5 +105,37 @@ contact of an input removed, the inner node of a buffer cut, a buffer's input an
 CDL, a device missing from the CDL (all LVS), an inverter's pull-up cut (simulation). Bad input
 (tests/test_bad_input.py): malformed CDL files in tests/cases/, an unknown cell or check, no PDK_ROOT, a
 missing tool: one line naming the cause, nothing left in build/.
+
+Library-wide: no cell equals a kit cell (KLayout XOR of diff, poly, li1, met1 against every
+sky130_fd_sc_hd and sky130_fd_sc_hs cell at both abutting alignments; hdll has no GDS on this machine;
+`reports/originality.md`), and a copied kit cell is caught.
+
+## Views
+
+- LEF: `cells/<cell>/<cell>.lef` and `lef/latchshift.lef` (all macros), `lef/latchshift_site.lef` (our
+  SITE), written by `python -m latchshift.lef` from the layout and the template; `make test` checks they
+  equal a regeneration and that every PORT lies on its drawn shape (a moved pin is caught).
+- Liberty: `lib/latchshift__tt_025C_1v80_1v25.lib` and `lib/latchshift__ss_100C_1v62_1v12.lib` from our
+  own ngspice runs on the extracted cells (7 x 7 NLDM delay/transition, internal power, pin capacitance,
+  leakage per state; slews 20-80 %, delays at 50 % of each pin's own supply). `make liberty` rewrites
+  them; `make test` checks they equal a regeneration, reads them with liberty-parser and OpenSTA, and
+  re-simulates one arc per cell off the grid (within 10 %; a halved delay is caught). The config latch
+  is not characterised yet.
+- Verilog: `cells/<cell>/<cell>.v`, power pins under `USE_POWER_PINS`, specify blocks.
+- Datasheets: `cells/<cell>/<cell>_datasheet.md` (layout pictures rendered into build/).
+
+## Routed block
+
+`flow/`: a block of 33 logic and tie cells placed on our site and tracks, taps at the template pitch,
+filled, VDDH/VSS followpins, the VDDL met2 track of every row joined to met4 VDDL straps, routed by
+OpenROAD; the merged GDS passes Magic DRC and the KLayout deck with zero errors and netgen LVS against
+the block netlist built from the cells' CDL (`make block`, `reports/block.md`, `tests/test_block.py`).
+pdngen puts followpins only on row edges, so `flow/pdn.tcl` first declares each row's met2 VDDL track
+as a VDDL rail over the cells' abutting track; pdngen then connects its met4 straps down to it.
+
+## Reports
+
+`reports/`: `nwell_bias.md` (nwell at VDDH against VDDL), `compare_kit.md` (our inverters and buffers
+beside sky130_fd_sc_hd in one bench), `originality.md`, `block.md`, `lclayout.md`.
 
 Build outputs (GDS, extraction, decks, logs) go to `build/`, which is not committed.
