@@ -8,7 +8,7 @@ from pathlib import Path
 from .config import CELLS, LatchshiftError, template
 from . import cdl
 
-KINDS = ("inv", "buf", "tiehi", "tielo", "tap", "fill", "cfglatch")
+KINDS = ("inv", "buf", "tiehi", "tielo", "tap", "fill", "cfglatch", "custom")
 
 
 @dataclass
@@ -63,6 +63,8 @@ def get(name: str) -> Cell:
     with open(spec, "rb") as f:
         params = tomllib.load(f)
     kind = params.get("kind")
+    if kind == "custom" and "generator" not in params:
+        raise LatchshiftError(f"{spec}: kind 'custom' needs generator = \"module:function\"")
     if kind not in KINDS:
         raise LatchshiftError(f"{spec}: kind '{kind}' is not one of {KINDS}")
     supply = params.get("supply", "VDDH")

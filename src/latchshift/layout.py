@@ -377,6 +377,16 @@ class Builder:
 
     def build(self) -> Canvas:
         kind = self.cell.kind
+        gen = self.cell.params.get("generator")
+        if gen:   # "module:function" in latchshift, called with this Builder (cells drawn outside this file)
+            import importlib
+            mod, _, fn = gen.partition(":")
+            try:
+                func = getattr(importlib.import_module(f"latchshift.{mod}"), fn)
+            except (ImportError, AttributeError):
+                raise LatchshiftError(f"{self.cell.folder / 'cell.toml'}: generator '{gen}' not found")
+            func(self)
+            return self.cv
         if kind == "inv":
             self.inverter()
         elif kind == "buf":
