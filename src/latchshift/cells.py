@@ -8,7 +8,7 @@ from pathlib import Path
 from .config import CELLS, LatchshiftError, template
 from . import cdl
 
-KINDS = ("inv", "buf", "tiehi", "tielo", "tap", "fill", "cfglatch", "custom")
+KINDS = ("inv", "buf", "tiehi", "tielo", "tap", "fill", "cfglatch", "nand2", "nor2", "custom")
 
 
 @dataclass

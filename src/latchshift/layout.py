@@ -155,16 +155,18 @@ class Builder:
         return strap
 
     def diffusion(self, cols: list[float], gates: list[float], p_cols: list[float] | None = None,
-                  n_gates: dict | None = None):
+                  n_gates: dict | None = None, bare: set | None = None):
         """One diffusion island per side spanning its columns (p_cols: the PMOS island's, if it is
-        shorter), the gates over both islands, and n_gates {x: top y} over the NMOS island only."""
+        shorter), the gates over both islands, and n_gates {x: top y} over the NMOS island only.
+        Columns in bare {(x, side)} get no contact (a series node inside the diffusion)."""
         cv, r = self.cv, self.r
         ext = self.con_to_diff_edge
         for side, (y0, y1) in self.rows().items():
             sc = cols if side == "n" or p_cols is None else p_cols
             cv.rect("diff", sc[0] - ext, y0, sc[-1] + ext, y1)
             for x in sc:
-                self.contacts(x, side)
+                if (x, side) not in (bare or set()):
+                    self.contacts(x, side)
         gl = self.dv["gate_length"] / 2
         n_bot, p_top = self.rows()["n"][0], self.rows()["p"][1]
         for g in gates:
@@ -175,10 +177,18 @@ class Builder:
 
     def supply_col(self, x: float):
         """Source column: NMOS to the VSS rail, PMOS to VDDH rail or to the VDDL met2 track."""
+        self.ground(x)
+        self.power(x)
+
+    def ground(self, x: float):
+        """NMOS source contacts at x to the VSS rail."""
+        hc = self.half_con
+        self.cv.rect("li1", x - hc, 0, x + hc, self.straps[(x, "n")][1])
+
+    def power(self, x: float):
+        """PMOS source contacts at x to the VDDH rail, or (VDDL cells) to the VDDL met2 track."""
         cv, H = self.cv, self.H
         hc = self.half_con
-        ns = self.straps[(x, "n")]
-        cv.rect("li1", x - hc, 0, x + hc, ns[1])
         ps = self.straps[(x, "p")]
         if not self.vddl:
             cv.rect("li1", x - hc, ps[0], x + hc, H)
@@ -272,6 +282,41 @@ class Builder:
         for x in drains:
             self.drain_col(x, y)
         self.bar(y, drains, (dv["pc_low"] + dv["pc_high"]) / 2)
+        self.npc_band()
+
+    def gate2(self, series: str):
+        """Two-input NAND (series = "n") or NOR (series = "p"), one finger per input.
+
+        Columns c0 | gA | c1 | gB | c2, gB offset by stage_gap so that B's poly contact fits right of gA.
+        The series side has no contact at c1 and its supply at c0; the parallel side has its supply at c1
+        and the output at c0 and c2, joined by a li1 bar on the poly-contact row nearer the parallel
+        side. A (at c0) and B (right of gA) are contacted on the other poly-contact row.
+        """
+        dv, r = self.dv, self.r
+        gp, gl, hc = dv["gate_pitch"], dv["gate_length"] / 2, self.half_con
+        c0 = dv["first_contact_x"]
+        ga, c1 = snap(c0 + gp / 2), snap(c0 + gp)
+        gb = snap(c1 + gp / 2 + dv["stage_gap"])
+        c2 = snap(gb + gp / 2)
+        a, b = self.cell.inputs
+        y = self.cell.outputs[0]
+        par = "p" if series == "n" else "n"
+        right = self.diffusion([c0, c1, c2], [ga, gb], bare={(c1, series)})
+        self.set_width(right)
+        self.frame()
+        px = hc + r["licon_poly_enc"]
+        xl = snap(ga + gl + r["poly_space"] + px + 0.02)
+        pin_row, bar_row = (dv["pc_low"], dv["pc_high"]) if series == "n" else (dv["pc_high"], dv["pc_low"])
+        (self.ground if series == "n" else self.power)(c0)
+        (self.power if series == "n" else self.ground)(c1)
+        self.drain_col(c2, y)
+        hl = r["li_width"] / 2
+        self.cv.pin(y, "li1", c0 - hc, bar_row - hl, c2 + hc, bar_row + hl)
+        s0 = self.straps[(c0, par)]
+        self.cv.pin(y, "li1", c0 - hc, min(s0[0], bar_row - hl), c0 + hc, max(s0[1], bar_row + hl))
+        for net, x, g in ((a, c0, ga), (b, xl, gb)):
+            pad = self.poly_contact(x, pin_row, g)
+            self.cv.pin(net, "li1", *pad)
         self.npc_band()
 
     def tie(self, high: bool):
@@ -393,6 +438,8 @@ class Builder:
             self.buffer()
         elif kind in ("tiehi", "tielo"):
             self.tie(kind == "tiehi")
+        elif kind in ("nand2", "nor2"):
+            self.gate2("n" if kind == "nand2" else "p")
         elif kind == "cfglatch":
             self.cfglatch()
         elif kind == "tap":

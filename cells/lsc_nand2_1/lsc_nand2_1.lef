@@ -1,0 +1,91 @@
+# lsc_nand2_1: written by latchshift.lef from tech/template.toml and the cell layouts; do not edit
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO lsc_nand2_1
+  CLASS CORE ;
+  FOREIGN lsc_nand2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.920 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE lsc_core3v33 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.395 1.040 0.565 1.370 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.075 1.040 1.245 1.370 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.395 1.690 0.565 2.915 ;
+        RECT 0.395 1.690 1.585 1.860 ;
+        RECT 1.415 0.410 1.585 2.915 ;
+    END
+  END Y
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 1.920 3.570 ;
+    END
+  END VDDH
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 2.570 1.920 2.870 ;
+    END
+  END VDDL
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.920 0.240 ;
+    END
+  END VSS
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.550 2.110 3.520 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.910 0.725 1.010 0.825 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 1.920 0.085 ;
+      RECT 0.000 3.245 1.920 3.415 ;
+      RECT 0.395 0.000 0.565 0.740 ;
+      RECT 0.875 2.245 1.045 3.330 ;
+  END
+END lsc_nand2_1
+
+END LIBRARY

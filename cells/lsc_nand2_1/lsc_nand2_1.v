@@ -1,0 +1,19 @@
+`timescale 1ns / 1ps
+`celldefine
+module lsc_nand2_1 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VDDH, VDDL, VSS, VPB, VNB
+`endif
+);
+  output Y;
+  input A, B;
+`ifdef USE_POWER_PINS
+  inout VDDH, VDDL, VSS, VPB, VNB;
+`endif
+  nand (Y, A, B);
+  specify
+    (A => Y) = (0.0, 0.0);
+    (B => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine

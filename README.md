@@ -53,6 +53,8 @@ to VDDH, P+ tap to VSS); the PMOS of VDDL cells have their source on VDDL and th
 | lsc_buf_1/2/4 | Y = A | VDDH | one-finger first stage, 1/2/4-finger output |
 | lsc_invl_1/2/4 | Y = !A | VDDL (lvt NMOS, PMOS source on VDDL) | as lsc_inv |
 | lsc_bufl_1/2/4 | Y = A | VDDL | as lsc_buf |
+| lsc_nand2_1, lsc_nor2_1 | Y = !(A & B), Y = !(A \| B) | VDDH | one finger per input |
+| lsc_nand2l_1, lsc_nor2l_1 | as above | VDDL | as above |
 | lsc_tiehi, lsc_tielo | HI = 1, LO = 0 | VDDH | diode-connected device holds the driver's gate |
 | lsc_tap | nwell to VDDH, substrate to VSS | VDDH | 2 sites; every 28 sites (13.44 um) meets LU.2/LU.3 (15 um) |
 | lsc_fill_1/2/4/8 | filler | - | rails, nwell, VDDL track |
