@@ -49,7 +49,7 @@ lclayout: $(STAMP)
 test: all
 	@rm -rf build/results
 	@start=$$(date +%s); \
-	$(PY) -m pytest -n $(JOBS) -p no:cacheprovider -v --no-header tests; rc=$$?; \
+	$(PY) -m pytest -n $(JOBS) --dist loadgroup -p no:cacheprovider -v --no-header tests; rc=$$?; \
 	$(PY) -m latchshift summary; \
 	echo "make test: $$(( $$(date +%s) - start )) s"; exit $$rc
 

@@ -15,7 +15,7 @@ MACRO lsc_buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.745 1.610 0.915 2.075 ;
+        RECT 0.745 1.610 0.915 2.040 ;
     END
   END A
   PIN Y
@@ -23,7 +23,7 @@ MACRO lsc_buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.415 0.410 1.585 2.915 ;
+        RECT 1.415 0.445 1.585 2.880 ;
     END
   END Y
   PIN VDDH
@@ -73,10 +73,10 @@ MACRO lsc_buf_1
     LAYER li1 ;
       RECT 0.000 -0.085 1.920 0.085 ;
       RECT 0.000 3.245 1.920 3.415 ;
-      RECT 0.395 0.410 0.565 2.915 ;
+      RECT 0.395 0.445 0.565 2.880 ;
       RECT 0.395 1.040 1.245 1.370 ;
-      RECT 0.875 0.000 1.045 0.740 ;
-      RECT 0.875 2.245 1.045 3.330 ;
+      RECT 0.875 0.000 1.045 0.775 ;
+      RECT 0.875 2.210 1.045 3.330 ;
   END
 END lsc_buf_1
 
@@ -92,7 +92,7 @@ MACRO lsc_buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.745 1.610 0.915 2.075 ;
+        RECT 0.745 1.610 0.915 2.040 ;
     END
   END A
   PIN Y
@@ -100,7 +100,7 @@ MACRO lsc_buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.415 0.410 1.585 2.915 ;
+        RECT 1.415 0.445 1.585 2.880 ;
     END
   END Y
   PIN VDDH
@@ -150,12 +150,12 @@ MACRO lsc_buf_2
     LAYER li1 ;
       RECT 0.000 -0.085 2.400 0.085 ;
       RECT 0.000 3.245 2.400 3.415 ;
-      RECT 0.395 0.410 0.565 2.915 ;
+      RECT 0.395 0.445 0.565 2.880 ;
       RECT 0.395 1.040 1.245 1.370 ;
-      RECT 0.875 0.000 1.045 0.740 ;
-      RECT 0.875 2.245 1.045 3.330 ;
-      RECT 1.895 0.000 2.065 0.740 ;
-      RECT 1.895 2.245 2.065 3.330 ;
+      RECT 0.875 0.000 1.045 0.775 ;
+      RECT 0.875 2.210 1.045 3.330 ;
+      RECT 1.895 0.000 2.065 0.775 ;
+      RECT 1.895 2.210 2.065 3.330 ;
   END
 END lsc_buf_2
 
@@ -171,7 +171,7 @@ MACRO lsc_buf_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.745 1.610 0.915 2.075 ;
+        RECT 0.745 1.610 0.915 2.040 ;
     END
   END A
   PIN Y
@@ -179,9 +179,9 @@ MACRO lsc_buf_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.415 0.410 1.585 2.915 ;
+        RECT 1.415 0.445 1.585 2.880 ;
         RECT 1.415 1.405 2.545 1.575 ;
-        RECT 2.375 0.410 2.545 2.915 ;
+        RECT 2.375 0.445 2.545 2.880 ;
     END
   END Y
   PIN VDDH
@@ -231,14 +231,14 @@ MACRO lsc_buf_4
     LAYER li1 ;
       RECT 0.000 -0.085 3.360 0.085 ;
       RECT 0.000 3.245 3.360 3.415 ;
-      RECT 0.395 0.410 0.565 2.915 ;
+      RECT 0.395 0.445 0.565 2.880 ;
       RECT 0.395 1.040 1.245 1.370 ;
-      RECT 0.875 0.000 1.045 0.740 ;
-      RECT 0.875 2.245 1.045 3.330 ;
-      RECT 1.895 0.000 2.065 0.740 ;
-      RECT 1.895 2.245 2.065 3.330 ;
-      RECT 2.855 0.000 3.025 0.740 ;
-      RECT 2.855 2.245 3.025 3.330 ;
+      RECT 0.875 0.000 1.045 0.775 ;
+      RECT 0.875 2.210 1.045 3.330 ;
+      RECT 1.895 0.000 2.065 0.775 ;
+      RECT 1.895 2.210 2.065 3.330 ;
+      RECT 2.855 0.000 3.025 0.775 ;
+      RECT 2.855 2.210 3.025 3.330 ;
   END
 END lsc_buf_4
 
@@ -254,7 +254,7 @@ MACRO lsc_bufl_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.745 1.610 0.915 2.075 ;
+        RECT 0.745 1.610 0.915 2.040 ;
     END
   END A
   PIN Y
@@ -262,7 +262,7 @@ MACRO lsc_bufl_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.415 0.410 1.585 2.915 ;
+        RECT 1.415 0.445 1.585 2.880 ;
     END
   END Y
   PIN VDDH
@@ -312,10 +312,10 @@ MACRO lsc_bufl_1
     LAYER li1 ;
       RECT 0.000 -0.085 1.920 0.085 ;
       RECT 0.000 3.245 1.920 3.415 ;
-      RECT 0.395 0.410 0.565 2.915 ;
+      RECT 0.395 0.445 0.565 2.880 ;
       RECT 0.395 1.040 1.245 1.370 ;
-      RECT 0.875 0.000 1.045 0.740 ;
-      RECT 0.875 2.245 1.045 2.915 ;
+      RECT 0.875 0.000 1.045 0.775 ;
+      RECT 0.875 2.210 1.045 2.880 ;
     LAYER met1 ;
       RECT 0.830 2.550 1.090 2.890 ;
   END
@@ -333,7 +333,7 @@ MACRO lsc_bufl_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.745 1.610 0.915 2.075 ;
+        RECT 0.745 1.610 0.915 2.040 ;
     END
   END A
   PIN Y
@@ -341,7 +341,7 @@ MACRO lsc_bufl_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.415 0.410 1.585 2.915 ;
+        RECT 1.415 0.445 1.585 2.880 ;
     END
   END Y
   PIN VDDH
@@ -391,12 +391,12 @@ MACRO lsc_bufl_2
     LAYER li1 ;
       RECT 0.000 -0.085 2.400 0.085 ;
       RECT 0.000 3.245 2.400 3.415 ;
-      RECT 0.395 0.410 0.565 2.915 ;
+      RECT 0.395 0.445 0.565 2.880 ;
       RECT 0.395 1.040 1.245 1.370 ;
-      RECT 0.875 0.000 1.045 0.740 ;
-      RECT 0.875 2.245 1.045 2.915 ;
-      RECT 1.895 0.000 2.065 0.740 ;
-      RECT 1.895 2.245 2.065 2.915 ;
+      RECT 0.875 0.000 1.045 0.775 ;
+      RECT 0.875 2.210 1.045 2.880 ;
+      RECT 1.895 0.000 2.065 0.775 ;
+      RECT 1.895 2.210 2.065 2.880 ;
     LAYER met1 ;
       RECT 0.830 2.550 1.090 2.890 ;
       RECT 1.850 2.550 2.110 2.890 ;
@@ -415,7 +415,7 @@ MACRO lsc_bufl_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.745 1.610 0.915 2.075 ;
+        RECT 0.745 1.610 0.915 2.040 ;
     END
   END A
   PIN Y
@@ -423,9 +423,9 @@ MACRO lsc_bufl_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.415 0.410 1.585 2.915 ;
+        RECT 1.415 0.445 1.585 2.880 ;
         RECT 1.415 1.405 2.545 1.575 ;
-        RECT 2.375 0.410 2.545 2.915 ;
+        RECT 2.375 0.445 2.545 2.880 ;
     END
   END Y
   PIN VDDH
@@ -475,14 +475,14 @@ MACRO lsc_bufl_4
     LAYER li1 ;
       RECT 0.000 -0.085 3.360 0.085 ;
       RECT 0.000 3.245 3.360 3.415 ;
-      RECT 0.395 0.410 0.565 2.915 ;
+      RECT 0.395 0.445 0.565 2.880 ;
       RECT 0.395 1.040 1.245 1.370 ;
-      RECT 0.875 0.000 1.045 0.740 ;
-      RECT 0.875 2.245 1.045 2.915 ;
-      RECT 1.895 0.000 2.065 0.740 ;
-      RECT 1.895 2.245 2.065 2.915 ;
-      RECT 2.855 0.000 3.025 0.740 ;
-      RECT 2.855 2.245 3.025 2.915 ;
+      RECT 0.875 0.000 1.045 0.775 ;
+      RECT 0.875 2.210 1.045 2.880 ;
+      RECT 1.895 0.000 2.065 0.775 ;
+      RECT 1.895 2.210 2.065 2.880 ;
+      RECT 2.855 0.000 3.025 0.775 ;
+      RECT 2.855 2.210 3.025 2.880 ;
     LAYER met1 ;
       RECT 0.830 2.550 1.090 2.890 ;
       RECT 1.850 2.550 2.110 2.890 ;
@@ -502,7 +502,7 @@ MACRO lsc_cfglatch
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.000 1.090 3.360 1.320 ;
+        RECT 0.070 1.090 3.290 1.320 ;
     END
   END WL
   PIN BL
@@ -510,7 +510,7 @@ MACRO lsc_cfglatch
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 0.410 0.565 0.740 ;
+        RECT 0.395 0.445 0.565 0.775 ;
     END
   END BL
   PIN BLB
@@ -518,7 +518,7 @@ MACRO lsc_cfglatch
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.895 0.410 3.065 0.740 ;
+        RECT 2.895 0.445 3.065 0.775 ;
     END
   END BLB
   PIN Q
@@ -526,7 +526,7 @@ MACRO lsc_cfglatch
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.410 1.045 2.915 ;
+        RECT 0.875 0.445 1.045 2.880 ;
         RECT 0.875 1.040 1.815 1.370 ;
     END
   END Q
@@ -536,7 +536,7 @@ MACRO lsc_cfglatch
     PORT
       LAYER li1 ;
         RECT 1.645 1.610 2.585 1.940 ;
-        RECT 2.415 0.410 2.585 2.915 ;
+        RECT 2.415 0.445 2.585 2.880 ;
     END
   END QN
   PIN VDDH
@@ -587,8 +587,8 @@ MACRO lsc_cfglatch
       RECT 0.000 -0.085 3.360 0.085 ;
       RECT 0.000 3.245 3.360 3.415 ;
       RECT 0.395 1.040 0.565 1.370 ;
-      RECT 1.645 0.000 1.815 0.740 ;
-      RECT 1.645 2.245 1.815 3.330 ;
+      RECT 1.645 0.000 1.815 0.775 ;
+      RECT 1.645 2.210 1.815 3.330 ;
       RECT 2.895 1.040 3.065 1.370 ;
   END
 END lsc_cfglatch
@@ -833,7 +833,7 @@ MACRO lsc_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 1.040 0.565 2.075 ;
+        RECT 0.395 1.040 0.565 2.040 ;
     END
   END A
   PIN Y
@@ -841,7 +841,7 @@ MACRO lsc_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.410 1.045 2.915 ;
+        RECT 0.875 0.445 1.045 2.880 ;
     END
   END Y
   PIN VDDH
@@ -891,8 +891,8 @@ MACRO lsc_inv_1
     LAYER li1 ;
       RECT 0.000 -0.085 1.440 0.085 ;
       RECT 0.000 3.245 1.440 3.415 ;
-      RECT 0.395 0.000 0.565 0.740 ;
-      RECT 0.395 2.245 0.565 3.330 ;
+      RECT 0.395 0.000 0.565 0.775 ;
+      RECT 0.395 2.210 0.565 3.330 ;
   END
 END lsc_inv_1
 
@@ -908,7 +908,7 @@ MACRO lsc_inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 1.040 0.565 2.075 ;
+        RECT 0.395 1.040 0.565 2.040 ;
     END
   END A
   PIN Y
@@ -916,7 +916,7 @@ MACRO lsc_inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.410 1.045 2.915 ;
+        RECT 0.875 0.445 1.045 2.880 ;
     END
   END Y
   PIN VDDH
@@ -966,10 +966,10 @@ MACRO lsc_inv_2
     LAYER li1 ;
       RECT 0.000 -0.085 1.920 0.085 ;
       RECT 0.000 3.245 1.920 3.415 ;
-      RECT 0.395 0.000 0.565 0.740 ;
-      RECT 0.395 2.245 0.565 3.330 ;
-      RECT 1.355 0.000 1.525 0.740 ;
-      RECT 1.355 2.245 1.525 3.330 ;
+      RECT 0.395 0.000 0.565 0.775 ;
+      RECT 0.395 2.210 0.565 3.330 ;
+      RECT 1.355 0.000 1.525 0.775 ;
+      RECT 1.355 2.210 1.525 3.330 ;
   END
 END lsc_inv_2
 
@@ -985,7 +985,7 @@ MACRO lsc_inv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 1.040 0.565 2.075 ;
+        RECT 0.395 1.040 0.565 2.040 ;
     END
   END A
   PIN Y
@@ -993,9 +993,9 @@ MACRO lsc_inv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.410 1.045 2.915 ;
+        RECT 0.875 0.445 1.045 2.880 ;
         RECT 0.875 1.405 2.005 1.575 ;
-        RECT 1.835 0.410 2.005 2.915 ;
+        RECT 1.835 0.445 2.005 2.880 ;
     END
   END Y
   PIN VDDH
@@ -1045,12 +1045,12 @@ MACRO lsc_inv_4
     LAYER li1 ;
       RECT 0.000 -0.085 2.880 0.085 ;
       RECT 0.000 3.245 2.880 3.415 ;
-      RECT 0.395 0.000 0.565 0.740 ;
-      RECT 0.395 2.245 0.565 3.330 ;
-      RECT 1.355 0.000 1.525 0.740 ;
-      RECT 1.355 2.245 1.525 3.330 ;
-      RECT 2.315 0.000 2.485 0.740 ;
-      RECT 2.315 2.245 2.485 3.330 ;
+      RECT 0.395 0.000 0.565 0.775 ;
+      RECT 0.395 2.210 0.565 3.330 ;
+      RECT 1.355 0.000 1.525 0.775 ;
+      RECT 1.355 2.210 1.525 3.330 ;
+      RECT 2.315 0.000 2.485 0.775 ;
+      RECT 2.315 2.210 2.485 3.330 ;
   END
 END lsc_inv_4
 
@@ -1066,7 +1066,7 @@ MACRO lsc_invl_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 1.040 0.565 2.075 ;
+        RECT 0.395 1.040 0.565 2.040 ;
     END
   END A
   PIN Y
@@ -1074,7 +1074,7 @@ MACRO lsc_invl_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.410 1.045 2.915 ;
+        RECT 0.875 0.445 1.045 2.880 ;
     END
   END Y
   PIN VDDH
@@ -1124,8 +1124,8 @@ MACRO lsc_invl_1
     LAYER li1 ;
       RECT 0.000 -0.085 1.440 0.085 ;
       RECT 0.000 3.245 1.440 3.415 ;
-      RECT 0.395 0.000 0.565 0.740 ;
-      RECT 0.395 2.245 0.565 2.915 ;
+      RECT 0.395 0.000 0.565 0.775 ;
+      RECT 0.395 2.210 0.565 2.880 ;
     LAYER met1 ;
       RECT 0.350 2.550 0.610 2.890 ;
   END
@@ -1143,7 +1143,7 @@ MACRO lsc_invl_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 1.040 0.565 2.075 ;
+        RECT 0.395 1.040 0.565 2.040 ;
     END
   END A
   PIN Y
@@ -1151,7 +1151,7 @@ MACRO lsc_invl_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.410 1.045 2.915 ;
+        RECT 0.875 0.445 1.045 2.880 ;
     END
   END Y
   PIN VDDH
@@ -1201,10 +1201,10 @@ MACRO lsc_invl_2
     LAYER li1 ;
       RECT 0.000 -0.085 1.920 0.085 ;
       RECT 0.000 3.245 1.920 3.415 ;
-      RECT 0.395 0.000 0.565 0.740 ;
-      RECT 0.395 2.245 0.565 2.915 ;
-      RECT 1.355 0.000 1.525 0.740 ;
-      RECT 1.355 2.245 1.525 2.915 ;
+      RECT 0.395 0.000 0.565 0.775 ;
+      RECT 0.395 2.210 0.565 2.880 ;
+      RECT 1.355 0.000 1.525 0.775 ;
+      RECT 1.355 2.210 1.525 2.880 ;
     LAYER met1 ;
       RECT 0.350 2.550 0.610 2.890 ;
       RECT 1.310 2.550 1.570 2.890 ;
@@ -1223,7 +1223,7 @@ MACRO lsc_invl_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 1.040 0.565 2.075 ;
+        RECT 0.395 1.040 0.565 2.040 ;
     END
   END A
   PIN Y
@@ -1231,9 +1231,9 @@ MACRO lsc_invl_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.410 1.045 2.915 ;
+        RECT 0.875 0.445 1.045 2.880 ;
         RECT 0.875 1.405 2.005 1.575 ;
-        RECT 1.835 0.410 2.005 2.915 ;
+        RECT 1.835 0.445 2.005 2.880 ;
     END
   END Y
   PIN VDDH
@@ -1283,12 +1283,12 @@ MACRO lsc_invl_4
     LAYER li1 ;
       RECT 0.000 -0.085 2.880 0.085 ;
       RECT 0.000 3.245 2.880 3.415 ;
-      RECT 0.395 0.000 0.565 0.740 ;
-      RECT 0.395 2.245 0.565 2.915 ;
-      RECT 1.355 0.000 1.525 0.740 ;
-      RECT 1.355 2.245 1.525 2.915 ;
-      RECT 2.315 0.000 2.485 0.740 ;
-      RECT 2.315 2.245 2.485 2.915 ;
+      RECT 0.395 0.000 0.565 0.775 ;
+      RECT 0.395 2.210 0.565 2.880 ;
+      RECT 1.355 0.000 1.525 0.775 ;
+      RECT 1.355 2.210 1.525 2.880 ;
+      RECT 2.315 0.000 2.485 0.775 ;
+      RECT 2.315 2.210 2.485 2.880 ;
     LAYER met1 ;
       RECT 0.350 2.550 0.610 2.890 ;
       RECT 1.310 2.550 1.570 2.890 ;
@@ -1324,9 +1324,9 @@ MACRO lsc_nand2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 1.690 0.565 2.915 ;
+        RECT 0.395 1.690 0.565 2.880 ;
         RECT 0.395 1.690 1.585 1.860 ;
-        RECT 1.415 0.410 1.585 2.915 ;
+        RECT 1.415 0.445 1.585 2.880 ;
     END
   END Y
   PIN VDDH
@@ -1376,8 +1376,8 @@ MACRO lsc_nand2_1
     LAYER li1 ;
       RECT 0.000 -0.085 1.920 0.085 ;
       RECT 0.000 3.245 1.920 3.415 ;
-      RECT 0.395 0.000 0.565 0.740 ;
-      RECT 0.875 2.245 1.045 3.330 ;
+      RECT 0.395 0.000 0.565 0.775 ;
+      RECT 0.875 2.210 1.045 3.330 ;
   END
 END lsc_nand2_1
 
@@ -1409,9 +1409,9 @@ MACRO lsc_nand2l_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 1.690 0.565 2.915 ;
+        RECT 0.395 1.690 0.565 2.880 ;
         RECT 0.395 1.690 1.585 1.860 ;
-        RECT 1.415 0.410 1.585 2.915 ;
+        RECT 1.415 0.445 1.585 2.880 ;
     END
   END Y
   PIN VDDH
@@ -1461,8 +1461,8 @@ MACRO lsc_nand2l_1
     LAYER li1 ;
       RECT 0.000 -0.085 1.920 0.085 ;
       RECT 0.000 3.245 1.920 3.415 ;
-      RECT 0.395 0.000 0.565 0.740 ;
-      RECT 0.875 2.245 1.045 2.915 ;
+      RECT 0.395 0.000 0.565 0.775 ;
+      RECT 0.875 2.210 1.045 2.880 ;
     LAYER met1 ;
       RECT 0.830 2.550 1.090 2.890 ;
   END
@@ -1496,9 +1496,9 @@ MACRO lsc_nor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 0.410 0.565 1.290 ;
+        RECT 0.395 0.445 0.565 1.290 ;
         RECT 0.395 1.120 1.585 1.290 ;
-        RECT 1.415 0.410 1.585 2.915 ;
+        RECT 1.415 0.445 1.585 2.880 ;
     END
   END Y
   PIN VDDH
@@ -1548,8 +1548,8 @@ MACRO lsc_nor2_1
     LAYER li1 ;
       RECT 0.000 -0.085 1.920 0.085 ;
       RECT 0.000 3.245 1.920 3.415 ;
-      RECT 0.395 2.245 0.565 3.330 ;
-      RECT 0.875 0.000 1.045 0.740 ;
+      RECT 0.395 2.210 0.565 3.330 ;
+      RECT 0.875 0.000 1.045 0.775 ;
   END
 END lsc_nor2_1
 
@@ -1581,9 +1581,9 @@ MACRO lsc_nor2l_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 0.410 0.565 1.290 ;
+        RECT 0.395 0.445 0.565 1.290 ;
         RECT 0.395 1.120 1.585 1.290 ;
-        RECT 1.415 0.410 1.585 2.915 ;
+        RECT 1.415 0.445 1.585 2.880 ;
     END
   END Y
   PIN VDDH
@@ -1633,8 +1633,8 @@ MACRO lsc_nor2l_1
     LAYER li1 ;
       RECT 0.000 -0.085 1.920 0.085 ;
       RECT 0.000 3.245 1.920 3.415 ;
-      RECT 0.395 2.245 0.565 2.915 ;
-      RECT 0.875 0.000 1.045 0.740 ;
+      RECT 0.395 2.210 0.565 2.880 ;
+      RECT 0.875 0.000 1.045 0.775 ;
     LAYER met1 ;
       RECT 0.350 2.550 0.610 2.890 ;
   END
@@ -1678,8 +1678,8 @@ MACRO lsc_tap
     LAYER li1 ;
       RECT 0.000 -0.085 0.960 0.085 ;
       RECT 0.000 3.245 0.960 3.415 ;
-      RECT 0.395 0.000 0.565 0.740 ;
-      RECT 0.395 2.610 0.565 3.330 ;
+      RECT 0.395 0.000 0.565 0.775 ;
+      RECT 0.395 2.575 0.565 3.330 ;
   END
 END lsc_tap
 
@@ -1695,7 +1695,7 @@ MACRO lsc_tiehi
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 1.540 1.045 2.915 ;
+        RECT 0.875 1.540 1.045 2.880 ;
     END
   END HI
   PIN VDDH
@@ -1745,10 +1745,10 @@ MACRO lsc_tiehi
     LAYER li1 ;
       RECT 0.000 -0.085 1.440 0.085 ;
       RECT 0.000 3.245 1.440 3.415 ;
-      RECT 0.395 0.000 0.565 0.740 ;
+      RECT 0.395 0.000 0.565 0.775 ;
       RECT 0.395 1.040 1.045 1.370 ;
-      RECT 0.395 2.245 0.565 3.330 ;
-      RECT 0.875 0.410 1.045 1.370 ;
+      RECT 0.395 2.210 0.565 3.330 ;
+      RECT 0.875 0.445 1.045 1.370 ;
   END
 END lsc_tiehi
 
@@ -1764,7 +1764,7 @@ MACRO lsc_tielo
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.410 1.045 1.440 ;
+        RECT 0.875 0.445 1.045 1.440 ;
     END
   END LO
   PIN VDDH
@@ -1814,10 +1814,10 @@ MACRO lsc_tielo
     LAYER li1 ;
       RECT 0.000 -0.085 1.440 0.085 ;
       RECT 0.000 3.245 1.440 3.415 ;
-      RECT 0.395 0.000 0.565 0.740 ;
+      RECT 0.395 0.000 0.565 0.775 ;
       RECT 0.395 1.610 1.045 1.940 ;
-      RECT 0.395 2.245 0.565 3.330 ;
-      RECT 0.875 1.610 1.045 2.915 ;
+      RECT 0.395 2.210 0.565 3.330 ;
+      RECT 0.875 1.610 1.045 2.880 ;
   END
 END lsc_tielo
 

@@ -71,7 +71,8 @@ def check_block(d):
 
 
 @pytest.mark.parametrize("case,why", [("block_unknown_cell.v", "cannot read"),
-                                      ("block_open_pin.v", "connects ['Y']")])
+                                      ("block_open_pin.v", "connects ['Y']"),
+                                      ("block_case_clash.v", "differ only in case")])
 def test_bad_netlist_is_refused(tmp_path, case, why):
     out = tmp_path / "blk"
     with pytest.raises(LatchshiftError) as e:

@@ -73,7 +73,7 @@ def test_inner_node_cut_fails_lvs(tmp_path):
     assert not ok, verdict
 
 
-@pytest.mark.parametrize("damage", ["swap", "missing"])
+@pytest.mark.parametrize("damage", ["swap", "missing", "width"])
 def test_damaged_schematic_fails_lvs(tmp_path, damage):
     c = cells.get("lsc_buf_1")
     text = c.cdl_path.read_text()
@@ -81,8 +81,12 @@ def test_damaged_schematic_fails_lvs(tmp_path, damage):
         swap = {"A": "Y", "Y": "A"}
         text = "\n".join(" ".join(swap.get(w, w) for w in l.split()) if l.startswith("X") else l
                          for l in text.splitlines()) + "\n"
-    else:                     # one output-stage device missing
+    elif damage == "missing":  # one output-stage device missing
         text = "\n".join(l for l in text.splitlines() if not l.startswith("XMP1")) + "\n"
+    else:                     # right topology, one device 20 % wider than drawn
+        w = cells.get("lsc_buf_1").netlist().devices[-1].w
+        line = [l for l in text.splitlines() if l.startswith("XMP1")][0]
+        text = text.replace(line, line.replace(f"W={w}", f"W={round(w * 1.2, 3)}"))
     ref = tmp_path / "lsc_buf_1.cdl"
     ref.write_text(text)
     assert ref.read_text() != c.cdl_path.read_text()

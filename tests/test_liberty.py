@@ -1,11 +1,16 @@
 """Liberty files and datasheets from our own ngspice characterisation.
 
 - every committed Liberty parses (liberty-parser) and holds what the library promises (pg pins,
-  related power pins per supply, areas from the layout, tables, physical-only tap/fill, tie functions);
+  related power pins per supply, areas from the layout, tables, physical-only tap/fill, tie functions,
+  an arc from every input of a combinational cell with the sense its truth table gives, functions that
+  evaluate to the Verilog model's truth table, leakage for every state, the latch group, setup / hold /
+  width of the configuration latch);
 - OpenSTA reads each one and reports every cell without a warning or an error;
 - the committed Liberty is the regenerated one (characterisation cached under build/char_cache/);
 - one arc per cell and corner re-simulated off the grid matches the tables' bilinear interpolation
-  within the template's resim_tolerance, and a copy with one delay value halved is caught;
+  within the template's resim_tolerance, and a copy with one delay value halved is caught (an inverter
+  and a NAND2); the latch's setup, hold and width bisected again off their grid match likewise, and a
+  copy with a setup, a hold and a width value halved is caught;
 - the committed datasheets are the generated ones.
 """
 import re
@@ -13,6 +18,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from latchshift import cells, characterise, datasheet, layout, liberty
@@ -20,7 +26,9 @@ from latchshift.config import BUILD, LatchshiftError, template
 
 CORNERS = list(template()["corners"])
 ROW = characterise.row_cells()
-LOGIC = [n for n in ROW if cells.get(n).kind in characterise.LOGIC]
+TIMED = characterise.timed_cells()
+COMB = [n for n in TIMED if characterise.method(cells.get(n)) == "comb"]
+LATCH = [n for n in TIMED if characterise.method(cells.get(n)) == "latch"]
 WORK = BUILD / "test_liberty"
 
 
@@ -60,29 +68,95 @@ def test_liberty_parses_and_is_complete(corner):
                       "VPB": "nwell", "VNB": "pwell"}, n
         pins = {_name(p): p for p in g.get_groups("pin")}
         assert sorted(pins) == sorted(cell.inputs + cell.outputs), n
+        for p in cell.inputs:
+            assert str(pins[p]["related_power_pin"]).strip('"') == cell.input_supply, (n, p)
+        for p in cell.outputs:
+            assert str(pins[p]["related_power_pin"]).strip('"') == cell.supply, (n, p)
         for p in pins.values():
-            assert str(p["related_power_pin"]).strip('"') == cell.supply, (n, _name(p))
             assert str(p["related_ground_pin"]).strip('"') == "VSS", (n, _name(p))
         assert float(g["cell_leakage_power"]) >= 0, n
+        whens = sorted(str(x["when"]).strip('"') for x in g.get_groups("leakage_power"))
         if cell.kind in ("tap", "fill"):
             assert str(g["is_physical_only"]) == "true" and str(g["dont_use"]) == "true", n
         elif cell.kind in ("tiehi", "tielo"):
             (o,) = cell.outputs
             assert str(pins[o]["function"]).strip('"') == ("1" if cell.kind == "tiehi" else "0"), n
+        elif n in COMB:
+            _check_comb(lib, g, cell, pins, whens)
         else:
-            whens = sorted(str(x["when"]).strip('"') for x in g.get_groups("leakage_power"))
-            assert whens == sorted(["A", "!A"]), n
-            assert float(pins["A"]["capacitance"]) > 0, n
-            tabs = liberty.arc_tables(lib, n)
-            slews, loads = characterise.grid(cell)
-            for k, (i1, i2, v) in tabs.items():
-                assert len(i1) >= 5 and len(i2) >= 5, (n, k)
-                assert list(i1) == pytest.approx(slews) and list(i2) == pytest.approx(loads), (n, k)
-                if k in liberty.DELAYS:
-                    assert (v > 0).all(), (n, k)
-            # more load, more delay: the tables are not noise
-            for k in liberty.DELAYS:
-                assert (tabs[k][2][:, -1] > tabs[k][2][:, 0]).all(), (n, k)
+            assert n in LATCH, n
+            _check_latch(lib, g, cell, pins, whens)
+
+
+def _check_tables(lib, cell, pin, out, when, power: bool):
+    n = cell.name
+    tabs = liberty.arc_tables(lib, n, pin, out, when)
+    assert all(k in tabs for k in liberty.POWERS) == power, (n, pin, out)
+    slews, loads = characterise.grid(cell)
+    for k, (i1, i2, v) in tabs.items():
+        assert len(i1) >= 5 and len(i2) >= 5, (n, k)
+        assert list(i1) == pytest.approx(slews) and list(i2) == pytest.approx(loads), (n, k)
+        if k in liberty.DELAYS:
+            assert (v > 0).all(), (n, pin, out, k)
+    # more load, more delay: the tables are not noise
+    for k in liberty.DELAYS:
+        assert (tabs[k][2][:, -1] > tabs[k][2][:, 0]).all(), (n, pin, out, k)
+
+
+def _check_comb(lib, g, cell, pins, whens):
+    n = cell.name
+    assert whens == sorted(characterise.state_when(cell.inputs, c) for c in range(2 ** len(cell.inputs))), n
+    table = characterise.truth_table(cell)
+    for p in cell.inputs:
+        assert float(pins[p]["capacitance"]) > 0, (n, p)
+    for o in cell.outputs:
+        # the Liberty function, read back with our parser, is the Verilog model's truth table
+        f = characterise.parse_expr(str(pins[o]["function"]).strip('"'))
+        for code, row in enumerate(table):
+            assert characterise.evaluate(f, {p: code >> i & 1 for i, p in enumerate(cell.inputs)}) == row[o], (n, o, code)
+    arcs = characterise.sensitisations(cell.inputs, cell.outputs, table)
+    assert {a["pin"] for a in arcs} == set(cell.inputs), n
+    got = sorted((str(tg["related_pin"]).strip('"'), o, str(tg["timing_sense"]), str(tg.get("when", "")).strip('"'))
+                 for o in cell.outputs for tg in pins[o].get_groups("timing"))
+    assert got == sorted((a["pin"], a["out"], a["sense"], a["when"] or "") for a in arcs), n
+    for a in arcs:
+        _check_tables(lib, cell, a["pin"], a["out"], a["when"], power=True)
+
+
+def _check_latch(lib, g, cell, pins, whens):
+    n = cell.name
+    assert whens == sorted(characterise.latch_state_when(s) for s in characterise.latch_states()), n
+    (latch,) = g.get_groups("latch")
+    assert [str(a).strip('"') for a in latch.args] == ["IQ", "IQN"], n
+    assert str(latch["enable"]).strip('"') == "WL" and str(latch["data_in"]).strip('"') == "BL", n
+    assert str(pins["Q"]["function"]).strip('"') == "IQ" and str(pins["QN"]["function"]).strip('"') == "IQN", n
+    assert str(pins["WL"]["clock"]) == "true", n
+    for p in cell.inputs:
+        assert float(pins[p]["capacitance"]) > 0, (n, p)
+    _, cload = characterise.constraint_grid(cell)
+    for o in cell.outputs:
+        assert float(pins[o]["max_capacitance"]) == pytest.approx(cload), (n, o)
+        types = sorted((str(tg["related_pin"]).strip('"'), str(tg["timing_type"])) for tg in pins[o].get_groups("timing"))
+        assert types == [("BL", "combinational"), ("BLB", "combinational"), ("WL", "rising_edge")], (n, o)
+        tg = [tg for tg in pins[o].get_groups("timing") if str(tg["related_pin"]).strip('"') == "WL"][0]
+        assert str(tg["timing_sense"]) == "non_unate", n
+    for pin, o in (("WL", "Q"), ("BL", "Q")):
+        _check_tables(lib, cell, pin, o, None, power=True)
+    for pin, o in (("WL", "QN"), ("BL", "QN"), ("BLB", "Q"), ("BLB", "QN")):
+        _check_tables(lib, cell, pin, o, None, power=False)
+    cs, _ = characterise.constraint_grid(cell)
+    for data in ("BL", "BLB"):
+        con = liberty.constraint_tables(lib, n, data, "WL")
+        for kind in ("setup", "hold"):
+            for e in ("rise", "fall"):
+                i1, i2, v = con[kind][e]
+                assert list(i1) == pytest.approx(cs) and list(i2) == pytest.approx(cs), (n, data, kind, e)
+        # a write takes time: the bit lines must settle before WL falls, and slower bit lines need more
+        for e in ("rise", "fall"):
+            v = con["setup"][e][2]
+            assert (v > 0).all() and (v[:, -1] > v[:, 0]).all(), (n, data, e, v)
+        i1, w = con["width"]
+        assert list(i1) == pytest.approx(cs) and (w > 0).all(), (n, w)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -101,9 +175,17 @@ def test_opensta_reads_liberty(corner):
     assert not bad, bad[:5]
     for n in ROW:
         assert re.search(rf"^Cell {n}$", out, re.M), (n, out[-2000:])
-    for n in LOGIC:
+    for n in TIMED:
+        cell = cells.get(n)
         block = out.split(f"Cell {n}\n", 1)[1].split("\nCell ", 1)[0]
-        assert "A -> Y" in block and "combinational" in block, (n, block)
+        if n in COMB:
+            for a in characterise.sensitisations(cell.inputs, cell.outputs, characterise.truth_table(cell)):
+                assert f" {a['pin']} -> {a['out']}\n  combinational" in block, (n, a, block)
+        else:
+            for want in (" WL -> Q\n  Latch En to Q", " WL -> QN\n  Latch En to Q", " BL -> Q\n  Latch D to Q",
+                         " WL -> BL\n  setup", " WL -> BL\n  hold", " WL -> BLB\n  setup", " WL -> BLB\n  hold",
+                         " WL -> WL\n  width"):
+                assert want in block, (n, want, block)
 
 
 def test_opensta_check_can_fail():
@@ -129,7 +211,7 @@ def test_committed_liberty_is_regenerated_one(corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", TIMED)
 def test_off_grid_resimulation_matches_tables(cell, corner):
     rows = liberty.resim_check(liberty.lib_path(corner), cell, corner)
     assert len(rows) == len(liberty.DELAYS)
@@ -137,25 +219,46 @@ def test_off_grid_resimulation_matches_tables(cell, corner):
     assert not bad, bad
 
 
-def _halve_nearest_cell_rise(text: str, cell: str) -> str:
-    """Halve the cell_rise entry of cell nearest the off-grid point (grid indices 3, 3)."""
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", LATCH)
+def test_latch_constraints_match_tables(cell, corner):
+    rows = liberty.constraint_check(liberty.lib_path(corner), cell, corner)
+    assert [r[0] for r in rows] == ["setup_rise", "setup_fall", "hold_rise", "hold_fall", "min_pulse_width"]
+    bad = [r for r in rows if not r[3]]
+    assert not bad, bad
+
+
+def _halve(text: str, cell: str, pin: str, after: str, table: str, i: int, j: int | None) -> str:
+    """Halve entry (i, j) (j None: entry i of a one-index table) of the first `table` group following
+    `after` inside pin `pin` of cell `cell`."""
     start = text.index(f'cell ("{cell}")')
-    k = text.index("cell_rise (", start)
+    p = text.index(f'pin ("{pin}")', start)
+    a = text.index(after, p)
+    k = text.index(f"{table} (", a)
     v = text.index("values (", k)
     rows_end = text.index(");", v)
-    rows = re.findall(r'"([^"]*)"', text[v:rows_end])
-    vals = rows[3].split(", ")
-    vals[3] = liberty.num(float(vals[3]) / 2)
-    new_row = ", ".join(vals)
     seg = text[v:rows_end]
-    i = seg.index(f'"{rows[3]}"')
-    seg = seg[:i] + f'"{new_row}"' + seg[i + len(rows[3]) + 2:]
+    rows = re.findall(r'"([^"]*)"', seg)
+    r = 0 if j is None else i
+    vals = rows[r].split(", ")
+    c = i if j is None else j
+    vals[c] = liberty.num(float(vals[c]) / 2)
+    n = seg.index(f'"{rows[r]}"')
+    seg = seg[:n] + f'"{", ".join(vals)}"' + seg[n + len(rows[r]) + 2:]
     return text[:v] + seg + text[rows_end:]
 
 
-def test_halved_delay_is_caught():
-    cell, corner = "lsc_inv_1", CORNERS[0]
-    d = _work("damaged_lib")
+def _halve_nearest_cell_rise(text: str, cell: str) -> str:
+    """Halve the cell_rise entry of cell nearest the off-grid point (grid indices 3, 3) of its first arc."""
+    out = cells.get(cell).outputs[0]
+    pin = characterise.resim_arc(cells.get(cell))["pin"]
+    return _halve(text, cell, out, f'related_pin : "{pin}";', "cell_rise", 3, 3)
+
+
+@pytest.mark.parametrize("cell", ["lsc_inv_1", "lsc_nand2_1"])
+def test_halved_delay_is_caught(cell):
+    corner = CORNERS[0]
+    d = _work(f"damaged_lib_{cell}")
     bad = d / liberty.lib_path(corner).name
     text = liberty.lib_path(corner).read_text()
     damaged = _halve_nearest_cell_rise(text, cell)
@@ -166,8 +269,60 @@ def test_halved_delay_is_caught():
     assert all(rows[k][3] for k in ("cell_fall", "rise_transition", "fall_transition")), rows
 
 
+@pytest.mark.parametrize("cell", LATCH)
+def test_halved_constraints_are_caught(cell):
+    """A setup (rise), a hold (fall) and a width value halved at the grid point that weighs most in the
+    off-grid interpolation (on BL and, edges exchanged, BLB) are each caught; the untouched ones pass."""
+    corner = CORNERS[0]
+    d = _work(f"damaged_constraints_{cell}")
+    bad = d / liberty.lib_path(corner).name
+    text = liberty.lib_path(corner).read_text()
+    s = characterise.settings()
+    cs, _ = characterise.constraint_grid(cells.get(cell))
+    ws, ds = liberty.off_grid_constraint_point()
+    near = lambda x: int(np.argmin([abs(x - c) for c in cs]))   # noqa: E731
+    i, j = near(ws), near(ds)
+    assert cs[1] < ws < cs[2] and cs[1] < ds < cs[2] and s["resim_fraction"] != 0.5
+    damaged = text
+    for pin, e_setup, e_hold in (("BL", "rise", "fall"), ("BLB", "fall", "rise")):
+        damaged = _halve(damaged, cell, pin, "timing_type : setup_falling;", f"{e_setup}_constraint", i, j)
+        damaged = _halve(damaged, cell, pin, "timing_type : hold_falling;", f"{e_hold}_constraint", i, j)
+    damaged = _halve(damaged, cell, "WL", "timing_type : min_pulse_width;", "rise_constraint", i, None)
+    assert damaged != text
+    bad.write_text(damaged)
+    rows = {r[0]: r for r in liberty.constraint_check(bad, cell, corner, step=f"reconstraint_{corner}_damaged")}
+    for k in ("setup_rise", "hold_fall", "min_pulse_width"):
+        assert not rows[k][3], rows[k]
+    for k in ("setup_fall", "hold_rise"):
+        assert rows[k][3], rows[k]
+
+
+def test_function_parser_and_arcs():
+    """The function parser and the arc rule on tables no cell has yet: a 2:1 mux (select non-unate: one
+    arc per sense, each with its when), an XOR, and malformed expressions (one-line errors)."""
+    e = characterise.parse_expr("S ? B : A")
+    assert characterise.liberty_expr(e) == "(S & B) | (!S & A)"
+    names = ["A", "B", "S"]
+    table = [{"Y": characterise.evaluate(e, {p: c >> i & 1 for i, p in enumerate(names)})} for c in range(8)]
+    arcs = {(a["pin"], a["sense"]): a for a in characterise.sensitisations(names, ["Y"], table)}
+    assert sorted(arcs) == [("A", "positive_unate"), ("B", "positive_unate"), ("S", "negative_unate"),
+                            ("S", "positive_unate")]
+    assert arcs[("A", "positive_unate")]["side"] == {"B": 0, "S": 0} and arcs[("A", "positive_unate")]["when"] is None
+    assert arcs[("S", "positive_unate")]["when"] == "!A&B" and arcs[("S", "negative_unate")]["when"] == "A&!B"
+    x = characterise.parse_expr("~(A ^ B)")
+    assert [characterise.evaluate(x, {"A": c & 1, "B": c >> 1}) for c in range(4)] == [1, 0, 0, 1]
+    nand = characterise.parse_expr("!(A & B)")
+    t2 = [{"Y": characterise.evaluate(nand, {"A": c & 1, "B": c >> 1})} for c in range(4)]
+    assert [(a["pin"], a["sense"], a["side"]) for a in characterise.sensitisations(["A", "B"], ["Y"], t2)] == \
+        [("A", "negative_unate", {"B": 1}), ("B", "negative_unate", {"A": 1})]
+    for bad in ("A &", "(A | B", "A B", "A $ B", "S ? A"):
+        with pytest.raises(LatchshiftError) as err:
+            characterise.parse_expr(bad)
+        assert "\n" not in str(err.value)
+
+
 def test_off_grid_point_is_off_grid():
-    for n in LOGIC:
+    for n in TIMED:
         sl, ld = liberty.off_grid_point(n)
         slews, loads = characterise.grid(cells.get(n))
         assert sl not in slews and ld not in loads

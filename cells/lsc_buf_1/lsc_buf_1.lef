@@ -15,7 +15,7 @@ MACRO lsc_buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.745 1.610 0.915 2.075 ;
+        RECT 0.745 1.610 0.915 2.040 ;
     END
   END A
   PIN Y
@@ -23,7 +23,7 @@ MACRO lsc_buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.415 0.410 1.585 2.915 ;
+        RECT 1.415 0.445 1.585 2.880 ;
     END
   END Y
   PIN VDDH
@@ -73,10 +73,10 @@ MACRO lsc_buf_1
     LAYER li1 ;
       RECT 0.000 -0.085 1.920 0.085 ;
       RECT 0.000 3.245 1.920 3.415 ;
-      RECT 0.395 0.410 0.565 2.915 ;
+      RECT 0.395 0.445 0.565 2.880 ;
       RECT 0.395 1.040 1.245 1.370 ;
-      RECT 0.875 0.000 1.045 0.740 ;
-      RECT 0.875 2.245 1.045 3.330 ;
+      RECT 0.875 0.000 1.045 0.775 ;
+      RECT 0.875 2.210 1.045 3.330 ;
   END
 END lsc_buf_1
 

@@ -15,7 +15,7 @@ MACRO lsc_bufl_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.745 1.610 0.915 2.075 ;
+        RECT 0.745 1.610 0.915 2.040 ;
     END
   END A
   PIN Y
@@ -23,7 +23,7 @@ MACRO lsc_bufl_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.415 0.410 1.585 2.915 ;
+        RECT 1.415 0.445 1.585 2.880 ;
     END
   END Y
   PIN VDDH
@@ -73,12 +73,12 @@ MACRO lsc_bufl_2
     LAYER li1 ;
       RECT 0.000 -0.085 2.400 0.085 ;
       RECT 0.000 3.245 2.400 3.415 ;
-      RECT 0.395 0.410 0.565 2.915 ;
+      RECT 0.395 0.445 0.565 2.880 ;
       RECT 0.395 1.040 1.245 1.370 ;
-      RECT 0.875 0.000 1.045 0.740 ;
-      RECT 0.875 2.245 1.045 2.915 ;
-      RECT 1.895 0.000 2.065 0.740 ;
-      RECT 1.895 2.245 2.065 2.915 ;
+      RECT 0.875 0.000 1.045 0.775 ;
+      RECT 0.875 2.210 1.045 2.880 ;
+      RECT 1.895 0.000 2.065 0.775 ;
+      RECT 1.895 2.210 2.065 2.880 ;
     LAYER met1 ;
       RECT 0.830 2.550 1.090 2.890 ;
       RECT 1.850 2.550 2.110 2.890 ;

@@ -15,7 +15,7 @@ MACRO lsc_cfglatch
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.000 1.090 3.360 1.320 ;
+        RECT 0.070 1.090 3.290 1.320 ;
     END
   END WL
   PIN BL
@@ -23,7 +23,7 @@ MACRO lsc_cfglatch
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 0.410 0.565 0.740 ;
+        RECT 0.395 0.445 0.565 0.775 ;
     END
   END BL
   PIN BLB
@@ -31,7 +31,7 @@ MACRO lsc_cfglatch
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.895 0.410 3.065 0.740 ;
+        RECT 2.895 0.445 3.065 0.775 ;
     END
   END BLB
   PIN Q
@@ -39,7 +39,7 @@ MACRO lsc_cfglatch
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.410 1.045 2.915 ;
+        RECT 0.875 0.445 1.045 2.880 ;
         RECT 0.875 1.040 1.815 1.370 ;
     END
   END Q
@@ -49,7 +49,7 @@ MACRO lsc_cfglatch
     PORT
       LAYER li1 ;
         RECT 1.645 1.610 2.585 1.940 ;
-        RECT 2.415 0.410 2.585 2.915 ;
+        RECT 2.415 0.445 2.585 2.880 ;
     END
   END QN
   PIN VDDH
@@ -100,8 +100,8 @@ MACRO lsc_cfglatch
       RECT 0.000 -0.085 3.360 0.085 ;
       RECT 0.000 3.245 3.360 3.415 ;
       RECT 0.395 1.040 0.565 1.370 ;
-      RECT 1.645 0.000 1.815 0.740 ;
-      RECT 1.645 2.245 1.815 3.330 ;
+      RECT 1.645 0.000 1.815 0.775 ;
+      RECT 1.645 2.210 1.815 3.330 ;
       RECT 2.895 1.040 3.065 1.370 ;
   END
 END lsc_cfglatch

@@ -15,7 +15,7 @@ MACRO lsc_inv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 1.040 0.565 2.075 ;
+        RECT 0.395 1.040 0.565 2.040 ;
     END
   END A
   PIN Y
@@ -23,9 +23,9 @@ MACRO lsc_inv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.410 1.045 2.915 ;
+        RECT 0.875 0.445 1.045 2.880 ;
         RECT 0.875 1.405 2.005 1.575 ;
-        RECT 1.835 0.410 2.005 2.915 ;
+        RECT 1.835 0.445 2.005 2.880 ;
     END
   END Y
   PIN VDDH
@@ -75,12 +75,12 @@ MACRO lsc_inv_4
     LAYER li1 ;
       RECT 0.000 -0.085 2.880 0.085 ;
       RECT 0.000 3.245 2.880 3.415 ;
-      RECT 0.395 0.000 0.565 0.740 ;
-      RECT 0.395 2.245 0.565 3.330 ;
-      RECT 1.355 0.000 1.525 0.740 ;
-      RECT 1.355 2.245 1.525 3.330 ;
-      RECT 2.315 0.000 2.485 0.740 ;
-      RECT 2.315 2.245 2.485 3.330 ;
+      RECT 0.395 0.000 0.565 0.775 ;
+      RECT 0.395 2.210 0.565 3.330 ;
+      RECT 1.355 0.000 1.525 0.775 ;
+      RECT 1.355 2.210 1.525 3.330 ;
+      RECT 2.315 0.000 2.485 0.775 ;
+      RECT 2.315 2.210 2.485 3.330 ;
   END
 END lsc_inv_4
 

@@ -1,5 +1,5 @@
 * lsc_invl_1: inverter, 1 finger(s), supply VDDL
 .SUBCKT lsc_invl_1 A Y VDDH VDDL VSS VPB VNB
-XMN0 Y A VSS VNB sky130_fd_pr__nfet_01v8_lvt W=0.55 L=0.15
-XMP0 Y A VDDL VPB sky130_fd_pr__pfet_01v8 W=0.9 L=0.15
+XMN0 Y A VSS VNB sky130_fd_pr__nfet_01v8_lvt W=0.48 L=0.15
+XMP0 Y A VDDL VPB sky130_fd_pr__pfet_01v8 W=0.83 L=0.15
 .ENDS

@@ -15,7 +15,7 @@ MACRO lsc_invl_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 1.040 0.565 2.075 ;
+        RECT 0.395 1.040 0.565 2.040 ;
     END
   END A
   PIN Y
@@ -23,7 +23,7 @@ MACRO lsc_invl_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.410 1.045 2.915 ;
+        RECT 0.875 0.445 1.045 2.880 ;
     END
   END Y
   PIN VDDH
@@ -73,10 +73,10 @@ MACRO lsc_invl_2
     LAYER li1 ;
       RECT 0.000 -0.085 1.920 0.085 ;
       RECT 0.000 3.245 1.920 3.415 ;
-      RECT 0.395 0.000 0.565 0.740 ;
-      RECT 0.395 2.245 0.565 2.915 ;
-      RECT 1.355 0.000 1.525 0.740 ;
-      RECT 1.355 2.245 1.525 2.915 ;
+      RECT 0.395 0.000 0.565 0.775 ;
+      RECT 0.395 2.210 0.565 2.880 ;
+      RECT 1.355 0.000 1.525 0.775 ;
+      RECT 1.355 2.210 1.525 2.880 ;
     LAYER met1 ;
       RECT 0.350 2.550 0.610 2.890 ;
       RECT 1.310 2.550 1.570 2.890 ;

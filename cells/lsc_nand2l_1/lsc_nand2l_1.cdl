@@ -1,7 +1,7 @@
 * lsc_nand2l_1: 2-input NAND, supply VDDL: series NMOS (A at VSS), parallel PMOS
 .SUBCKT lsc_nand2l_1 A B Y VDDH VDDL VSS VPB VNB
-XMNA n1 A VSS VNB sky130_fd_pr__nfet_01v8_lvt W=0.55 L=0.15
-XMNB Y B n1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.55 L=0.15
-XMPA Y A VDDL VPB sky130_fd_pr__pfet_01v8 W=0.9 L=0.15
-XMPB Y B VDDL VPB sky130_fd_pr__pfet_01v8 W=0.9 L=0.15
+XMNA n1 A VSS VNB sky130_fd_pr__nfet_01v8_lvt W=0.48 L=0.15
+XMNB Y B n1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.48 L=0.15
+XMPA Y A VDDL VPB sky130_fd_pr__pfet_01v8 W=0.83 L=0.15
+XMPB Y B VDDL VPB sky130_fd_pr__pfet_01v8 W=0.83 L=0.15
 .ENDS

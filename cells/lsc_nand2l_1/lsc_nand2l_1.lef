@@ -31,9 +31,9 @@ MACRO lsc_nand2l_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 1.690 0.565 2.915 ;
+        RECT 0.395 1.690 0.565 2.880 ;
         RECT 0.395 1.690 1.585 1.860 ;
-        RECT 1.415 0.410 1.585 2.915 ;
+        RECT 1.415 0.445 1.585 2.880 ;
     END
   END Y
   PIN VDDH
@@ -83,8 +83,8 @@ MACRO lsc_nand2l_1
     LAYER li1 ;
       RECT 0.000 -0.085 1.920 0.085 ;
       RECT 0.000 3.245 1.920 3.415 ;
-      RECT 0.395 0.000 0.565 0.740 ;
-      RECT 0.875 2.245 1.045 2.915 ;
+      RECT 0.395 0.000 0.565 0.775 ;
+      RECT 0.875 2.210 1.045 2.880 ;
     LAYER met1 ;
       RECT 0.830 2.550 1.090 2.890 ;
   END

@@ -31,9 +31,9 @@ MACRO lsc_nor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 0.410 0.565 1.290 ;
+        RECT 0.395 0.445 0.565 1.290 ;
         RECT 0.395 1.120 1.585 1.290 ;
-        RECT 1.415 0.410 1.585 2.915 ;
+        RECT 1.415 0.445 1.585 2.880 ;
     END
   END Y
   PIN VDDH
@@ -83,8 +83,8 @@ MACRO lsc_nor2_1
     LAYER li1 ;
       RECT 0.000 -0.085 1.920 0.085 ;
       RECT 0.000 3.245 1.920 3.415 ;
-      RECT 0.395 2.245 0.565 3.330 ;
-      RECT 0.875 0.000 1.045 0.740 ;
+      RECT 0.395 2.210 0.565 3.330 ;
+      RECT 0.875 0.000 1.045 0.775 ;
   END
 END lsc_nor2_1
 

@@ -41,8 +41,8 @@ MACRO lsc_tap
     LAYER li1 ;
       RECT 0.000 -0.085 0.960 0.085 ;
       RECT 0.000 3.245 0.960 3.415 ;
-      RECT 0.395 0.000 0.565 0.740 ;
-      RECT 0.395 2.610 0.565 3.330 ;
+      RECT 0.395 0.000 0.565 0.775 ;
+      RECT 0.395 2.575 0.565 3.330 ;
   END
 END lsc_tap
 

@@ -15,7 +15,7 @@ MACRO lsc_tielo
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.410 1.045 1.440 ;
+        RECT 0.875 0.445 1.045 1.440 ;
     END
   END LO
   PIN VDDH
@@ -65,10 +65,10 @@ MACRO lsc_tielo
     LAYER li1 ;
       RECT 0.000 -0.085 1.440 0.085 ;
       RECT 0.000 3.245 1.440 3.415 ;
-      RECT 0.395 0.000 0.565 0.740 ;
+      RECT 0.395 0.000 0.565 0.775 ;
       RECT 0.395 1.610 1.045 1.940 ;
-      RECT 0.395 2.245 0.565 3.330 ;
-      RECT 0.875 1.610 1.045 2.915 ;
+      RECT 0.395 2.210 0.565 3.330 ;
+      RECT 0.875 1.610 1.045 2.880 ;
   END
 END lsc_tielo
 

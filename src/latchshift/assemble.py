@@ -48,16 +48,19 @@ def write(cell: str, context: str, path) -> str:
         mirrors = [()]
     elif context == "array":
         a, b, c = NEIGHBOURS
-        rows = [[tap, a, cell, cell, cell, b, tap], [tap, cell, c, a, cell, cell, tap]]
-        mirrors = [(4,), (5,)]
+        # row 0 upright; row 1 above it, flipped, sharing VDDH; row 2 below it, flipped, sharing VSS,
+        # shifted by fillers so that its cells sit diagonally to row 0's (corner-to-corner cases)
+        rows = [[tap, a, cell, cell, cell, b, tap], [tap, cell, c, a, cell, cell, tap],
+                ["lsc_fill_1", cell, tap, c, cell, "lsc_fill_2", a, cell, tap]]
+        mirrors = [(4,), (5,), (7,)]
     else:
         raise ValueError(context)
     lib, cvs = _library([n for r in rows for n in r])
     top = gdstk.Cell(f"{cell}__{context}")
     H = template()["row"]["height"]
     for k, row in enumerate(rows):
-        # row 0 upright at y = 0; row 1 flipped, sharing the VDDH rail at y = H
-        _place_row(top, cvs, row, 0.0 if k == 0 else H, flipped=(k == 1), mirror_at=mirrors[k])
+        # row 0 upright at y = 0; rows 1 and 2 flipped, above (sharing VDDH) and below (sharing VSS)
+        _place_row(top, cvs, row, (0.0, H, -H)[k], flipped=(k > 0), mirror_at=mirrors[k])
     lib.add(top)
     tmp = f"{path}.tmp{os.getpid()}"
     lib.write_gds(tmp)

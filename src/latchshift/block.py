@@ -89,14 +89,14 @@ def cells_gds(path: Path) -> None:
 
 
 # ----- the block's Verilog ------------------------------------------------------------------------
-def read_verilog(path: Path) -> tuple[list[str], list[tuple[str, str, dict]]]:
+def read_verilog(path: Path, top: str = TOP) -> tuple[list[str], list[tuple[str, str, dict]]]:
     """Ports of the module and its instances (cell, name, {pin: net}) from a structural netlist."""
     if not path.is_file():
         raise LatchshiftError(f"{path}: block netlist not found")
     text = re.sub(r"//[^\n]*", "", path.read_text())
     m = re.search(r"\bmodule\s+(\w+)\s*\(([^)]*)\)\s*;(.*?)\bendmodule", text, re.S)
-    if not m or m.group(1) != TOP:
-        raise LatchshiftError(f"{path}: no 'module {TOP} (...); ... endmodule'")
+    if not m or m.group(1) != top:
+        raise LatchshiftError(f"{path}: no 'module {top} (...); ... endmodule'")
     ports = [p.strip() for p in m.group(2).split(",") if p.strip()]
     insts = []
     known = set(cells.names())
@@ -113,18 +113,24 @@ def read_verilog(path: Path) -> tuple[list[str], list[tuple[str, str, dict]]]:
             raise LatchshiftError(f"{path}: instance {im.group(2)} connects {sorted(conns)}, "
                                   f"{c.name} has signal pins {sorted(c.inputs + c.outputs)}")
         insts.append((im.group(1), im.group(2), conns))
+    nets = set(ports) | {n for _, _, c in insts for n in c.values()}
+    folded: dict[str, str] = {}
+    for n in sorted(nets):
+        if n.lower() in folded:   # netgen reads SPICE without case: these would be one net
+            raise LatchshiftError(f"{path}: nets '{folded[n.lower()]}' and '{n}' differ only in case")
+        folded[n.lower()] = n
     return ports, insts
 
 
-def reference_netlist(verilog: Path, dest: Path) -> dict:
+def reference_netlist(verilog: Path, dest: Path, top: str = TOP) -> dict:
     """Top-level SPICE from the Verilog with the cells' CDL subcircuits; bodies on the rails."""
-    ports, insts = read_verilog(verilog)
+    ports, insts = read_verilog(verilog, top)
     body = {"VPB": "VDDH", "VNB": "VSS"}
     used = sorted({c for c, _, _ in insts})
-    lines = [f"* {TOP}: reference netlist from {verilog.name} and the cells' CDL (written by latchshift.block)"]
+    lines = [f"* {top}: reference netlist from {verilog.name} and the cells' CDL (written by latchshift.block)"]
     for c in used:
         lines += [l for l in cells.get(c).cdl_path.read_text().splitlines()]
-    lines.append(f".SUBCKT {TOP} {' '.join(ports)} VDDH VDDL VSS")
+    lines.append(f".SUBCKT {top} {' '.join(ports)} VDDH VDDL VSS")
     for c, name, conns in insts:
         sub = cells.get(c).netlist()
         nets = []
@@ -158,7 +164,7 @@ def layer_map(path: Path) -> None:
     path.write_text("\n".join(lines) + "\n")
 
 
-def def_to_gds(def_path: Path, lefs: list[Path], cell_gds: Path, out: Path, d: Path) -> None:
+def def_to_gds(def_path: Path, lefs: list[Path], cell_gds: Path, out: Path, d: Path, top: str = TOP) -> None:
     import klayout.db as db
     cell_layout = db.Layout()
     cell_layout.read(str(cell_gds))
@@ -177,8 +183,8 @@ def def_to_gds(def_path: Path, lefs: list[Path], cell_gds: Path, out: Path, d: P
     ly = db.Layout()
     ly.read(str(def_path), opt)
     tops = [c.name for c in ly.top_cells()]
-    if tops != [TOP]:
-        raise LatchshiftError(f"{def_path}: merged layout has top cells {tops}, expected [{TOP}]")
+    if tops != [top]:
+        raise LatchshiftError(f"{def_path}: merged layout has top cells {tops}, expected [{top}]")
     missing = [c.name for c in ly.each_cell() if c.name.startswith("lsc_") and c.is_empty()]
     if missing:
         raise LatchshiftError(f"{def_path}: cells without GDS in the merged layout: {missing}")
@@ -246,14 +252,15 @@ def locked(d: Path):
 
 
 # ----- the whole run ------------------------------------------------------------------------------
-def run_block(out: Path | None = None, verilog: Path | None = None) -> dict:
+def run_block(out: Path | None = None, verilog: Path | None = None, top: str = TOP) -> dict:
+    """Place, route and check the netlist verilog (module top) into out."""
     d = Path(out) if out else BUILD / "block"
     verilog = Path(verilog) if verilog else FLOW / "block.v"
     pdk_root()
     kit_tech_lef()
     for t in ("openroad", "magic", "netgen", "klayout"):
         tool(t)
-    read_verilog(verilog)                      # a bad netlist stops before anything is made
+    read_verilog(verilog, top)                    # a bad netlist stops before anything is made
     if d.exists():
         shutil.rmtree(d)
     d.mkdir(parents=True)
@@ -266,7 +273,7 @@ def run_block(out: Path | None = None, verilog: Path | None = None) -> dict:
         cgds = d / "cells.gds"
         cells_gds(cgds)
         t = template()
-        cfg = render("block_config.tcl.j2", d / "config.tcl", out=d, top=TOP, verilog=verilog,
+        cfg = render("block_config.tcl.j2", d / "config.tcl", out=d, top=top, verilog=verilog,
                      site=t["row"]["site_name"], site_width=t["row"]["site_width"],
                      row_height=t["row"]["height"], rail_width=t["rails"]["met1_width"],
                      vddl_y=t["vddl"]["y"], vddl_width=t["vddl"]["width"],
@@ -283,13 +290,13 @@ def run_block(out: Path | None = None, verilog: Path | None = None) -> dict:
         for line in log.splitlines():
             if line.startswith("[block]"):
                 print("  " + line, flush=True)
-        def_path = d / f"{TOP}.def"
+        def_path = d / f"{top}.def"
         if not def_path.is_file() or "[ERROR" in log:
             raise LatchshiftError(f"block: openroad wrote no DEF or reported an error ({d / 'openroad.log'})")
         facts = def_facts(def_path)
         say("DEF -> GDS with the cells' GDS merged")
-        gds = d / f"{TOP}.gds"
-        def_to_gds(def_path, [paths["tech_lef"], paths["site_lef"], paths["lib_lef"]], cgds, gds, d)
+        gds = d / f"{top}.gds"
+        def_to_gds(def_path, [paths["tech_lef"], paths["site_lef"], paths["lib_lef"]], cgds, gds, d, top)
         res: dict = {"facts": {k: v for k, v in facts.items() if k != "placed"}}
         res["tap_max_distance_um"] = max(tap_gaps(facts).values())
         res["router_violations"] = router_violations(log, d / "openroad.log")
@@ -297,7 +304,7 @@ def run_block(out: Path | None = None, verilog: Path | None = None) -> dict:
         s = time.time()
         md = d / "drc_magic"
         md.mkdir()
-        n, rules = verify.drc_magic_file(gds, TOP, md, "block: drc_magic")
+        n, rules = verify.drc_magic_file(gds, top, md, "block: drc_magic")
         res["drc_magic"] = {"count": n, "rules": rules}
         times["drc_magic"] = round(time.time() - s, 1)
         say(f"  {n} errors")
@@ -305,7 +312,7 @@ def run_block(out: Path | None = None, verilog: Path | None = None) -> dict:
         s = time.time()
         kd = d / "drc_klayout"
         kd.mkdir()
-        n, rules = verify.drc_klayout_file(gds, TOP, kd, "block: drc_klayout")
+        n, rules = verify.drc_klayout_file(gds, top, kd, "block: drc_klayout")
         res["drc_klayout"] = {"count": n, "rules": rules}
         times["drc_klayout"] = round(time.time() - s, 1)
         say(f"  {n} errors")
@@ -313,10 +320,11 @@ def run_block(out: Path | None = None, verilog: Path | None = None) -> dict:
         s = time.time()
         ld = d / "lvs"
         ld.mkdir()
-        ref = ld / f"{TOP}.ref.spice"
-        res["reference"] = reference_netlist(verilog, ref)
-        lvs_net, _ = verify.extract(gds, TOP, ld, "block: extraction")
-        ok, verdict = verify.netgen(lvs_net, ref, TOP, ld, "block: lvs")
+        ref = ld / f"{top}.ref.spice"
+        res["reference"] = reference_netlist(verilog, ref, top)
+        lvs_net, pex_net = verify.extract(gds, top, ld, "block: extraction")
+        res["pex_netlist"] = str(pex_net)
+        ok, verdict = verify.netgen(lvs_net, ref, top, ld, "block: lvs")
         res["lvs"] = {"match": ok, "verdict": verdict, "report": str(ld / "lvs.rpt")}
         times["lvs"] = round(time.time() - s, 1)
         say(f"  {verdict}")

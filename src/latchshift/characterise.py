@@ -1,17 +1,34 @@
 """Characterisation of the row cells from their Magic-extracted netlists (with parasitic capacitance).
 
-One ngspice deck per cell and corner (templates/char_cell.spice.j2): a DC operating point per input
-state (leakage), then, in a .control loop, one transient per (input slew, output load) grid point with
-a rising and a falling input edge. Measured per point: propagation delay (at template delay_pct of each
-pin's own supply), output transition (slew_lower_pct .. slew_upper_pct), the energy drawn from all
-supplies in each half period, and the input charge (pin capacitance).
+One ngspice run per cell and corner deck (templates/char_cell.spice.j2). Per method:
+
+- combinational cells (inv, buf, nand2, nor2, and any kind = "custom" cell without a step sequence):
+  the truth table comes from the cell's Verilog model (Icarus Verilog, every input combination); the
+  function in cell.toml is parsed (! ~ & | ^ ?: and parentheses), must give the same truth table, and is
+  written to the Liberty in Liberty syntax. Arcs: from every input to every output it can change; the
+  side inputs are held at the first combination (in input-code order) that sensitises the arc, and the
+  timing_sense is read from the table (an input that changes an output both ways gets one arc per sense,
+  each with its `when`). Per arc one transient per (input slew, output load) grid point with a rising and
+  a falling input edge: propagation delay (at delay_pct of each pin's own supply), output transition
+  (slew_lower_pct .. slew_upper_pct), energy from all supplies per half period, input charge (pin
+  capacitance, per input from its own arc). Other outputs carry the first load of the grid. Leakage: a DC
+  operating point per input state (every state), outputs checked against the truth table.
+- the configuration latch (kind cfglatch: enable WL, data BL with BLB its complement on VDDL, state on
+  VDDH): bit lines are always driven as a complementary pair (BLB = !BL), as the Verilog model requires
+  for a defined write. Arcs WL -> Q / QN (rising_edge, non_unate: WL rising writes the bit lines' value),
+  BL -> Q / QN (the transparent latch, WL high; BL and BLB switch together, so the BLB arcs are the same
+  measurement seen from BLB), Q and QN carrying the same load. Setup and hold of the bit-line pair
+  against WL falling, and the minimum WL high pulse width, by bisection on the extracted netlist (ngspice
+  control loop; a run passes when Q, at the end of the run, is on the side of VDDH/2 that a correct write
+  or hold leaves it). Leakage per state (WL, BL, BLB, stored Q; WL high with equal bit lines is not a state
+  of the model): a transient into the state, the supply currents after latch_leak_settle_ns.
 
 Conventions, stated in the Liberty header as well:
 - input ramps are linear; a slew S (between the thresholds) is a full-swing ramp of S / (upper - lower);
-- VDDL cells: input and output swing 0..VDDL; VDDH cells: 0..VDDH;
-- internal energy of an output transition = energy from VDDH and VDDL during that half period minus
-  1/2 C_load V_out^2 (the switching energy a tool adds itself per transition, as in the kit's split);
-- leakage = sum over supplies of V * I at the DC operating point, per input state.
+- inputs swing 0..their input supply (cell.toml input_supply, default supply), outputs 0..supply;
+- internal energy of an event = energy from VDDH and VDDL during that half period minus 1/2 C V_out^2 for
+  each loaded output that switched (the switching energy a tool adds itself per transition);
+- leakage = sum over supplies (VDDH, VDDL) of V * I, per state; currents of the input drivers are theirs.
 
 Results are cached per cell and corner under build/char_cache/, keyed by a hash of everything they
 depend on (cell folder files, template, generator and checker sources, deck templates, tool versions).
@@ -21,10 +38,12 @@ from __future__ import annotations
 import fcntl
 import hashlib
 import json
+import math
 import os
 import re
 import subprocess
 import sys
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from functools import lru_cache
@@ -36,18 +55,43 @@ from .tools import render, run, workdir
 
 SOURCES = ("characterise.py", "layout.py", "cells.py", "cdl.py", "verify.py", "simulate.py", "tools.py",
            "config.py")
-DECKS = ("char_cell.spice.j2", "magic_extract.tcl.j2")
+DECKS = ("char_cell.spice.j2", "magic_extract.tcl.j2", "tb_truth.v.j2")
 CACHE = BUILD / "char_cache"
-KEYS = ("slew_index", "load_index", "slew_lower_pct", "slew_upper_pct", "delay_pct", "tstep_ps", "tstep_ps_per_ns", "tstep_ps_per_pf", "start_ns",
-        "settle_ns", "settle_ns_per_pf", "settled_tol", "pin_cap_point", "digits", "resim_fraction",
-        "resim_tolerance", "datasheet_slew", "datasheet_load")
-LOGIC = ("inv", "buf")
-ROW_KINDS = LOGIC + ("tiehi", "tielo", "tap", "fill")   # the kinds this module knows how to characterise
+KEYS = ("slew_index", "load_index", "slew_lower_pct", "slew_upper_pct", "delay_pct", "tstep_ps", "tstep_ps_per_ns",
+        "tstep_ps_per_pf", "start_ns", "settle_ns", "settle_ns_per_pf", "settled_tol", "pin_cap_point", "digits",
+        "resim_fraction", "resim_tolerance", "datasheet_slew", "datasheet_load", "constraint_slew_points",
+        "constraint_load_point", "constraint_search_ns", "bisect_resolution_ps", "latch_leak_settle_ns",
+        "settle_retry_factor")
+COMB_KINDS = ("inv", "buf", "nand2", "nor2")     # plus kind = "custom" cells without a step sequence
+LATCH_KINDS = ("cfglatch",)
+TIE_KINDS = ("tiehi", "tielo")
+PHYSICAL_KINDS = ("tap", "fill")
+DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWERS = ("rise_power", "fall_power")
+
+
+def method(cell: cells.Cell) -> str | None:
+    """How the cell is characterised: comb, latch, tie, physical, or None (no method for its kind)."""
+    if cell.kind in PHYSICAL_KINDS:
+        return "physical"
+    if cell.kind in TIE_KINDS:
+        return "tie"
+    if cell.kind in LATCH_KINDS:
+        return "latch"
+    if (cell.kind in COMB_KINDS or cell.kind == "custom") and cell.inputs and cell.outputs \
+            and "sequence" not in cell.params:
+        return "comb"
+    return None
 
 
 def row_cells() -> list[str]:
-    """The cells characterised here; other kinds (e.g. a latch) need their own method."""
-    return [n for n in cells.names() if cells.get(n).kind in ROW_KINDS]
+    """The cells characterised here (every cell whose kind has a method)."""
+    return [n for n in cells.names() if method(cells.get(n)) is not None]
+
+
+def timed_cells() -> list[str]:
+    """The cells with timing arcs (combinational and latch)."""
+    return [n for n in cells.names() if method(cells.get(n)) in ("comb", "latch")]
 
 
 def settings() -> dict:
@@ -64,6 +108,15 @@ def settings() -> dict:
             raise LatchshiftError(f"tech/template.toml: [characterisation] {k} needs >= 5 rising positive values")
     if not 0 < s["slew_lower_pct"] < s["delay_pct"] < s["slew_upper_pct"] < 100:
         raise LatchshiftError("tech/template.toml: [characterisation] needs 0 < slew_lower < delay < slew_upper < 100")
+    pts = s["constraint_slew_points"]
+    if len(pts) < 3 or any(b <= a for a, b in zip(pts, pts[1:])) or pts[0] < 0 or pts[-1] >= len(s["slew_index"]):
+        raise LatchshiftError("tech/template.toml: [characterisation] constraint_slew_points needs >= 3 rising "
+                              "indices into slew_index")
+    if not 0 <= s["constraint_load_point"] < len(s["load_index"]):
+        raise LatchshiftError("tech/template.toml: [characterisation] constraint_load_point is not an index of load_index")
+    if not (s["constraint_search_ns"] > 0 and s["bisect_resolution_ps"] > 0 and s["latch_leak_settle_ns"] > 0):
+        raise LatchshiftError("tech/template.toml: [characterisation] constraint_search_ns, bisect_resolution_ps and "
+                              "latch_leak_settle_ns must be positive")
     return s
 
 
@@ -85,16 +138,24 @@ def grid(cell: cells.Cell) -> tuple[list[float], list[float]]:
     return list(s["slew_index"]), [round(c * f, 9) for c in s["load_index"]]
 
 
+def constraint_grid(cell: cells.Cell) -> tuple[list[float], float]:
+    """Slews (ns) of the constraint tables (both indices) and the load (pF) on Q and QN while measuring."""
+    s = settings()
+    slews, loads = grid(cell)
+    return [slews[k] for k in s["constraint_slew_points"]], loads[s["constraint_load_point"]]
+
+
 def levels(cell: cells.Cell, c: dict) -> tuple[float, float]:
     """Input and output swing of the cell at corner c."""
-    v = c["vddl"] if cell.supply == "VDDL" else c["vddh"]
-    return v, v
+    vin = c["vddl"] if cell.input_supply == "VDDL" else c["vddh"]
+    vout = c["vddl"] if cell.supply == "VDDL" else c["vddh"]
+    return vin, vout
 
 
 @lru_cache(maxsize=None)
 def _versions() -> str:
     out = []
-    for cmd in (["ngspice", "--version"], ["magic", "--version"]):
+    for cmd in (["ngspice", "--version"], ["magic", "--version"], ["iverilog", "-V"]):
         tool(cmd[0])
         p = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
         out.append(" ".join((p.stdout + p.stderr).split())[:300])
@@ -104,72 +165,328 @@ def _versions() -> str:
 def inputs_key(cell: cells.Cell, corner_name: str) -> str:
     h = hashlib.sha256()
     h.update(f"{corner_name}\n{json.dumps(corner(corner_name), sort_keys=True)}\n".encode())
-    files = [cell.folder / "cell.toml", cell.cdl_path]
+    files = [cell.folder / "cell.toml", cell.cdl_path, cell.verilog_path]
     files += [ROOT / "tech" / "template.toml"]
     files += [Path(__file__).parent / n for n in SOURCES] + [TEMPLATES / n for n in DECKS]
     for p in files:
-        h.update(p.name.encode() + b"\0" + p.read_bytes() + b"\0")
+        h.update(p.name.encode() + b"\0" + (p.read_bytes() if p.is_file() else b"(missing)") + b"\0")
     h.update(f"{model_lib()}\n{_versions()}".encode())
     return h.hexdigest()
 
 
+# ---------------------------------------------------------------- the cell's function
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+
+
+def parse_expr(text: str):
+    """A boolean expression as a tree: ('var', n), ('const', 0/1), ('not', a), ('and'|'or'|'xor', a, b),
+    ('mux', sel, if1, if0). Operators, loosest first: ?: | ^ & and the prefix ! or ~; parentheses."""
+    toks = []
+    for m in _TOKEN.finditer(text):
+        if m.group(1):
+            toks.append(("var", m.group(1)))
+        elif m.group(2):
+            toks.append(("const", int(m.group(2))))
+        elif m.group(3) and not m.group(3).isspace():
+            toks.append(("op", m.group(3)))
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else ("end", None)
+
+    def take(op):
+        nonlocal pos
+        if peek() != ("op", op):
+            raise LatchshiftError(f"function '{text}': expected '{op}' at token {pos + 1}")
+        pos += 1
+
+    def ternary():
+        c = binary(0)
+        if peek() == ("op", "?"):
+            take("?")
+            a = ternary()
+            take(":")
+            b = ternary()
+            return ("mux", c, a, b)
+        return c
+
+    ops = (("|", "or"), ("^", "xor"), ("&", "and"))
+
+    def binary(level):
+        if level == len(ops):
+            return unary()
+        left = binary(level + 1)
+        while peek() == ("op", ops[level][0]):
+            take(ops[level][0])
+            left = (ops[level][1], left, binary(level + 1))
+        return left
+
+    def unary():
+        nonlocal pos
+        t = peek()
+        if t in (("op", "!"), ("op", "~")):
+            pos += 1
+            return ("not", unary())
+        if t == ("op", "("):
+            take("(")
+            e = ternary()
+            take(")")
+            return e
+        if t[0] in ("var", "const"):
+            pos += 1
+            return t
+        raise LatchshiftError(f"function '{text}': unexpected {t[1] if t[1] is not None else 'end'} at token {pos + 1}")
+
+    e = ternary()
+    if pos != len(toks):
+        raise LatchshiftError(f"function '{text}': unexpected '{toks[pos][1]}' at token {pos + 1}")
+    return e
+
+
+def evaluate(e, env: dict[str, int]) -> int:
+    k = e[0]
+    if k == "var":
+        if e[1] not in env:
+            raise LatchshiftError(f"function: '{e[1]}' is not an input")
+        return env[e[1]]
+    if k == "const":
+        return e[1]
+    if k == "not":
+        return 1 - evaluate(e[1], env)
+    if k == "mux":
+        return evaluate(e[2] if evaluate(e[1], env) else e[3], env)
+    a, b = evaluate(e[1], env), evaluate(e[2], env)
+    return {"and": a & b, "or": a | b, "xor": a ^ b}[k]
+
+
+def liberty_expr(e, top: bool = True) -> str:
+    """The tree in Liberty function syntax (! & | ^, parentheses; a ?: becomes its sum of products)."""
+    k = e[0]
+    if k == "var":
+        return e[1]
+    if k == "const":
+        return str(e[1])
+    if k == "not":
+        return "!" + liberty_expr(e[1], False)
+    if k == "mux":
+        s = liberty_expr(e[1], False)
+        t = f"({s} & {liberty_expr(e[2], False)}) | (!{s} & {liberty_expr(e[3], False)})"
+    else:
+        op = {"and": "&", "or": "|", "xor": "^"}[k]
+        t = f"{liberty_expr(e[1], False)} {op} {liberty_expr(e[2], False)}"
+    return t if top else f"({t})"
+
+
+def functions(cell: cells.Cell) -> dict[str, tuple]:
+    """cell.toml's function: 'OUT = expression', several separated by ';', one per output."""
+    text = str(cell.params.get("function", ""))
+    out = {}
+    for part in filter(None, (p.strip() for p in text.split(";"))):
+        if "=" not in part:
+            raise LatchshiftError(f"{cell.folder / 'cell.toml'}: function '{part}' is not 'OUT = expression'")
+        name, expr = (x.strip() for x in part.split("=", 1))
+        try:
+            out[name] = parse_expr(expr)
+        except LatchshiftError as e:
+            raise LatchshiftError(f"{cell.folder / 'cell.toml'}: {e}")
+    if sorted(out) != sorted(cell.outputs):
+        raise LatchshiftError(f"{cell.folder / 'cell.toml'}: function assigns {sorted(out)}, outputs are {cell.outputs}")
+    return out
+
+
+def liberty_function(cell: cells.Cell, out: str) -> str:
+    return liberty_expr(functions(cell)[out])
+
+
+@lru_cache(maxsize=None)
+def _truth_table(name: str) -> tuple:
+    from .simulate import model_outputs
+    cell = cells.get(name)
+    n = len(cell.inputs)
+    d = Path(tempfile.mkdtemp(prefix="char_model_", dir=cell_build(name)))
+    rows = model_outputs(cell, list(range(2 ** n)), d)
+    fs = functions(cell)
+    for code, row in enumerate(rows):
+        env = {p: code >> i & 1 for i, p in enumerate(cell.inputs)}
+        for o, f in fs.items():
+            if evaluate(f, env) != row[o]:
+                raise LatchshiftError(f"{name}: cell.toml function gives {o} = {evaluate(f, env)} at "
+                                      f"{state_when(cell.inputs, code)}, the Verilog model {row[o]}")
+    for p in d.iterdir():
+        p.unlink()
+    d.rmdir()
+    return tuple(tuple(sorted(r.items())) for r in rows)
+
+
+def truth_table(cell: cells.Cell) -> list[dict[str, int]]:
+    """Output levels per input code (bit i = input i), from the Verilog model, checked against cell.toml."""
+    return [dict(r) for r in _truth_table(cell.name)]
+
+
+def state_when(names: list[str], code: int) -> str:
+    return "&".join(n if code >> i & 1 else f"!{n}" for i, n in enumerate(names))
+
+
+def sensitisations(inputs: list[str], outputs: list[str], table: list[dict[str, int]]) -> list[dict]:
+    """The arcs of a combinational table: for each input and output, the first side-input combination
+    (input-code order) per sense in which toggling the input toggles the output. One arc per (input,
+    output) if the output is unate in the input (when = None), else one per sense with its when."""
+    arcs = []
+    for i, pin in enumerate(inputs):
+        for out in outputs:
+            found: dict[str, int] = {}
+            for code in range(2 ** len(inputs)):
+                if code >> i & 1:
+                    continue
+                y0, y1 = table[code][out], table[code | 1 << i][out]
+                if y0 != y1:
+                    found.setdefault("positive_unate" if y1 > y0 else "negative_unate", code)
+            for sense, code in sorted(found.items()):
+                side = {p: code >> k & 1 for k, p in enumerate(inputs) if k != i}
+                when = None if len(found) == 1 else \
+                    "&".join(p if v else f"!{p}" for p, v in side.items()) or None
+                arcs.append(dict(pin=pin, out=out, sense=sense, side=side, when=when, type="combinational"))
+    return arcs
+
+
 def arc_sense(cell: cells.Cell) -> str:
-    """positive_unate / negative_unate of a one-input cell, from its function in cell.toml ("Y = A" or
-    "Y = !A"); the DC operating points of the characterisation deck confirm it on the extracted circuit."""
-    f = "".join(str(cell.params.get("function", "")).split())
-    pin, out = cell.inputs[0], cell.outputs[0]
-    if f == f"{out}={pin}":
-        return "positive_unate"
-    if f in (f"{out}=!{pin}", f"{out}=~{pin}"):
-        return "negative_unate"
-    raise LatchshiftError(f"{cell.folder / 'cell.toml'}: function '{cell.params.get('function')}' is not "
-                          f"'{out} = {pin}' or '{out} = !{pin}'")
+    """The timing sense of a one-input combinational cell (from its truth table)."""
+    arcs = sensitisations(cell.inputs, cell.outputs, truth_table(cell))
+    if len(arcs) != 1:
+        raise LatchshiftError(f"{cell.name}: {len(arcs)} arcs, not one")
+    return arcs[0]["sense"]
 
 
 def expected_level(cell: cells.Cell, code: int) -> dict[str, int]:
-    """Logic level of each output in input state code (bit i = input i), from cell.toml's function."""
-    if cell.kind in ("tiehi", "tielo"):
+    """Logic level of each output in input state code (bit i = input i)."""
+    if cell.kind in TIE_KINDS:
         return {o: int(cell.kind == "tiehi") for o in cell.outputs}
-    if cell.kind in LOGIC:
-        bit = code & 1
-        return {cell.outputs[0]: bit if arc_sense(cell) == "positive_unate" else 1 - bit}
+    if method(cell) == "comb":
+        return truth_table(cell)[code]
     return {}
 
+
+# ---------------------------------------------------------------- deck pieces
 
 def _num(v: float) -> str:
     return f"{v:.7g}"
 
 
-def point(tag: str, cell: cells.Cell, slew: float, load: float, sense: str, vin: float, vout: float) -> dict:
-    """One transient: a rising then a falling input edge; measurements named <tag>_<what>."""
+def _ramp(slew: float) -> float:
     s = settings()
-    pin, out = cell.inputs[0], cell.outputs[0]
-    lo, hi, dp = s["slew_lower_pct"] / 100, s["slew_upper_pct"] / 100, s["delay_pct"] / 100
-    ramp = slew / (hi - lo)
-    half = ramp + s["settle_ns"] + s["settle_ns_per_pf"] * load / fingers(cell)
-    td = s["start_ns"]
-    tstep = s["tstep_ps"] + s["tstep_ps_per_ns"] * slew + s["tstep_ps_per_pf"] * load / fingers(cell)
-    t1, t2 = td + half, td + 2 * half
-    first = "rise" if sense == "positive_unate" else "fall"      # output edge on the rising input
-    second = "fall" if first == "rise" else "rise"
+    return slew / ((s["slew_upper_pct"] - s["slew_lower_pct"]) / 100)
 
-    def trans(edge: str) -> str:
-        a, b = (lo, hi) if edge == "rise" else (hi, lo)
-        return (f"trig v({out}) val={_num(a * vout)} {edge}=1 targ v({out}) val={_num(b * vout)} {edge}=1")
 
-    m = [
-        f"{tag}_d1 trig v({pin}) val={_num(dp * vin)} rise=1 targ v({out}) val={_num(dp * vout)} {first}=1",
-        f"{tag}_d2 trig v({pin}) val={_num(dp * vin)} fall=1 targ v({out}) val={_num(dp * vout)} {second}=1",
-        f"{tag}_t1 {trans(first)}",
-        f"{tag}_t2 {trans(second)}",
-    ]
-    for w, (a, b) in enumerate(((td, t1), (t1, t2)), 1):
-        for src in ("VH", "VL", f"V{pin}"):
+def _tstep(cell: cells.Cell, slew: float, load: float) -> float:
+    s = settings()
+    return s["tstep_ps"] + s["tstep_ps_per_ns"] * slew + s["tstep_ps_per_pf"] * load / fingers(cell)
+
+
+def _settle(cell: cells.Cell, load: float, scale: float = 1.0) -> float:
+    s = settings()
+    return (s["settle_ns"] + s["settle_ns_per_pf"] * load / fingers(cell)) * scale
+
+
+def _pulse(src: str, v1: float, v2: float, td: float, ramp: float, pw: float, per: float) -> str:
+    return (f"alter @V{src}[pulse] = [ {_num(v1)} {_num(v2)} {_num(td)}n {_num(ramp)}n {_num(ramp)}n "
+            f"{_num(pw)}n {_num(per)}n ]")
+
+
+def _trans(node: str, edge: str, vout: float, nth: int = 1) -> str:
+    s = settings()
+    lo, hi = s["slew_lower_pct"] / 100, s["slew_upper_pct"] / 100
+    a, b = (lo, hi) if edge == "rise" else (hi, lo)
+    return f"trig v({node}) val={_num(a * vout)} {edge}={nth} targ v({node}) val={_num(b * vout)} {edge}={nth}"
+
+
+def _delay(pin: str, pin_edge: str, pin_nth: int, vin: float, node: str, edge: str, nth: int, vout: float) -> str:
+    dp = settings()["delay_pct"] / 100
+    return (f"trig v({pin}) val={_num(dp * vin)} {pin_edge}={pin_nth} "
+            f"targ v({node}) val={_num(dp * vout)} {edge}={nth}")
+
+
+def _windows(tag: str, m: list, wins, charge_pins, nodes) -> None:
+    for w, (a, b) in enumerate(wins, 1):
+        for src in ["VH", "VL"] + [f"V{p}" for p in charge_pins]:
             m.append(f"{tag}_q{src.lower()}{w} integ i({src}) from={_num(a)}n to={_num(b)}n")
-        m.append(f"{tag}_v{w} find v({out}) at={_num(b)}n")
-    return dict(tag=tag, pin=pin, out=out, slew=_num(slew), load=_num(load), ramp=_num(ramp), half=_num(half),
-                td=_num(td), pw=_num(half - ramp), per=_num(2 * half), tstop=_num(t2 + 2 * tstep / 1000), tstep=_num(tstep), meas=m,
-                first=first, sense=sense, load_pf=load)
+        for o in nodes:
+            m.append(f"{tag}_v{o.lower()}{w} find v({o}) at={_num(b)}n")
+
+
+def comb_point(tag: str, cell: cells.Cell, arc: dict, slew: float, load: float, vin: float, vout: float,
+               scale: float = 1.0) -> dict:
+    """One transient of a combinational arc: the input rises then falls, side inputs held."""
+    s = settings()
+    pin, out = arc["pin"], arc["out"]
+    ramp = _ramp(slew)
+    half = ramp + _settle(cell, load, scale)
+    td = s["start_ns"]
+    tstep = _tstep(cell, slew, load)
+    t1, t2 = td + half, td + 2 * half
+    first = "rise" if arc["sense"] == "positive_unate" else "fall"      # output edge on the rising input
+    second = "fall" if first == "rise" else "rise"
+    base = grid(cell)[1][0]
+    alters = [f"alter CL{o} = {_num(load if o == out else base)}p" for o in cell.outputs]
+    for p in cell.inputs:
+        if p == pin:
+            alters.append(_pulse(p, 0, vin, td, ramp, half - ramp, 2 * half))
+        else:
+            lv = vin * arc["side"][p]
+            alters.append(_pulse(p, lv, lv, td, ramp, half - ramp, 2 * half))
+    m = [f"{tag}_d1 {_delay(pin, 'rise', 1, vin, out, first, 1, vout)}",
+         f"{tag}_d2 {_delay(pin, 'fall', 1, vin, out, second, 1, vout)}",
+         f"{tag}_t1 {_trans(out, first, vout)}", f"{tag}_t2 {_trans(out, second, vout)}"]
+    _windows(tag, m, ((td, t1), (t1, t2)), [pin], [out])
+    return dict(tag=tag, comment=f"{pin} -> {out} slew {_num(slew)} ns (ramp {_num(ramp)} ns), load {_num(load)} pF",
+                alters=alters, meas=m, tstep=_num(tstep), tstop=_num(t2 + 2 * tstep / 1000),
+                slew=slew, load=load, first=first)
+
+
+def _comb_results(cell: cells.Cell, arc: dict, p: dict, get, c: dict, vin: float, vout: float, what: str) -> dict:
+    s = settings()
+    t = p["tag"]
+    out = arc["out"]
+    e = [-(c["vddh"] * get(f"{t}_qvh{w}") + c["vddl"] * get(f"{t}_qvl{w}")) * 1e12 for w in (1, 2)]  # pJ
+    q = [get(f"{t}_qv{arc['pin'].lower()}{w}") for w in (1, 2)]
+    for w, edge in ((1, p["first"]), (2, "fall" if p["first"] == "rise" else "rise")):
+        _settled(get(f"{t}_v{out.lower()}{w}"), edge, vout, f"{what}: point {t} ({p['comment']}), {out} after half period {w}")
+    load_e = 0.5 * p["load"] * vout ** 2          # pJ
+    d1, d2, t1, t2 = (get(f"{t}_{k}") * 1e9 for k in ("d1", "d2", "t1", "t2"))
+    r = dict(cap_rise=-q[0] / vin * 1e12, cap_fall=q[1] / vin * 1e12)
+    if p["first"] == "rise":
+        r.update(cell_rise=d1, cell_fall=d2, rise_transition=t1, fall_transition=t2,
+                 rise_power=e[0] - load_e, fall_power=e[1] - load_e)
+    else:
+        r.update(cell_fall=d1, cell_rise=d2, fall_transition=t1, rise_transition=t2,
+                 fall_power=e[0] - load_e, rise_power=e[1] - load_e)
+    _positive(r, t, what)
+    return r
+
+
+class NotSettled(LatchshiftError):
+    """An output not within settled_tol of its rail at the end of its half period."""
+
+
+def _settled(v: float, edge: str, vout: float, what: str) -> None:
+    want = vout if edge == "rise" else 0.0
+    if abs(v - want) > settings()["settled_tol"] * vout:
+        raise NotSettled(f"{what}: not settled: {v:.4f} V, want {want} V")
+
+
+def _retry_settle(attempt):
+    """attempt(scale) with the half periods as the template sets them; if an output has not settled, once
+    more with them settle_retry_factor times longer (a slow cell waits longer; the settled test is the same)."""
+    try:
+        return attempt(1.0)
+    except NotSettled:
+        return attempt(float(settings()["settle_retry_factor"]))
+
+
+def _positive(r: dict, t: str, what: str) -> None:
+    for k in DELAYS:
+        if not r[k] > 0:
+            raise LatchshiftError(f"{what}: non-positive {k} {r[k]} at point {t}")
 
 
 def states(cell: cells.Cell, vin: float) -> list[dict]:
@@ -177,10 +494,231 @@ def states(cell: cells.Cell, vin: float) -> list[dict]:
     n = len(cell.inputs)
     for code in range(2 ** n):
         bits = [(name, code >> i & 1) for i, name in enumerate(cell.inputs)]
-        when = "&".join(name if b else f"!{name}" for name, b in bits)
-        out.append(dict(tag=f"s{code}", levels=[(name, _num(vin if b else 0.0)) for name, b in bits], when=when))
+        out.append(dict(tag=f"s{code}", levels=[(name, _num(vin if b else 0.0)) for name, b in bits],
+                        when=state_when(cell.inputs, code), code=code))
     return out
 
+
+# ---------------------------------------------------------------- the configuration latch
+
+LATCH_PINS = dict(enable="WL", data="BL", data_n="BLB", q="Q", qn="QN")
+
+
+def _latch_pins(cell: cells.Cell) -> dict:
+    p = LATCH_PINS
+    if cell.inputs != [p["enable"], p["data"], p["data_n"]] or cell.outputs != [p["q"], p["qn"]]:
+        raise LatchshiftError(f"{cell.folder / 'cell.toml'}: a cfglatch has inputs {[p['enable'], p['data'], p['data_n']]} "
+                              f"and outputs {[p['q'], p['qn']]}")
+    return p
+
+
+def latch_states() -> list[tuple[int, int, int, int]]:
+    """(WL, BL, BLB, Q) of every state of the model: WL low holds either value under any bit lines; WL high
+    with complementary bit lines holds Q = BL."""
+    out = [(0, bl, blb, q) for bl in (0, 1) for blb in (0, 1) for q in (0, 1)]
+    out += [(1, bl, 1 - bl, bl) for bl in (0, 1)]
+    return out
+
+
+def latch_state_when(st) -> str:
+    return "&".join(n if b else f"!{n}" for n, b in zip(("WL", "BL", "BLB", "Q"), st))
+
+
+def latch_leak_point(tag: str, cell: cells.Cell, st, vin: float, vout: float) -> dict:
+    """Write Q (WL high at DC with BL = Q), then move WL and the bit lines to the state; supply currents
+    latch_leak_settle_ns later."""
+    s = settings()
+    wl, bl, blb, q = st
+    ramp = _ramp(s["slew_index"][0])
+    td = s["start_ns"]
+    big = 1000.0
+    tb = td + ramp + s["settle_ns"] / 2
+    tend = tb + ramp + s["latch_leak_settle_ns"]
+    alters = [f"alter CL{o} = {_num(grid(cell)[1][0])}p" for o in cell.outputs]
+    alters.append(_pulse("WL", vin, vin * wl, td, ramp, big, 2 * big))
+    alters.append(_pulse("BL", vin * q, vin * bl, tb, ramp, big, 2 * big))
+    alters.append(_pulse("BLB", vin * (1 - q), vin * blb, tb, ramp, big, 2 * big))
+    tstep = _tstep(cell, s["slew_index"][0], 0)
+    m = [f"{tag}_ih find i(VH) at={_num(tend)}n", f"{tag}_il find i(VL) at={_num(tend)}n",
+         f"{tag}_vq find v(Q) at={_num(tend)}n", f"{tag}_vqn find v(QN) at={_num(tend)}n"]
+    return dict(tag=tag, comment=f"leakage state {latch_state_when(st)}", alters=alters, meas=m,
+                tstep=_num(tstep), tstop=_num(tend + 2 * tstep / 1000), when=latch_state_when(st), q=q)
+
+
+def latch_wl_point(tag: str, cell: cells.Cell, slew: float, load: float, vin: float, vout: float,
+                   scale: float = 1.0) -> dict:
+    """WL falls, the bit lines turn to 1, WL rises (writes 1: Q rises, QN falls), WL falls, the bit lines
+    turn to 0, WL rises (writes 0). Q and QN carry the same load."""
+    s = settings()
+    ramp = _ramp(slew)
+    td = s["start_ns"]
+    low = ramp + s["settle_ns"]                    # WL low: the bit lines switch in its middle
+    high = ramp + _settle(cell, load, scale)       # WL high: the write settles
+    per = 2 * ramp + low + high
+    tb = td + ramp + s["settle_ns"] / 2
+    alters = [f"alter CL{o} = {_num(load)}p" for o in cell.outputs]
+    alters.append(_pulse("WL", vin, 0, td, ramp, low, per))
+    alters.append(_pulse("BL", 0, vin, tb, ramp, per - ramp, 2 * per))
+    alters.append(_pulse("BLB", vin, 0, tb, ramp, per - ramp, 2 * per))
+    w1 = (td + ramp + low, td + per)
+    w2 = (td + per + ramp + low, td + 2 * per)
+    m = [f"{tag}_qr {_delay('WL', 'rise', 1, vin, 'Q', 'rise', 1, vout)}",
+         f"{tag}_qf {_delay('WL', 'rise', 2, vin, 'Q', 'fall', 1, vout)}",
+         f"{tag}_nf {_delay('WL', 'rise', 1, vin, 'QN', 'fall', 1, vout)}",
+         f"{tag}_nr {_delay('WL', 'rise', 2, vin, 'QN', 'rise', 1, vout)}",
+         f"{tag}_tqr {_trans('Q', 'rise', vout)}", f"{tag}_tqf {_trans('Q', 'fall', vout)}",
+         f"{tag}_tnf {_trans('QN', 'fall', vout)}", f"{tag}_tnr {_trans('QN', 'rise', vout)}",
+         f"{tag}_qwlf integ i(VWL) from={_num(td + per)}n to={_num(td + per + ramp + low)}n"]
+    # the bit lines' charge while WL is low (their own switching, the pass gates off)
+    for src in ("VBL", "VBLB"):
+        for w, a in ((1, td + ramp), (2, td + per + ramp)):
+            m.append(f"{tag}_low{src.lower()}{w} integ i({src}) from={_num(a)}n to={_num(a + low)}n")
+    _windows(tag, m, (w1, w2), ["WL"], ["Q", "QN"])
+    tstep = _tstep(cell, slew, load)
+    return dict(tag=tag, comment=f"WL -> Q/QN slew {_num(slew)} ns, load {_num(load)} pF on Q and QN", alters=alters,
+                meas=m, tstep=_num(tstep), tstop=_num(td + 2 * per + 2 * tstep / 1000), slew=slew, load=load)
+
+
+def latch_bl_point(tag: str, cell: cells.Cell, slew: float, load: float, vin: float, vout: float,
+                   scale: float = 1.0) -> dict:
+    """WL high (transparent): BL rises and BLB falls together, then back."""
+    s = settings()
+    ramp = _ramp(slew)
+    half = ramp + _settle(cell, load, scale)
+    td = s["start_ns"]
+    alters = [f"alter CL{o} = {_num(load)}p" for o in cell.outputs]
+    alters.append(_pulse("WL", vin, vin, td, ramp, half - ramp, 2 * half))
+    alters.append(_pulse("BL", 0, vin, td, ramp, half - ramp, 2 * half))
+    alters.append(_pulse("BLB", vin, 0, td, ramp, half - ramp, 2 * half))
+    m = [f"{tag}_qr {_delay('BL', 'rise', 1, vin, 'Q', 'rise', 1, vout)}",
+         f"{tag}_qf {_delay('BL', 'fall', 1, vin, 'Q', 'fall', 1, vout)}",
+         f"{tag}_nf {_delay('BL', 'rise', 1, vin, 'QN', 'fall', 1, vout)}",
+         f"{tag}_nr {_delay('BL', 'fall', 1, vin, 'QN', 'rise', 1, vout)}",
+         f"{tag}_tqr {_trans('Q', 'rise', vout)}", f"{tag}_tqf {_trans('Q', 'fall', vout)}",
+         f"{tag}_tnf {_trans('QN', 'fall', vout)}", f"{tag}_tnr {_trans('QN', 'rise', vout)}"]
+    _windows(tag, m, ((td, td + half), (td + half, td + 2 * half)), ["BL", "BLB"], ["Q", "QN"])
+    tstep = _tstep(cell, slew, load)
+    return dict(tag=tag, comment=f"BL/BLB -> Q/QN (WL high) slew {_num(slew)} ns, load {_num(load)} pF on Q and QN",
+                alters=alters, meas=m, tstep=_num(tstep), tstop=_num(td + 2 * half + 2 * tstep / 1000),
+                slew=slew, load=load)
+
+
+def _latch_results(cell: cells.Cell, p: dict, get, c: dict, vin: float, vout: float, what: str, pin: str) -> dict:
+    """Q and QN tables of one latch point (pin WL or BL); energy of each write event, both outputs' load
+    energy removed; input charge per input."""
+    t = p["tag"]
+    for w, (q_edge, qn_edge) in ((1, ("rise", "fall")), (2, ("fall", "rise"))):
+        _settled(get(f"{t}_vq{w}"), q_edge, vout, f"{what}: point {t} ({p['comment']}), Q after half period {w}")
+        _settled(get(f"{t}_vqn{w}"), qn_edge, vout, f"{what}: point {t} ({p['comment']}), QN after half period {w}")
+    e = [-(c["vddh"] * get(f"{t}_qvh{w}") + c["vddl"] * get(f"{t}_qvl{w}")) * 1e12 for w in (1, 2)]
+    load_e = 2 * 0.5 * p["load"] * vout ** 2
+    v = {k: get(f"{t}_{k}") * 1e9 for k in ("qr", "qf", "nf", "nr", "tqr", "tqf", "tnf", "tnr")}
+    q = dict(cell_rise=v["qr"], cell_fall=v["qf"], rise_transition=v["tqr"], fall_transition=v["tqf"],
+             rise_power=e[0] - load_e, fall_power=e[1] - load_e)
+    qn = dict(cell_rise=v["nr"], cell_fall=v["nf"], rise_transition=v["tnr"], fall_transition=v["tnf"])
+    _positive(q, t, what)
+    _positive(qn, t, what)
+    caps = {}
+    if pin == "WL":     # WL: while it writes; BL rises in the first low phase, BLB in the second
+        caps["WL"] = dict(rise=-get(f"{t}_qvwl1") / vin * 1e12, fall=get(f"{t}_qwlf") / vin * 1e12)
+        caps["BL"] = dict(rise=-get(f"{t}_lowvbl1") / vin * 1e12, fall=get(f"{t}_lowvbl2") / vin * 1e12)
+        caps["BLB"] = dict(rise=-get(f"{t}_lowvblb2") / vin * 1e12, fall=get(f"{t}_lowvblb1") / vin * 1e12)
+    return dict(Q=q, QN=qn, caps=caps)
+
+
+def _vector_alter(src: str, vals: list[str]) -> list[str]:
+    """A PULSE whose values are ngspice expressions (seconds and volts) of the bisection variable x."""
+    v = f"pv{src.lower()}"
+    return [f"let {v} = vector({len(vals)})"] + [f"let {v}[{k}] = {e}" for k, e in enumerate(vals)] + \
+        [f"alter @V{src}[pulse] = {v}"]
+
+
+def _search(tag: str, cell: cells.Cell, kind: str, edge: str, wl_slew: float, d_slew: float, load: float,
+            vin: float, vout: float, lo: float | None = None) -> dict:
+    """One bisection of x (ns) on the extracted latch; the run passes when Q ends on the written (setup,
+    width) or kept (hold) value.
+    setup: Q holds !v; the bit lines turn to v x ns before WL's 50 % falling point (edge 'rise': v = 1).
+    hold: Q holds !v; the bit lines turn to v, are written, then turn back to !v x ns after WL's 50 %
+          falling point (edge: the direction of that late change; the kept value v is its opposite).
+    width: Q holds !v; WL low, the bit lines turn to v, WL pulses high for x ns between its 50 % points
+          (edge 'rise': v = 1); the narrowest full-swing pulse (a triangle, x = the ramp) is the lower end."""
+    s = settings()
+    dp = s["delay_pct"] / 100
+    B = s["constraint_search_ns"]
+    rw, rd = _ramp(wl_slew), _ramp(d_slew)
+    td = s["start_ns"]
+    settle = _settle(cell, load)
+    big = 1000.0
+    up = edge == "rise"
+    frac = dp if up else 1 - dp                       # fraction of the data ramp before its 50 % point
+    e = lambda x: f"({x})*1e-9"                       # noqa: E731  ns expression -> seconds
+    if kind == "setup":
+        v = 1 if up else 0
+        t50 = td + B + rd                              # WL's 50 % falling point
+        tend = t50 + B + rd + rw + settle
+        wl = [_num(vin), "0", e(_num(t50 - (1 - dp) * rw)), e(_num(rw)), e(_num(rw)), e(_num(big)), e(_num(2 * big))]
+        tb = e(f"{_num(t50 - frac * rd)} - x")
+        bl = [_num(vin * (1 - v)), _num(vin * v), tb, e(_num(rd)), e(_num(rd)), e(_num(big)), e(_num(2 * big))]
+        lo = -B if lo is None else lo
+        hi = B
+    elif kind == "hold":
+        v = 0 if up else 1                             # kept value: opposite of the late change
+        t50 = td + rd + settle + B
+        tend = t50 + B + rd + rw + settle
+        wl = [_num(vin), "0", e(_num(t50 - (1 - dp) * rw)), e(_num(rw)), e(_num(rw)), e(_num(big)), e(_num(2 * big))]
+        # BL: from !v to v at td (written before WL falls), back to !v with its 50 % point at t50 + x
+        pw = e(f"{_num(t50 - frac * rd - td - rd)} + x")
+        bl = [_num(vin * (1 - v)), _num(vin * v), e(_num(td)), e(_num(rd)), e(_num(rd)), pw, e(_num(2 * big))]
+        lo = -B if lo is None else lo
+        hi = B
+    elif kind == "width":
+        v = 1 if up else 0
+        d_slew = s["slew_index"][0]                    # the bit lines settle long before the pulse
+        rd = _ramp(d_slew)
+        low = s["settle_ns"] + rd + settle             # WL low before (bit lines switch) and after the pulse
+        # WL: vin -> 0 at td, low for `low`, rises; PER = x + low + 2 dp rw puts the next fall x after the rise
+        wl = [_num(vin), "0", e(_num(td)), e(_num(rw)), e(_num(rw)), e(_num(low)), e(f"x + {_num(low + 2 * dp * rw)}")]
+        tb = td + rw + s["settle_ns"] / 2
+        bl = [_num(vin * (1 - v)), _num(vin * v), e(_num(tb)), e(_num(rd)), e(_num(rd)), e(_num(big)), e(_num(2 * big))]
+        lo = 2 * (1 - dp) * rw if lo is None else lo
+        hi = lo + B
+        tend = None                                    # depends on x: the run's end is set below
+    else:
+        raise LatchshiftError(f"unknown constraint '{kind}'")
+    blb = [bl[1], bl[0]] + bl[2:]
+    alters = [f"alter CL{o} = {_num(load)}p" for o in cell.outputs]
+    alters += _vector_alter("WL", wl) + _vector_alter("BL", bl) + _vector_alter("BLB", blb)
+    tstep = _tstep(cell, max(wl_slew, d_slew), load)
+    if kind == "width":
+        # Q is read just before WL would rise again: td + PER + rw + low, PER at the largest x searched
+        tend = td + (hi + low + 2 * dp * rw) + rw + low - 0.01
+        # x < hi: the next rise comes earlier; read Q at the fall + low instead (still before the next rise)
+        alters.append(f"let tq = ({_num(td)} + x + {_num(low + 2 * dp * rw)} + {_num(rw + low)} - 0.01) * 1e-9")
+    iterations = max(1, math.ceil(math.log2((hi - lo) * 1000 / s["bisect_resolution_ps"])))
+    return dict(tag=tag, kind=kind, edge=edge, v=v, wl_slew=wl_slew, d_slew=d_slew, load=load,
+                comment=f"{kind} {edge}: WL slew {_num(wl_slew)} ns, bit-line slew {_num(d_slew)} ns, load {_num(load)} pF",
+                alters=alters, lo=_num(lo), hi=_num(hi), iterations=iterations, node="Q", high=bool(v),
+                threshold=_num(vout / 2), tstep=_num(tstep), tstop=_num(tend + 2 * tstep / 1000),
+                tend=f"{_num(tend)}n" if kind != "width" else "$&tq")
+
+
+def _search_results(searches: list[dict], get, what: str, log: Path) -> list[float]:
+    out = []
+    for s in searches:
+        t = s["tag"]
+        lo_ok, hi_ok = get(f"{t}_passlo"), get(f"{t}_passhi")
+        if not hi_ok:
+            raise LatchshiftError(f"{what}: {s['comment']}: fails even at x = {s['hi']} ns (search bound) ({log})")
+        if lo_ok:
+            if s["kind"] != "width":
+                raise LatchshiftError(f"{what}: {s['comment']}: passes even at x = {s['lo']} ns (search bound) ({log})")
+            out.append(float(s["lo"]))          # the narrowest full-swing pulse already writes
+        else:
+            out.append(get(f"{t}_hi"))          # the smallest x seen to pass
+    return out
+
+
+# ---------------------------------------------------------------- running
 
 def _measures(log: str) -> dict[str, float]:
     out = {}
@@ -221,107 +759,209 @@ def canonical_netlist(netlist: Path, dest: Path) -> Path:
     return dest
 
 
-def _simulate(cell: cells.Cell, corner_name: str, d: Path, pts: list[tuple[float, float]],
-              sense: str | None, what: str) -> tuple[list[dict], list[dict], dict]:
-    """Extract the cell into d, run one deck over the given (slew ns, load pF) points and the leakage
-    states. Returns the point measurements, the leakage states and the raw measurement dict."""
-    from .simulate import port_map
-    from .verify import cell_gds, extract
-    c = corner(corner_name)
-    s = settings()
-    gds = cell_gds(cell.name, d)
-    _, pex = extract(gds, cell.name, d, what)
-    netlist = canonical_netlist(pex, d / f"{cell.name}.char.spice")
-    ports = port_map(cell, netlist)
-    vin, vout = levels(cell, c)
-    sts = states(cell, vin)
-    points = [point(f"p{k}", cell, sl, ld, sense, vin, vout) for k, (sl, ld) in enumerate(pts)]
-    deck = render("char_cell.spice.j2", d / "char.spice", cell=cell.name, corner=corner_name,
-                  modellib=model_lib(), model=c["model"], netlist=netlist, temp=c["temp"], vddh=c["vddh"],
-                  vddl=c["vddl"], vin=vin, vout=vout, ports=ports, inputs=cell.inputs, outputs=cell.outputs,
-                  states=sts, points=points, delay_pct=s["delay_pct"],
-                  lo_pct=s["slew_lower_pct"], hi_pct=s["slew_upper_pct"])
-    log = d / "ngspice.log"
-    m = _measures(run(["ngspice", "-b", str(deck)], d, log, what, timeout=1800))
+class _Bench:
+    """The extracted cell at a corner, ready for decks."""
 
-    def get(name: str) -> float:
-        if name not in m:
-            raise LatchshiftError(f"{what}: ngspice gave no '{name}' ({log})")
-        return m[name]
+    def __init__(self, cell: cells.Cell, corner_name: str, d: Path, what: str):
+        from .simulate import port_map
+        from .verify import cell_gds, extract
+        self.cell, self.corner_name, self.d, self.what = cell, corner_name, d, what
+        self.c = corner(corner_name)
+        gds = cell_gds(cell.name, d)
+        _, pex = extract(gds, cell.name, d, what)
+        self.netlist = canonical_netlist(pex, d / f"{cell.name}.char.spice")
+        self.ports = port_map(cell, self.netlist)
+        self.vin, self.vout = levels(cell, self.c)
 
+    def run(self, name: str, states=(), points=(), searches=()):
+        """Render and run one deck; a getter for its measurements and the log path."""
+        s = settings()
+        c = self.c
+        deck = render("char_cell.spice.j2", self.d / f"{name}.spice", cell=self.cell.name, corner=self.corner_name,
+                      modellib=model_lib(), model=c["model"], netlist=self.netlist, temp=c["temp"], vddh=c["vddh"],
+                      vddl=c["vddl"], vin=self.vin, vout=self.vout, ports=self.ports, inputs=self.cell.inputs,
+                      outputs=self.cell.outputs, states=list(states), points=list(points), searches=list(searches),
+                      delay_pct=s["delay_pct"], lo_pct=s["slew_lower_pct"], hi_pct=s["slew_upper_pct"])
+        log = self.d / f"{name}.log"
+        m = _measures(run(["ngspice", "-b", str(deck)], self.d, log, self.what, timeout=1800))
+
+        def get(key: str) -> float:
+            k = key.lower()
+            if k not in m:
+                raise LatchshiftError(f"{self.what}: ngspice gave no '{key}' ({log})")
+            return m[k]
+        return get, log
+
+
+def _comb_leakage(b: _Bench, get, sts, log) -> list[dict]:
+    c, cell, vout = b.c, b.cell, b.vout
     leak = []
-    for code, st in enumerate(sts):
-        for o, bit in expected_level(cell, code).items():
-            v = get(f"{st['tag']}_v{o.lower()}")
-            if abs(v - bit * vout) > s["settled_tol"] * vout:
-                raise LatchshiftError(f"{what}: DC state {st['when'] or 'of the tie cell'}: {o} = {v:.4f} V, "
-                                      f"function '{cell.params.get('function')}' wants {bit * vout} V ({log})")
+    for st in sts:
+        for o, bit in expected_level(cell, st["code"]).items():
+            v = get(f"{st['tag']}_v{o}")
+            if abs(v - bit * vout) > settings()["settled_tol"] * vout:
+                raise LatchshiftError(f"{b.what}: DC state {st['when'] or 'of the tie cell'}: {o} = {v:.4f} V, "
+                                      f"the truth table wants {bit * vout} V ({log})")
         p = -(c["vddh"] * get(f"{st['tag']}_ih") + c["vddl"] * get(f"{st['tag']}_il"))
         leak.append(dict(when=st["when"], nw=p * 1e9))
-    res = []
-    tol = s["settled_tol"]
-    for p in points:
-        t = p["tag"]
-        e = [-(c["vddh"] * get(f"{t}_qvh{w}") + c["vddl"] * get(f"{t}_qvl{w}")) * 1e12 for w in (1, 2)]  # pJ
-        q = [get(f"{t}_qv{p['pin'].lower()}{w}") for w in (1, 2)]
-        # output level at the end of each half period: settled at the rail the edge goes to
-        for w, edge in ((1, p["first"]), (2, "fall" if p["first"] == "rise" else "rise")):
-            v = get(f"{t}_v{w}")
-            want = vout if edge == "rise" else 0.0
-            if abs(v - want) > tol * vout:
-                raise LatchshiftError(f"{what}: output not settled at point {t} (slew {p['slew']} ns, load "
-                                      f"{p['load']} pF): {v:.4f} V after half period {w}, want {want} V ({log})")
-        load_e = 0.5 * p["load_pf"] * vout ** 2          # pJ
-        d1, d2, t1, t2 = (get(f"{t}_{k}") * 1e9 for k in ("d1", "d2", "t1", "t2"))
-        r = dict(slew=float(p["slew"]), load=p["load_pf"], cap_rise=-q[0] / vin * 1e12, cap_fall=q[1] / vin * 1e12)
-        if p["first"] == "rise":
-            r.update(cell_rise=d1, cell_fall=d2, rise_transition=t1, fall_transition=t2,
-                     rise_power=e[0] - load_e, fall_power=e[1] - load_e)
+    return leak
+
+
+def _tables(res: list[dict], keys, n2: int, n1: int) -> dict:
+    return {k: [[res[i * n2 + j][k] for j in range(n2)] for i in range(n1)] for k in keys if k in res[0]}
+
+
+def _compute_comb(cell: cells.Cell, b: _Bench, result: dict) -> None:
+    arcs = sensitisations(cell.inputs, cell.outputs, truth_table(cell))
+    missing = [p for p in cell.inputs if p not in {a["pin"] for a in arcs}]
+    if missing:
+        raise LatchshiftError(f"{b.what}: inputs {missing} change no output in the truth table")
+    slews, loads = grid(cell)
+    n = len(slews) * len(loads)
+    ci, cj = settings()["pin_cap_point"]
+    sts = states(cell, b.vin)
+
+    def attempt(scale):
+        pts = []
+        for k, arc in enumerate(arcs):
+            pts += [comb_point(f"a{k}p{j}", cell, arc, sl, ld, b.vin, b.vout, scale)
+                    for j, (sl, ld) in enumerate((sl, ld) for sl in slews for ld in loads)]
+        get, log = b.run("char", states=sts, points=pts)
+        leak = _comb_leakage(b, get, sts, log)
+        caps, out_arcs = {}, []
+        for k, arc in enumerate(arcs):
+            res = [_comb_results(cell, arc, p, get, b.c, b.vin, b.vout, f"{b.what} ({log})")
+                   for p in pts[k * n:(k + 1) * n]]
+            a = dict(arc)
+            a["tables"] = _tables(res, DELAYS + POWERS, len(loads), len(slews))
+            out_arcs.append(a)
+            if arc["pin"] not in caps:
+                at = res[ci * len(loads) + cj]
+                caps[arc["pin"]] = dict(rise=at["cap_rise"], fall=at["cap_fall"],
+                                        at=dict(slew=slews[ci], load=loads[cj]))
+        return dict(leakage=leak, arcs=out_arcs, pin_cap=caps, settle_scale=scale)
+
+    result.update(_retry_settle(attempt))
+    result.update(slews=slews, loads=loads, functions={o: liberty_function(cell, o) for o in cell.outputs})
+
+
+def _latch_constraints(cell: cells.Cell, b: _Bench, wl_slews: list[float], d_slews: list[float], load: float,
+                       kinds=("setup", "hold", "width")) -> dict:
+    """Bisected setup / hold (per WL slew x bit-line slew, per edge) and width (per WL slew, worst of the
+    two written values), one deck per kind and edge, run in parallel."""
+    decks = {}
+    for kind in kinds:
+        for edge in ("rise", "fall"):
+            ss = []
+            for i, ws in enumerate(wl_slews):
+                for j, ds in enumerate(d_slews if kind != "width" else [d_slews[0]]):
+                    ss.append(_search(f"{kind[0]}{edge[0]}{i}_{j}", cell, kind, edge, ws, ds, load, b.vin, b.vout))
+            decks[(kind, edge)] = ss
+
+    def one(key):
+        get, log = b.run(f"char_{key[0]}_{key[1]}", searches=decks[key])
+        return key, _search_results(decks[key], get, b.what, log)
+
+    found = {}
+    with ThreadPoolExecutor(max_workers=len(decks)) as ex:
+        for key, vals in ex.map(one, list(decks)):
+            found[key[0]] = found.get(key[0], []) + list(zip(decks[key], vals))
+    out = {}
+    for kind, pairs in found.items():
+        if kind == "width":
+            byslew = {}
+            for s_, v in pairs:
+                byslew.setdefault(s_["wl_slew"], []).append((v, v == float(s_["lo"])))
+            out[kind] = dict(index_1=wl_slews, values=[max(v for v, _ in byslew[w]) for w in wl_slews],
+                             ramp_limited=[all(lim for _, lim in byslew[w]) for w in wl_slews])
         else:
-            r.update(cell_fall=d1, cell_rise=d2, fall_transition=t1, rise_transition=t2,
-                     fall_power=e[0] - load_e, rise_power=e[1] - load_e)
-        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            if not r[k] > 0:
-                raise LatchshiftError(f"{what}: non-positive {k} {r[k]} at point {t} ({log})")
-        res.append(r)
-    return res, leak, m
+            tab = {}
+            for s_, v in pairs:
+                tab.setdefault(s_["edge"], {})[(s_["wl_slew"], s_["d_slew"])] = v
+            out[kind] = dict(index_1=wl_slews, index_2=d_slews,
+                             **{f"{e}_constraint": [[tab[e][(w, dd)] for dd in d_slews] for w in wl_slews]
+                                for e in ("rise", "fall")})
+    return out
+
+
+def _compute_latch(cell: cells.Cell, b: _Bench, result: dict) -> None:
+    _latch_pins(cell)
+    slews, loads = grid(cell)
+    leak_pts = [latch_leak_point(f"l{k}", cell, st, b.vin, b.vout) for k, st in enumerate(latch_states())]
+    cs, cload = constraint_grid(cell)
+    c = b.c
+
+    def attempt(scale):
+        wl_pts = [latch_wl_point(f"w{k}", cell, sl, ld, b.vin, b.vout, scale)
+                  for k, (sl, ld) in enumerate((sl, ld) for sl in slews for ld in loads)]
+        bl_pts = [latch_bl_point(f"b{k}", cell, sl, ld, b.vin, b.vout, scale)
+                  for k, (sl, ld) in enumerate((sl, ld) for sl in slews for ld in loads)]
+        get, log = b.run("char", points=leak_pts + wl_pts + bl_pts)
+        what = f"{b.what} ({log})"
+        leak = []
+        for p in leak_pts:
+            q = get(f"{p['tag']}_vq")
+            qn = get(f"{p['tag']}_vqn")
+            _settled(q, "rise" if p["q"] else "fall", b.vout, f"{what}: leakage state {p['when']}, Q")
+            _settled(qn, "fall" if p["q"] else "rise", b.vout, f"{what}: leakage state {p['when']}, QN")
+            leak.append(dict(when=p["when"],
+                             nw=-(c["vddh"] * get(f"{p['tag']}_ih") + c["vddl"] * get(f"{p['tag']}_il")) * 1e9))
+        wl = [_latch_results(cell, p, get, c, b.vin, b.vout, what, "WL") for p in wl_pts]
+        bl = [_latch_results(cell, p, get, c, b.vin, b.vout, what, "BL") for p in bl_pts]
+        return leak, wl, bl, scale
+
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        fa = ex.submit(_retry_settle, attempt)
+        fc = ex.submit(_latch_constraints, cell, b, cs, cs, cload)
+        leak, wl, bl, scale = fa.result()
+        cons = fc.result()
+    ci, cj = settings()["pin_cap_point"]
+    at = ci * len(loads) + cj
+    caps = {pin: dict(cap, at=dict(slew=slews[ci], load=loads[cj])) for pin, cap in wl[at]["caps"].items()}
+
+    def tabs(rows, out, keys):
+        return _tables([r[out] for r in rows], keys, len(loads), len(slews))
+    arcs = [
+        dict(pin="WL", out="Q", sense="non_unate", type="rising_edge", when=None, tables=tabs(wl, "Q", DELAYS + POWERS)),
+        dict(pin="WL", out="QN", sense="non_unate", type="rising_edge", when=None, tables=tabs(wl, "QN", DELAYS)),
+        dict(pin="BL", out="Q", sense="positive_unate", type="combinational", when=None, tables=tabs(bl, "Q", DELAYS + POWERS)),
+        dict(pin="BL", out="QN", sense="negative_unate", type="combinational", when=None, tables=tabs(bl, "QN", DELAYS)),
+        dict(pin="BLB", out="QN", sense="positive_unate", type="combinational", when=None, tables=tabs(bl, "QN", DELAYS),
+             pair="BL"),
+        dict(pin="BLB", out="Q", sense="negative_unate", type="combinational", when=None, tables=tabs(bl, "Q", DELAYS),
+             pair="BL"),
+    ]
+    result.update(slews=slews, loads=loads, arcs=arcs, pin_cap=caps, leakage=leak, constraints=cons, settle_scale=scale,
+                  constraint_load=cload, latch=dict(enable="WL", data_in="BL", data_n="BLB"),
+                  functions=dict(Q="IQ", QN="IQN"))
 
 
 def _compute(cell: cells.Cell, corner_name: str, key: str) -> dict:
     step = f"char_{corner_name}"
     d = workdir(cell_build(cell.name), step)
     what = f"{cell.name}: {step}"
-    if True:   # a failure keeps the work folder (its log is named in the error) but writes no cache entry
-        result = dict(cell=cell.name, corner=corner_name, key=key, kind=cell.kind, supply=cell.supply)
-        pts, sense = [], None
-        if cell.kind in LOGIC:
-            if len(cell.inputs) != 1 or len(cell.outputs) != 1:
-                raise LatchshiftError(f"{what}: characterisation handles one-input one-output logic cells only")
-            sense = arc_sense(cell)
-            slews, loads = grid(cell)
-            pts = [(sl, ld) for sl in slews for ld in loads]
-            result.update(slews=slews, loads=loads, sense=sense, pin=cell.inputs[0], out=cell.outputs[0])
-        res, leak, _ = _simulate(cell, corner_name, d, pts, sense, what)
-        result["leakage"] = leak
-        if pts:
-            n2 = len(result["loads"])
-            tables = {}
-            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
-                tables[k] = [[res[i * n2 + j][k] for j in range(n2)] for i in range(len(result["slews"]))]
-            result["tables"] = tables
-            ci, cj = settings()["pin_cap_point"]
-            at = res[ci * n2 + cj]
-            result["pin_cap"] = dict(rise=at["cap_rise"], fall=at["cap_fall"],
-                                     at=dict(slew=at["slew"], load=at["load"]))
-        return result
+    # a failure keeps the work folder (its log is named in the error) but writes no cache entry
+    result = dict(cell=cell.name, corner=corner_name, key=key, kind=cell.kind, supply=cell.supply,
+                  input_supply=cell.input_supply, method=method(cell))
+    b = _Bench(cell, corner_name, d, what)
+    m = method(cell)
+    if m == "comb":
+        _compute_comb(cell, b, result)
+    elif m == "latch":
+        _compute_latch(cell, b, result)
+    else:
+        sts = states(cell, b.vin)
+        get, log = b.run("char", states=sts)
+        result["leakage"] = _comb_leakage(b, get, sts, log)
+    return result
 
 
 def characterise(cell_name: str, corner_name: str) -> tuple[dict, bool]:
     """The cell's characterisation at the corner: (result, True if taken from the cache)."""
     cell = cells.get(cell_name)
-    if cell.kind not in ROW_KINDS:
-        raise LatchshiftError(f"{cell_name}: no characterisation method for kind '{cell.kind}' "
-                              f"(handled: {', '.join(ROW_KINDS)})")
+    if method(cell) is None:
+        raise LatchshiftError(f"{cell_name}: no characterisation method for kind '{cell.kind}'"
+                              + (" with a step sequence" if "sequence" in cell.params else ""))
     cell.netlist()
     corner(corner_name)
     settings()
@@ -354,8 +994,10 @@ def characterise_all(corner_names: list[str], names: list[str] | None = None, jo
         corner(c)
     settings()
     tasks = [(n, c) for n in names for c in corner_names]
-    # the long (logic) decks first, so the short ones fill the gaps at the end
-    tasks.sort(key=lambda t: (cells.get(t[0]).kind not in LOGIC, -fingers(cells.get(t[0])), t))
+    # the long decks first (latch, then multi-input, then wide cells), so the short ones fill the gaps
+    order = {"latch": 0, "comb": 1, "tie": 2, "physical": 2}
+    tasks.sort(key=lambda t: (order[method(cells.get(t[0]))], -len(cells.get(t[0]).inputs),
+                              -fingers(cells.get(t[0])), t))
 
     def one(t):
         t0 = time.monotonic()
@@ -371,19 +1013,53 @@ def characterise_all(corner_names: list[str], names: list[str] | None = None, jo
     return out
 
 
+def resim_arc(cell: cells.Cell) -> dict:
+    """The arc re-simulated off the grid: a combinational cell's first arc (first input to first output),
+    the latch's WL -> Q."""
+    m = method(cell)
+    if m == "comb":
+        return sensitisations(cell.inputs, cell.outputs, truth_table(cell))[0]
+    if m == "latch":
+        return dict(pin="WL", out="Q", sense="non_unate", type="rising_edge", when=None)
+    raise LatchshiftError(f"{cell.name}: no timing arc to re-simulate")
+
+
 def resimulate(cell_name: str, corner_name: str, slew: float, load: float, step: str = "") -> dict:
-    """One extra transient at (slew ns, load pF), off the grid: delays and transitions in ns.
+    """One extra transient of resim_arc at (slew ns, load pF), off the grid: delays and transitions in ns.
     step names the work folder (default resim_<corner>)."""
     cell = cells.get(cell_name)
-    if cell.kind not in LOGIC:
-        raise LatchshiftError(f"{cell_name}: no timing arc to re-simulate")
+    arc = resim_arc(cell)
     corner(corner_name)
     step = step or f"resim_{corner_name}"
     d = workdir(cell_build(cell_name), step)
     what = f"{cell_name}: {step}"
-    sense = arc_sense(cell)
-    res, _, _ = _simulate(cell, corner_name, d, [(slew, load)], sense, what)
-    return res[0]
+    b = _Bench(cell, corner_name, d, what)
+
+    def attempt(scale):
+        if method(cell) == "comb":
+            p = comb_point("r0", cell, arc, slew, load, b.vin, b.vout, scale)
+            get, log = b.run("resim", points=[p])
+            return _comb_results(cell, arc, p, get, b.c, b.vin, b.vout, f"{what} ({log})")
+        p = latch_wl_point("r0", cell, slew, load, b.vin, b.vout, scale)
+        get, log = b.run("resim", points=[p])
+        return _latch_results(cell, p, get, b.c, b.vin, b.vout, f"{what} ({log})", "WL")["Q"]
+    return _retry_settle(attempt)
+
+
+def remeasure_constraints(cell_name: str, corner_name: str, wl_slew: float, d_slew: float, step: str = "") -> dict:
+    """Setup, hold (both edges) and width of the latch bisected again at one (WL slew, bit-line slew) pair,
+    off the constraint grid, at the tables' load: {setup: {rise, fall}, hold: {rise, fall}, width}."""
+    cell = cells.get(cell_name)
+    if method(cell) != "latch":
+        raise LatchshiftError(f"{cell_name}: no constraints to re-measure")
+    step = step or f"reconstraint_{corner_name}"
+    d = workdir(cell_build(cell_name), step)
+    b = _Bench(cell, corner_name, d, f"{cell_name}: {step}")
+    _, load = constraint_grid(cell)
+    r = _latch_constraints(cell, b, [wl_slew], [d_slew], load)
+    out = {k: {e: r[k][f"{e}_constraint"][0][0] for e in ("rise", "fall")} for k in ("setup", "hold")}
+    out["width"] = r["width"]["values"][0]
+    return out
 
 
 if __name__ == "__main__":

@@ -71,9 +71,24 @@ def _our(lib, cell: cells.Cell, slew: float, load: float) -> dict:
         if p.get("capacitance") is not None:
             pins[name]["cap"] = float(p["capacitance"])
     out["pins"] = pins
-    if cell.kind in liberty.LOGIC:
-        tabs = liberty.arc_tables(lib, cell.name)
-        out.update({k: liberty.bilinear(*tabs[k], slew, load) for k in tabs})
+    arcs = []
+    for o in cell.outputs:
+        for tg in liberty.pin_group(g, o).get_groups("timing"):
+            pin, when = str(tg["related_pin"]).strip('"'), tg.get("when")
+            when = None if when is None else str(when).strip('"')
+            tabs = liberty.arc_tables(lib, cell.name, pin, o, when)
+            arcs.append(dict(label=f"{pin} -> {o}" + (f" when {when}" if when else ""),
+                             type=str(tg["timing_type"]).strip('"'),
+                             values={k: liberty.bilinear(*tabs[k], slew, load) for k in tabs}))
+    out["arcs"] = arcs
+    if len(arcs) == 1:
+        out.update(arcs[0]["values"])
+    if any(a["type"] == "rising_edge" for a in arcs):
+        con = liberty.constraint_tables(lib, cell.name, "BL", "WL")
+        out["constraints"] = {f"{kind} {e}": liberty.bilinear(*con[kind][e], slew, slew)
+                              for kind in ("setup", "hold") for e in ("rise", "fall")}
+        out["constraints"]["WL min pulse width"] = liberty.linear(*con["width"], slew)
+        out["max_cap"] = float(liberty.pin_group(g, cell.outputs[0])["max_capacitance"])
     return out
 
 
@@ -120,25 +135,39 @@ def text(name: str, libs: dict) -> str:
             lines.append(f"| {p} | {info.get('direction', '?')} | {info.get('related_power_pin', '?')} / "
                          f"{info.get('related_ground_pin', '?')} | {caps or '-'} |")
     lines += ["", "## Characterisation", ""]
-    if c.kind in liberty.LOGIC:
+    n_arcs = len(first["arcs"])
+    arc_col = n_arcs > 1
+    if n_arcs:
         lines += [f"At input slew {slew} ns and load {load} pF, bilinear from the Liberty tables "
                   f"(delays at {s['delay_pct']} %, transitions {s['slew_lower_pct']}..{s['slew_upper_pct']} % "
-                  "of the pin's supply; energy per output transition excludes 1/2 C_load V^2).", "",
-                  "| corner | Liberty | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | "
-                  "fall_transition (ps) | rise energy (fJ) | fall energy (fJ) | leakage (nW) |",
-                  "|---|---|---|---|---|---|---|---|---|"]
+                  "of the pin's supply; energy per output transition excludes 1/2 C_load V^2"
+                  + ("; the energy of an event is listed once, on its first output" if arc_col else "") + ").", "",
+                  "| corner | Liberty | " + ("arc | " if arc_col else "") + "cell_rise (ps) | cell_fall (ps) | "
+                  "rise_transition (ps) | fall_transition (ps) | rise energy (fJ) | fall energy (fJ) | leakage (nW) |",
+                  "|---|---|" + ("---|" if arc_col else "") + "---|---|---|---|---|---|---|"]
     else:
         lines += ["| corner | Liberty | leakage (nW) |", "|---|---|---|"]
     for corner, v in vals.items():
         leak = f"{_g(v['leak'])}" + ("" if not v["states"] else " (" + ", ".join(
             f"{w}: {_g(x)}" for w, x in v["states"]) + ")")
         libname = f"`lib/{liberty.lib_path(corner).name}`"
-        if c.kind in liberty.LOGIC:
-            lines.append(f"| {corner} | {libname} | " + " | ".join(
-                _g(v[k] * 1000) for k in liberty.DELAYS) + " | "
-                + " | ".join(_g(v[k] * 1000) for k in liberty.POWERS) + f" | {leak} |")
-        else:
+        for k_arc, a in enumerate(v["arcs"]):
+            x = a["values"]
+            lines.append(f"| {corner} | {libname} | " + (f"{a['label']} ({a['type']}) | " if arc_col else "")
+                         + " | ".join(_g(x[k] * 1000) for k in liberty.DELAYS) + " | "
+                         + " | ".join(_g(x[k] * 1000) if k in x else "-" for k in liberty.POWERS)
+                         + " | " + (leak if k_arc == 0 else "as above") + " |")
+        if not v["arcs"]:
             lines.append(f"| {corner} | {libname} | {leak} |")
+    if "constraints" in first:
+        keys = list(first["constraints"])
+        lines += ["", f"Constraints of the bit lines (BL; BLB, driven as its complement, has the same with rise and "
+                  f"fall exchanged) against WL falling, and the WL high pulse that writes, at WL and bit-line slew "
+                  f"{slew} ns, from the Liberty tables: bisected on the extracted netlist with "
+                  f"{first['max_cap']:g} pF (the outputs' max_capacitance) on Q and on QN.", "",
+                  "| corner | " + " | ".join(f"{k} (ps)" for k in keys) + " |", "|---|" + "---|" * len(keys)]
+        for corner, v in vals.items():
+            lines.append(f"| {corner} | " + " | ".join(_g(v["constraints"][k] * 1000) for k in keys) + " |")
     if c.kind in KIT_CELL:
         k = kit_values(c.kind, slew, load)
         tt = vals.get("tt")

@@ -104,19 +104,20 @@ class Builder:
         v = t["vddl"]
         cv.pin("VDDL", "met2", 0, v["y"] - v["width"] / 2, W, v["y"] + v["width"] / 2)
         split = wells["implant_split"]
+        inset = wells["implant_inset"]
         if implants == "logic":
-            cv.rect("nsdm", 0, 0, W, split)
-            cv.rect("psdm", 0, split, W, H)
+            cv.rect("nsdm", 0, inset, W, split)
+            cv.rect("psdm", 0, split, W, H - inset)
             # body pins of the devices: the nwell (VPB) and the substrate (VNB)
             self.body_pins()
             if self.vddl:
-                cv.rect("lvtn", 0, 0, W, wells["lvtn_top"])
+                cv.rect("lvtn", 0, inset, W, wells["lvtn_top"])
         elif implants == "tap":
             tp = t["tap"]
             if split - tp["psdm_top"] < self.r["implant_space"] or tp["nsdm_bot"] - split < self.r["implant_space"]:
                 raise LatchshiftError("template: tap implants too close to the logic implant split")
-            cv.rect("psdm", 0, 0, W, tp["psdm_top"])
-            cv.rect("nsdm", 0, tp["nsdm_bot"], W, H)
+            cv.rect("psdm", 0, inset, W, tp["psdm_top"])
+            cv.rect("nsdm", 0, tp["nsdm_bot"], W, H - inset)
         elif implants == "fill":
             self.body_pins()
 
@@ -384,13 +385,16 @@ class Builder:
             pad = self.poly_contact(x, dv["pc_low"], g)
             self.cv.rect("li1", *pad)
             self.cv.rect("mcon", x - m, dv["pc_low"] - m, x + m, dv["pc_low"] + m)
+        # the line stops half a met1 space short of both edges: abutted latches (of one array row) need
+        # a jumper; a placer that abuts latches of two different word lines makes no short
         hm = m + r["m1_mcon_enc"]
-        self.cv.pin("WL", "met1", 0, dv["pc_low"] - hm, W, dv["pc_low"] + hm)
-        # lvtn over the two pass gates only
+        inset = r["m1_space"] / 2
+        self.cv.pin("WL", "met1", inset, dv["pc_low"] - hm, W - inset, dv["pc_low"] + hm)
+        # lvtn over the two pass gates only, out to the cell edges (it merges with a VDDL neighbour's)
         e = r["lvtn_gate_enc"]
         n_bot, n_top = self.rows()["n"]
-        for g in (g1, g4):
-            self.cv.rect("lvtn", g - gl - e, n_bot - e, g + gl + e, n_top + e)
+        self.cv.rect("lvtn", 0, n_bot - e, g1 + gl + e, n_top + e)
+        self.cv.rect("lvtn", g4 - gl - e, n_bot - e, W, n_top + e)
         self.npc_band()
 
     def tap(self):

@@ -109,8 +109,12 @@ def netgen(layout_net: Path, ref_net: Path, name: str, d: Path, what: str) -> tu
         d, d / "netgen.log", what)
     text = out.read_text(errors="replace")
     final = [l for l in text.splitlines() if l.startswith("Final result")]
-    verdict = final[-1] if final else "no final result"
-    return verdict.strip() == "Final result: Circuits match uniquely.", verdict
+    verdict = final[-1].strip() if final else "no final result"
+    # a topological match with different device sizes (W, L, multiplicity) is a mismatch too
+    props = "Property errors were found" in text or "with property errors" in text
+    if props:
+        verdict += " Property errors were found."
+    return verdict == "Final result: Circuits match uniquely." and not props, verdict
 
 
 def lvs_against(layout_net: Path, ref: Path, name: str, d: Path, what: str, ref_sub) -> tuple[bool, str]:

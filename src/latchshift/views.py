@@ -4,7 +4,8 @@
   liberty [--out DIR] [--jobs N]   characterise (cached under build/char_cache/) and write one Liberty
                                    per corner into DIR (default lib/)
   datasheets                       cells/<cell>/<cell>_datasheet.md from lib/, pictures into build/
-  check [--lib DIR]                re-simulate one arc per cell and corner off the grid against DIR's
+  check [--lib DIR]                re-simulate one arc per cell and corner off the grid (and bisect the
+                                   latch's setup, hold and width again off their grid) against DIR's
                                    Liberty (default lib/): exit 1 if any value is off by more than the
                                    template's resim_tolerance
 """
@@ -47,14 +48,17 @@ def main(argv: list[str]) -> int:
             for p in datasheet.write_all():
                 print(f"[datasheet] {p}", flush=True)
         else:
+            from .characterise import method, timed_cells
             folder = Path(a.lib) if a.lib else liberty.LIB_DIR
-            jobs = [(liberty.lib_path(c, folder), n, c) for c in template()["corners"] for n in cells.names()
-                    if cells.get(n).kind in ("inv", "buf")]
-            for p, _, _ in jobs:
+            jobs = [(liberty.resim_check, liberty.lib_path(c, folder), n, c) for c in template()["corners"]
+                    for n in timed_cells()]
+            jobs += [(liberty.constraint_check, liberty.lib_path(c, folder), n, c) for c in template()["corners"]
+                     for n in timed_cells() if method(cells.get(n)) == "latch"]
+            for _, p, _, _ in jobs:
                 liberty.parse(p)
             bad = 0
             with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as ex:
-                for (p, n, c), rows in zip(jobs, ex.map(lambda j: liberty.resim_check(*j), jobs)):
+                for (_, p, n, c), rows in zip(jobs, ex.map(lambda j: j[0](*j[1:]), jobs)):
                     for k, want, got, ok in rows:
                         bad += not ok
                         print(f"[{n} {c}] {k}: table {want:.4g} ns, simulated {got:.4g} ns: "

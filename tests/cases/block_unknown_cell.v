@@ -2,5 +2,5 @@
 module block (a, y);
   input a;
   output y;
-  lsc_nand2_1 u1 (.A(a), .B(a), .Y(y));
+  lsc_nosuch_1 u1 (.A(a), .B(a), .Y(y));
 endmodule

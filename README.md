@@ -49,7 +49,7 @@ to VDDH, P+ tap to VSS); the PMOS of VDDL cells have their source on VDDL and th
 
 | cell | function | supply | drive |
 |---|---|---|---|
-| lsc_inv_1/2/4 | Y = !A | VDDH | 1, 2, 4 fingers (Wn 0.55, Wp 0.90 per finger) |
+| lsc_inv_1/2/4 | Y = !A | VDDH | 1, 2, 4 fingers (Wn 0.48, Wp 0.83 per finger) |
 | lsc_buf_1/2/4 | Y = A | VDDH | one-finger first stage, 1/2/4-finger output |
 | lsc_invl_1/2/4 | Y = !A | VDDL (lvt NMOS, PMOS source on VDDL) | as lsc_inv |
 | lsc_bufl_1/2/4 | Y = A | VDDL | as lsc_buf |
@@ -88,8 +88,9 @@ All row cells are currently drawn by the gdstk generator `src/latchshift/layout.
 Per cell, each a pytest test and a column of the summary:
 
 - `drc_magic_taps`, `drc_magic_array`: Magic `drc(full)` with the cell between two tap cells, and in an
-  abutment array (two rows sharing the VDDH rail, the second flipped; the cell abutted to itself, to an
-  x-mirrored copy and to `lsc_invl_1`, `lsc_tiehi`, `lsc_inv_1`): zero errors.
+  abutment array (three rows: one upright, one flipped above sharing VDDH, one flipped below sharing VSS
+  and shifted by fillers so that cells meet corner to corner; the cell abutted to itself, to an
+  x-mirrored copy, to taps, fillers and `lsc_invl_1`, `lsc_tiehi`, `lsc_inv_1`): zero errors.
 - `drc_klayout_taps`, `drc_klayout_array`: the kit's `sky130A_mr.drc` with feol, beol and offgrid on, on
   the same layouts: zero errors.
 - `lvs`: Magic extraction, netgen with the kit's setup against the hand-written CDL. Cells without
@@ -104,7 +105,8 @@ Per cell, each a pytest test and a column of the summary:
 
 Damaged copies (tests/test_damaged.py) must be caught: a li1 spacing cut below li.3 (both decks), the only
 contact of an input removed, the inner node of a buffer cut, a buffer's input and output swapped in the
-CDL, a device missing from the CDL (all LVS), an inverter's pull-up cut (simulation). Bad input
+CDL, a device missing from the CDL, a device 20 % wider in the CDL than drawn (all LVS: netgen's
+property errors count as a mismatch), an inverter's pull-up cut (simulation). Bad input
 (tests/test_bad_input.py): malformed CDL files in tests/cases/, an unknown cell or check, no PDK_ROOT, a
 missing tool: one line naming the cause, nothing left in build/.
 
@@ -121,8 +123,11 @@ sky130_fd_sc_hd and sky130_fd_sc_hs cell at both abutting alignments; hdll has n
   own ngspice runs on the extracted cells (7 x 7 NLDM delay/transition, internal power, pin capacitance,
   leakage per state; slews 20-80 %, delays at 50 % of each pin's own supply). `make liberty` rewrites
   them; `make test` checks they equal a regeneration, reads them with liberty-parser and OpenSTA, and
-  re-simulates one arc per cell off the grid (within 10 %; a halved delay is caught). The config latch
-  is not characterised yet.
+  re-simulates one arc per cell off the grid (within 10 %; a halved delay is caught). Arcs come from
+  the cell's function (checked against its Verilog model): one per input, side inputs at their
+  non-controlling value. The configuration latch is a Liberty latch (enable WL, data BL; BL and BLB are
+  assumed complementary), WL->Q/QN arcs, BL/BLB setup and hold against WL falling and the WL minimum
+  pulse width bisected on the extracted netlist; its inputs relate to VDDL, its outputs to VDDH.
 - Verilog: `cells/<cell>/<cell>.v`, power pins under `USE_POWER_PINS`, specify blocks.
 - Datasheets: `cells/<cell>/<cell>_datasheet.md` (layout pictures rendered into build/).
 
