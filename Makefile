@@ -9,7 +9,7 @@ SRC    := $(wildcard src/latchshift/*.py) tech/template.toml
 GDS    := $(CELLS:%=build/gds/%.gds)
 
 .SECONDEXPANSION:
-.PHONY: all venv gds char liberty lef lef-check block lclayout test summary clean
+.PHONY: all venv gds char liberty lef lef-check block cfgarray lclayout test summary clean
 all: gds char
 
 venv: $(STAMP)
@@ -40,6 +40,8 @@ lef-check: $(STAMP)
 	$(PY) -m latchshift.lef --check
 block: $(STAMP)
 	$(PY) -m latchshift.block run && $(PY) -m latchshift.block report
+cfgarray: $(STAMP)
+	$(PY) -m latchshift.cfgarray run && $(PY) -m latchshift.cfgarray report
 
 # regenerate the committed lclayout results (slow, not deterministic; not part of make or make test)
 lclayout: $(STAMP)

@@ -13,6 +13,9 @@ set strap_spacing 1.44
 
 proc step {what} { puts "\[block\] $what"; flush stdout }
 
+# the router and placer may use every core of the machine
+set_thread_count [exec nproc]
+
 step "read LEF and Verilog"
 read_lef $ls(tech_lef)
 read_lef $ls(site_lef)

@@ -39,7 +39,7 @@ MACRO lsc_cfglatch
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.445 1.045 2.880 ;
+        RECT 0.875 0.445 1.045 2.915 ;
         RECT 0.875 1.040 1.815 1.370 ;
     END
   END Q
@@ -49,7 +49,7 @@ MACRO lsc_cfglatch
     PORT
       LAYER li1 ;
         RECT 1.645 1.610 2.585 1.940 ;
-        RECT 2.415 0.445 2.585 2.880 ;
+        RECT 2.415 0.445 2.585 2.915 ;
     END
   END QN
   PIN VDDH
@@ -101,7 +101,7 @@ MACRO lsc_cfglatch
       RECT 0.000 3.245 3.360 3.415 ;
       RECT 0.395 1.040 0.565 1.370 ;
       RECT 1.645 0.000 1.815 0.775 ;
-      RECT 1.645 2.210 1.815 3.330 ;
+      RECT 1.645 2.585 1.815 3.330 ;
       RECT 2.895 1.040 3.065 1.370 ;
   END
 END lsc_cfglatch

@@ -350,6 +350,7 @@ class Builder:
         Both cross-coupling poly contacts sit in the supply column (Q's at pc_low, QN's at pc_high); the
         word line runs across the cell on met1 so that abutted latches share it.
         """
+        self.dv = dict(self.dv, p_bot=self.dv["cfg_p_bot"])   # a narrower, weaker PMOS row
         dv, r, w = self.dv, self.r, self.t["wells"]
         gp, gl, hc = dv["gate_pitch"], dv["gate_length"] / 2, self.half_con
         half = gp / 2

@@ -140,9 +140,31 @@ the block netlist built from the cells' CDL (`make block`, `reports/block.md`, `
 pdngen puts followpins only on row edges, so `flow/pdn.tcl` first declares each row's met2 VDDL track
 as a VDDL rail over the cells' abutting track; pdngen then connects its met4 straps down to it.
 
+## Configuration array (the tile's configuration memory)
+
+`lsc_cfglatch` is a static latch on VDDH (no clock) written from VDDL: word line WL and bit lines BL /
+BLB drive lvt NMOS pass gates; its PMOS row is narrowed to 0.42 um (template `cfg_p_bot`) so that a
+VDDL word line overpowers the VDDH pull-up at ss. Q and QN drive the gates of the LUT's and routing's
+pass and transmission gates directly (gate loads only; the Liberty allows 10 fF).
+
+One tile needs 57 bits (16 LUT, 1 output mux, 12 connection box, 24 switch box, 4 output drivers;
+bit map in `src/latchshift/bitstream.py`), held in an 8 x 8 array: `flow/cfgarray.v` (written by
+`python -m latchshift.cfgarray verilog`) has 64 latches, a word-line decoder per row (WL_r = (A == r) &
+WE: two lsc_nand2l_1 into lsc_nor2l_1, buffered by lsc_bufl_4) and per column a bit-line driver
+(lsc_bufl_4 for BL, lsc_invl_4 for BLB), all on VDDL. OpenROAD places and routes it with the block's
+flow; it passes Magic DRC, the KLayout deck and netgen LVS, and on its extracted netlist 16
+pseudorandom writes are each followed by a read of all 64 bits, then 100 ns with no write enable and no
+clock and a last read: every bit agrees with the Python model (`bitstream.ConfigArray`) at tt and ss,
+and no write disturbs another address. A copy with one word line tied to its neighbour fails
+(`tests/test_cfgarray.py`, `make cfgarray`, `reports/cfgarray.md`).
+
+Bitstream file, version 1 (`bitstream.load` / `Bitstream.save`): text lines `latchshift-bitstream 1`,
+`geometry <rows> <cols>`, then per tile `tile <x> <y>` and one `frame <address> <bits>` per address. A
+wrong length, an unknown version, an address out of range or a missing frame is refused with one line.
+
 ## Reports
 
 `reports/`: `nwell_bias.md` (nwell at VDDH against VDDL), `compare_kit.md` (our inverters and buffers
-beside sky130_fd_sc_hd in one bench), `originality.md`, `block.md`, `lclayout.md`.
+beside sky130_fd_sc_hd in one bench), `originality.md`, `block.md`, `cfgarray.md`, `lclayout.md`.
 
 Build outputs (GDS, extraction, decks, logs) go to `build/`, which is not committed.

@@ -5,10 +5,10 @@ Regenerate: `.venv/bin/python -m latchshift.bench_nwell`.
 
 | corner | nwell | tpHL (ps) | tpLH (ps) | VDDL leakage, A high (pA) | VDDL leakage, A low (pA) |
 |---|---|---|---|---|---|
-| tt | VDDH | 76.7 | 218.1 | 2.5 | 0.9 |
-| tt | VDDL | 77.5 | 177.2 | 67.1 | 2.0 |
-| ss | VDDH | 128.5 | 295.2 | 68.9 | 4.4 |
-| ss | VDDL | 130.1 | 227.0 | 765.4 | 8.5 |
+| tt | VDDH | 85.7 | 229.5 | 2.3 | 0.7 |
+| tt | VDDL | 86.5 | 187.4 | 60.7 | 1.8 |
+| ss | VDDH | 148.0 | 313.3 | 65.7 | 3.1 |
+| ss | VDDL | 149.7 | 241.7 | 709.7 | 7.0 |
 
-- tt: nwell at VDDH makes tpLH +23.1 % and the PMOS-off leakage (A high) -96.3 % relative to an nwell at VDDL.
-- ss: nwell at VDDH makes tpLH +30.0 % and the PMOS-off leakage (A high) -91.0 % relative to an nwell at VDDL.
+- tt: nwell at VDDH makes tpLH +22.5 % and the PMOS-off leakage (A high) -96.1 % relative to an nwell at VDDL.
+- ss: nwell at VDDH makes tpLH +29.7 % and the PMOS-off leakage (A high) -90.7 % relative to an nwell at VDDL.
