@@ -833,7 +833,7 @@ MACRO lsc_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 1.040 0.565 2.040 ;
+        RECT 0.275 1.040 0.605 1.370 ;
     END
   END A
   PIN Y
@@ -841,7 +841,9 @@ MACRO lsc_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.445 1.045 2.880 ;
+        RECT 0.835 0.540 1.165 0.870 ;
+        RECT 0.835 2.110 1.165 2.440 ;
+        RECT 0.915 0.870 1.085 2.110 ;
     END
   END Y
   PIN VDDH
@@ -891,8 +893,10 @@ MACRO lsc_inv_1
     LAYER li1 ;
       RECT 0.000 -0.085 1.440 0.085 ;
       RECT 0.000 3.245 1.440 3.415 ;
-      RECT 0.395 0.000 0.565 0.775 ;
-      RECT 0.395 2.210 0.565 3.330 ;
+      RECT 0.275 0.350 0.605 0.680 ;
+      RECT 0.275 2.650 0.605 2.980 ;
+      RECT 0.355 0.085 0.525 0.350 ;
+      RECT 0.355 2.980 0.525 3.245 ;
   END
 END lsc_inv_1
 
@@ -908,7 +912,7 @@ MACRO lsc_inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 1.040 0.565 2.040 ;
+        RECT 0.515 1.610 0.845 1.940 ;
     END
   END A
   PIN Y
@@ -916,7 +920,17 @@ MACRO lsc_inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.445 1.045 2.880 ;
+        RECT 0.235 0.540 0.565 0.870 ;
+        RECT 0.235 2.110 0.565 2.190 ;
+        RECT 0.235 2.190 1.685 2.360 ;
+        RECT 0.235 2.360 0.565 2.440 ;
+        RECT 0.315 0.870 0.485 1.120 ;
+        RECT 0.315 1.120 1.605 1.290 ;
+        RECT 1.355 0.540 1.685 0.870 ;
+        RECT 1.355 2.110 1.685 2.190 ;
+        RECT 1.355 2.360 1.685 2.440 ;
+        RECT 1.435 0.870 1.605 1.120 ;
+        RECT 1.435 1.290 1.605 2.110 ;
     END
   END Y
   PIN VDDH
@@ -966,10 +980,10 @@ MACRO lsc_inv_2
     LAYER li1 ;
       RECT 0.000 -0.085 1.920 0.085 ;
       RECT 0.000 3.245 1.920 3.415 ;
-      RECT 0.395 0.000 0.565 0.775 ;
-      RECT 0.395 2.210 0.565 3.330 ;
-      RECT 1.355 0.000 1.525 0.775 ;
-      RECT 1.355 2.210 1.525 3.330 ;
+      RECT 0.795 0.350 1.125 0.680 ;
+      RECT 0.795 2.650 1.125 2.980 ;
+      RECT 0.875 0.085 1.045 0.350 ;
+      RECT 0.875 2.980 1.045 3.245 ;
   END
 END lsc_inv_2
 
@@ -985,7 +999,13 @@ MACRO lsc_inv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 1.040 0.565 2.040 ;
+        RECT 0.715 1.040 1.045 1.370 ;
+        RECT 0.795 1.370 0.965 1.610 ;
+        RECT 0.795 1.610 1.325 1.690 ;
+        RECT 0.795 1.690 1.885 1.860 ;
+        RECT 0.995 1.860 1.325 1.940 ;
+        RECT 1.555 1.610 1.885 1.690 ;
+        RECT 1.555 1.860 1.885 1.940 ;
     END
   END A
   PIN Y
@@ -993,9 +1013,21 @@ MACRO lsc_inv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.445 1.045 2.880 ;
-        RECT 0.875 1.405 2.005 1.575 ;
-        RECT 1.835 0.445 2.005 2.880 ;
+        RECT 0.155 0.540 0.485 0.870 ;
+        RECT 0.155 2.110 0.485 2.190 ;
+        RECT 0.155 2.190 2.725 2.360 ;
+        RECT 0.155 2.360 0.485 2.440 ;
+        RECT 0.235 0.870 0.405 2.110 ;
+        RECT 1.275 0.540 1.605 0.870 ;
+        RECT 1.275 2.110 1.605 2.190 ;
+        RECT 1.275 2.360 1.605 2.440 ;
+        RECT 1.355 0.870 1.525 1.120 ;
+        RECT 1.355 1.120 2.645 1.290 ;
+        RECT 2.395 0.540 2.725 0.870 ;
+        RECT 2.395 2.110 2.725 2.190 ;
+        RECT 2.395 2.360 2.725 2.440 ;
+        RECT 2.475 0.870 2.645 1.120 ;
+        RECT 2.475 1.290 2.645 2.110 ;
     END
   END Y
   PIN VDDH
@@ -1045,12 +1077,17 @@ MACRO lsc_inv_4
     LAYER li1 ;
       RECT 0.000 -0.085 2.880 0.085 ;
       RECT 0.000 3.245 2.880 3.415 ;
-      RECT 0.395 0.000 0.565 0.775 ;
-      RECT 0.395 2.210 0.565 3.330 ;
-      RECT 1.355 0.000 1.525 0.775 ;
-      RECT 1.355 2.210 1.525 3.330 ;
-      RECT 2.315 0.000 2.485 0.775 ;
-      RECT 2.315 2.210 2.485 3.330 ;
+      RECT 0.715 0.350 1.045 0.680 ;
+      RECT 0.715 2.650 1.045 2.730 ;
+      RECT 0.715 2.730 2.165 2.900 ;
+      RECT 0.715 2.900 1.045 2.980 ;
+      RECT 0.795 0.085 0.965 0.350 ;
+      RECT 0.795 1.370 0.965 1.690 ;
+      RECT 0.795 2.980 0.965 3.245 ;
+      RECT 1.835 0.350 2.165 0.680 ;
+      RECT 1.835 2.650 2.165 2.730 ;
+      RECT 1.835 2.900 2.165 2.980 ;
+      RECT 1.915 0.085 2.085 0.350 ;
   END
 END lsc_inv_4
 
@@ -1795,7 +1832,7 @@ MACRO lsc_tiehi
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 1.540 1.045 2.880 ;
+        RECT 0.835 2.110 1.165 2.440 ;
     END
   END HI
   PIN VDDH
@@ -1845,10 +1882,19 @@ MACRO lsc_tiehi
     LAYER li1 ;
       RECT 0.000 -0.085 1.440 0.085 ;
       RECT 0.000 3.245 1.440 3.415 ;
-      RECT 0.395 0.000 0.565 0.775 ;
-      RECT 0.395 1.040 1.045 1.370 ;
-      RECT 0.395 2.210 0.565 3.330 ;
-      RECT 0.875 0.445 1.045 1.370 ;
+      RECT 0.275 0.540 0.605 0.870 ;
+      RECT 0.275 2.650 0.605 2.980 ;
+      RECT 0.355 0.870 0.525 1.120 ;
+      RECT 0.355 1.120 0.885 1.290 ;
+      RECT 0.355 2.980 0.525 3.245 ;
+      RECT 0.525 0.870 0.605 1.040 ;
+      RECT 0.525 1.040 0.555 1.120 ;
+      RECT 0.555 1.040 0.885 1.120 ;
+      RECT 0.555 1.290 0.885 1.370 ;
+      RECT 0.555 1.610 0.885 1.940 ;
+      RECT 0.635 1.370 0.805 1.610 ;
+      RECT 0.835 0.350 1.165 0.680 ;
+      RECT 0.915 0.085 1.085 0.350 ;
   END
 END lsc_tiehi
 
@@ -1864,7 +1910,7 @@ MACRO lsc_tielo
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.445 1.045 1.440 ;
+        RECT 0.275 0.350 0.605 0.680 ;
     END
   END LO
   PIN VDDH
@@ -1914,10 +1960,19 @@ MACRO lsc_tielo
     LAYER li1 ;
       RECT 0.000 -0.085 1.440 0.085 ;
       RECT 0.000 3.245 1.440 3.415 ;
-      RECT 0.395 0.000 0.565 0.775 ;
-      RECT 0.395 1.610 1.045 1.940 ;
-      RECT 0.395 2.210 0.565 3.330 ;
-      RECT 0.875 1.610 1.045 2.880 ;
+      RECT 0.275 2.650 0.605 2.980 ;
+      RECT 0.355 2.980 0.525 3.245 ;
+      RECT 0.555 1.040 0.885 1.370 ;
+      RECT 0.555 1.610 0.885 1.940 ;
+      RECT 0.635 1.370 0.805 1.610 ;
+      RECT 0.635 1.940 0.805 2.190 ;
+      RECT 0.635 2.190 1.165 2.360 ;
+      RECT 0.805 1.940 0.885 2.110 ;
+      RECT 0.805 2.110 0.835 2.190 ;
+      RECT 0.835 0.350 1.165 0.680 ;
+      RECT 0.835 2.110 1.165 2.190 ;
+      RECT 0.835 2.360 1.165 2.440 ;
+      RECT 0.915 0.085 1.085 0.350 ;
   END
 END lsc_tielo
 

@@ -15,7 +15,7 @@ MACRO lsc_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 1.040 0.565 2.040 ;
+        RECT 0.275 1.040 0.605 1.370 ;
     END
   END A
   PIN Y
@@ -23,7 +23,9 @@ MACRO lsc_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.445 1.045 2.880 ;
+        RECT 0.835 0.540 1.165 0.870 ;
+        RECT 0.835 2.110 1.165 2.440 ;
+        RECT 0.915 0.870 1.085 2.110 ;
     END
   END Y
   PIN VDDH
@@ -73,8 +75,10 @@ MACRO lsc_inv_1
     LAYER li1 ;
       RECT 0.000 -0.085 1.440 0.085 ;
       RECT 0.000 3.245 1.440 3.415 ;
-      RECT 0.395 0.000 0.565 0.775 ;
-      RECT 0.395 2.210 0.565 3.330 ;
+      RECT 0.275 0.350 0.605 0.680 ;
+      RECT 0.275 2.650 0.605 2.980 ;
+      RECT 0.355 0.085 0.525 0.350 ;
+      RECT 0.355 2.980 0.525 3.245 ;
   END
 END lsc_inv_1
 

@@ -15,7 +15,7 @@ MACRO lsc_inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 1.040 0.565 2.040 ;
+        RECT 0.515 1.610 0.845 1.940 ;
     END
   END A
   PIN Y
@@ -23,7 +23,17 @@ MACRO lsc_inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.445 1.045 2.880 ;
+        RECT 0.235 0.540 0.565 0.870 ;
+        RECT 0.235 2.110 0.565 2.190 ;
+        RECT 0.235 2.190 1.685 2.360 ;
+        RECT 0.235 2.360 0.565 2.440 ;
+        RECT 0.315 0.870 0.485 1.120 ;
+        RECT 0.315 1.120 1.605 1.290 ;
+        RECT 1.355 0.540 1.685 0.870 ;
+        RECT 1.355 2.110 1.685 2.190 ;
+        RECT 1.355 2.360 1.685 2.440 ;
+        RECT 1.435 0.870 1.605 1.120 ;
+        RECT 1.435 1.290 1.605 2.110 ;
     END
   END Y
   PIN VDDH
@@ -73,10 +83,10 @@ MACRO lsc_inv_2
     LAYER li1 ;
       RECT 0.000 -0.085 1.920 0.085 ;
       RECT 0.000 3.245 1.920 3.415 ;
-      RECT 0.395 0.000 0.565 0.775 ;
-      RECT 0.395 2.210 0.565 3.330 ;
-      RECT 1.355 0.000 1.525 0.775 ;
-      RECT 1.355 2.210 1.525 3.330 ;
+      RECT 0.795 0.350 1.125 0.680 ;
+      RECT 0.795 2.650 1.125 2.980 ;
+      RECT 0.875 0.085 1.045 0.350 ;
+      RECT 0.875 2.980 1.045 3.245 ;
   END
 END lsc_inv_2
 

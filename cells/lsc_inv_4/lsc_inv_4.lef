@@ -15,7 +15,13 @@ MACRO lsc_inv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.395 1.040 0.565 2.040 ;
+        RECT 0.715 1.040 1.045 1.370 ;
+        RECT 0.795 1.370 0.965 1.610 ;
+        RECT 0.795 1.610 1.325 1.690 ;
+        RECT 0.795 1.690 1.885 1.860 ;
+        RECT 0.995 1.860 1.325 1.940 ;
+        RECT 1.555 1.610 1.885 1.690 ;
+        RECT 1.555 1.860 1.885 1.940 ;
     END
   END A
   PIN Y
@@ -23,9 +29,21 @@ MACRO lsc_inv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.445 1.045 2.880 ;
-        RECT 0.875 1.405 2.005 1.575 ;
-        RECT 1.835 0.445 2.005 2.880 ;
+        RECT 0.155 0.540 0.485 0.870 ;
+        RECT 0.155 2.110 0.485 2.190 ;
+        RECT 0.155 2.190 2.725 2.360 ;
+        RECT 0.155 2.360 0.485 2.440 ;
+        RECT 0.235 0.870 0.405 2.110 ;
+        RECT 1.275 0.540 1.605 0.870 ;
+        RECT 1.275 2.110 1.605 2.190 ;
+        RECT 1.275 2.360 1.605 2.440 ;
+        RECT 1.355 0.870 1.525 1.120 ;
+        RECT 1.355 1.120 2.645 1.290 ;
+        RECT 2.395 0.540 2.725 0.870 ;
+        RECT 2.395 2.110 2.725 2.190 ;
+        RECT 2.395 2.360 2.725 2.440 ;
+        RECT 2.475 0.870 2.645 1.120 ;
+        RECT 2.475 1.290 2.645 2.110 ;
     END
   END Y
   PIN VDDH
@@ -75,12 +93,17 @@ MACRO lsc_inv_4
     LAYER li1 ;
       RECT 0.000 -0.085 2.880 0.085 ;
       RECT 0.000 3.245 2.880 3.415 ;
-      RECT 0.395 0.000 0.565 0.775 ;
-      RECT 0.395 2.210 0.565 3.330 ;
-      RECT 1.355 0.000 1.525 0.775 ;
-      RECT 1.355 2.210 1.525 3.330 ;
-      RECT 2.315 0.000 2.485 0.775 ;
-      RECT 2.315 2.210 2.485 3.330 ;
+      RECT 0.715 0.350 1.045 0.680 ;
+      RECT 0.715 2.650 1.045 2.730 ;
+      RECT 0.715 2.730 2.165 2.900 ;
+      RECT 0.715 2.900 1.045 2.980 ;
+      RECT 0.795 0.085 0.965 0.350 ;
+      RECT 0.795 1.370 0.965 1.690 ;
+      RECT 0.795 2.980 0.965 3.245 ;
+      RECT 1.835 0.350 2.165 0.680 ;
+      RECT 1.835 2.650 2.165 2.730 ;
+      RECT 1.835 2.900 2.165 2.980 ;
+      RECT 1.915 0.085 2.085 0.350 ;
   END
 END lsc_inv_4
 

@@ -15,7 +15,7 @@ MACRO lsc_tiehi
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 1.540 1.045 2.880 ;
+        RECT 0.835 2.110 1.165 2.440 ;
     END
   END HI
   PIN VDDH
@@ -65,10 +65,19 @@ MACRO lsc_tiehi
     LAYER li1 ;
       RECT 0.000 -0.085 1.440 0.085 ;
       RECT 0.000 3.245 1.440 3.415 ;
-      RECT 0.395 0.000 0.565 0.775 ;
-      RECT 0.395 1.040 1.045 1.370 ;
-      RECT 0.395 2.210 0.565 3.330 ;
-      RECT 0.875 0.445 1.045 1.370 ;
+      RECT 0.275 0.540 0.605 0.870 ;
+      RECT 0.275 2.650 0.605 2.980 ;
+      RECT 0.355 0.870 0.525 1.120 ;
+      RECT 0.355 1.120 0.885 1.290 ;
+      RECT 0.355 2.980 0.525 3.245 ;
+      RECT 0.525 0.870 0.605 1.040 ;
+      RECT 0.525 1.040 0.555 1.120 ;
+      RECT 0.555 1.040 0.885 1.120 ;
+      RECT 0.555 1.290 0.885 1.370 ;
+      RECT 0.555 1.610 0.885 1.940 ;
+      RECT 0.635 1.370 0.805 1.610 ;
+      RECT 0.835 0.350 1.165 0.680 ;
+      RECT 0.915 0.085 1.085 0.350 ;
   END
 END lsc_tiehi
 

@@ -15,7 +15,7 @@ MACRO lsc_tielo
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.445 1.045 1.440 ;
+        RECT 0.275 0.350 0.605 0.680 ;
     END
   END LO
   PIN VDDH
@@ -65,10 +65,19 @@ MACRO lsc_tielo
     LAYER li1 ;
       RECT 0.000 -0.085 1.440 0.085 ;
       RECT 0.000 3.245 1.440 3.415 ;
-      RECT 0.395 0.000 0.565 0.775 ;
-      RECT 0.395 1.610 1.045 1.940 ;
-      RECT 0.395 2.210 0.565 3.330 ;
-      RECT 0.875 1.610 1.045 2.880 ;
+      RECT 0.275 2.650 0.605 2.980 ;
+      RECT 0.355 2.980 0.525 3.245 ;
+      RECT 0.555 1.040 0.885 1.370 ;
+      RECT 0.555 1.610 0.885 1.940 ;
+      RECT 0.635 1.370 0.805 1.610 ;
+      RECT 0.635 1.940 0.805 2.190 ;
+      RECT 0.635 2.190 1.165 2.360 ;
+      RECT 0.805 1.940 0.885 2.110 ;
+      RECT 0.805 2.110 0.835 2.190 ;
+      RECT 0.835 0.350 1.165 0.680 ;
+      RECT 0.835 2.110 1.165 2.190 ;
+      RECT 0.835 2.360 1.165 2.440 ;
+      RECT 0.915 0.085 1.085 0.350 ;
   END
 END lsc_tielo
 

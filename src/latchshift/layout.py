@@ -455,6 +455,14 @@ class Builder:
 
 
 def canvas(cell: Cell) -> Canvas:
+    """The cell's production layout: route = "lclayout" cells are rebuilt from their committed lclayout
+    result (cells/<cell>/<cell>.lclayout.json); every other cell is drawn here."""
+    route = cell.params.get("route", "gdstk")
+    if route == "lclayout":
+        from . import lclayout_route
+        return lclayout_route.canvas(cell.name)
+    if route != "gdstk":
+        raise LatchshiftError(f"{cell.folder / 'cell.toml'}: route '{route}' is not gdstk or lclayout")
     return Builder(cell).build()
 
 

@@ -58,6 +58,7 @@ to VDDH, P+ tap to VSS); the PMOS of VDDL cells have their source on VDDL and th
 | lsc_tiehi, lsc_tielo | HI = 1, LO = 0 | VDDH | diode-connected device holds the driver's gate |
 | lsc_tap | nwell to VDDH, substrate to VSS | VDDH | 2 sites; every 28 sites (13.44 um) meets LU.2/LU.3 (15 um) |
 | lsc_fill_1/2/4/8 | filler | - | rails, nwell, VDDL track |
+| lsc_tgmux2l | Z = SEL ? D1 : D0 (SELN = !SEL), transmission gates | VDDL | LUT tree element, no drive of its own |
 | lsc_cfglatch | configuration latch: WL ? Q = BL, QN = BLB : hold | VDDH state, VDDL WL/BL/BLB | cross-coupled inverters, lvt NMOS pass gates; WL on met1 across the cell |
 
 Each folder `cells/<cell>/` holds `cell.toml` (kind, supply, pins, route), the hand-written CDL
@@ -65,23 +66,25 @@ Each folder `cells/<cell>/` holds `cell.toml` (kind, supply, pins, route), the h
 
 ### Which route made each cell, and why
 
-All row cells are currently drawn by the gdstk generator `src/latchshift/layout.py` from the template:
+Cells are drawn by the gdstk generator `src/latchshift/layout.py` from the template, except where noted:
 
 - VDDL cells (`lsc_invl_*`, `lsc_bufl_*`) cannot be made by lclayout 0.0.18: it allows one supply and
   one ground net, drops body pins (their PMOS source is VDDL, body VDDH) and draws lvt devices as plain
   nfets (no lvtn layer).
 - `lsc_tap` and `lsc_fill_*` have no transistors, which is lclayout's only input.
 - `lsc_cfglatch` has lvt pass gates beside regular NMOS (lclayout draws no lvtn) and a met1 word line.
-- `lsc_inv_*`, `lsc_buf_*`, `lsc_tiehi`, `lsc_tielo` are single-supply and within lclayout's reach. The
-  lclayout route exists beside the gdstk one: `src/latchshift/lclayout_tech.py` generates lclayout's tech
-  file from the template, `src/latchshift/lclayout_route.py` runs lclayout on the cell's CDL (nmos/pmos
-  model names, as lclayout decides channel type by the model name's first letter), post-processes the
-  result on the template (implants, npc, rails, VDDL track, body pins, pin purposes) and stores it as a
-  committed source, `cells/<cell>/<cell>.lclayout.json`, because lclayout's output differs run to run.
-  `lsc_inv_1/2/4`, `lsc_tiehi` and `lsc_tielo` are DRC (both decks, both contexts) and LVS clean from
-  that source (`tests/test_lclayout.py`, `reports/lclayout.md`); the buffers never routed in lclayout's
-  router. The production layouts of these cells are still the gdstk ones (same widths); the lclayout
-  results are checked on every `make test` so that the switch can be made per cell.
+- `lsc_inv_1/2/4`, `lsc_tiehi`, `lsc_tielo` are made by **lclayout** (`route = "lclayout"` in their
+  cell.toml). `src/latchshift/lclayout_tech.py` generates lclayout's tech file from the template;
+  `src/latchshift/lclayout_route.py` runs lclayout on the cell's CDL (nmos/pmos model names, as lclayout
+  decides channel type by the model name's first letter), post-processes the result on the template
+  (implants, npc, rails, VDDL track, body pins, pin purposes, li1 end extensions, notch fills, each
+  checked against the other nets) and stores it as a committed source, `cells/<cell>/<cell>.lclayout.json`,
+  because lclayout's output differs run to run; the build rebuilds the layout from that file
+  (`make lclayout` reruns lclayout, slow and not part of `make`). These cells pass every check below.
+- `lsc_buf_1/2/4` are single-supply too, but lclayout's router never routed a buffer (every variant
+  tried; `reports/lclayout.md`), so they come from the gdstk generator.
+- `lsc_tgmux2l` (the LUT's 2:1 transmission-gate mux on VDDL) is drawn by its own gdstk generator
+  (`src/latchshift/layout_lut.py`, `kind = "custom"`): a VDDL cell with lvt NMOS, out of lclayout's reach.
 
 ## Checks (`make test`)
 
