@@ -83,6 +83,7 @@ Cells are drawn by the gdstk generator `src/latchshift/layout.py` from the templ
   (`make lclayout` reruns lclayout, slow and not part of `make`). These cells pass every check below.
 - `lsc_buf_1/2/4` are single-supply too, but lclayout's router never routed a buffer (every variant
   tried; `reports/lclayout.md`), so they come from the gdstk generator.
+- `lsc_nand2_1`, `lsc_nor2_1` (single-supply) have not been tried in lclayout yet; gdstk for now.
 - `lsc_tgmux2l` (the LUT's 2:1 transmission-gate mux on VDDL) is drawn by its own gdstk generator
   (`src/latchshift/layout_lut.py`, `kind = "custom"`): a VDDL cell with lvt NMOS, out of lclayout's reach.
 
