@@ -27,6 +27,13 @@ def check_block(d):
     assert r["drc_klayout"]["count"] == 0, r["drc_klayout"]
     assert r["lvs"]["match"], r["lvs"]
     assert r["router_violations"] == 0
+    # OpenSTA timed the block with each of our Liberty files; the slow corner is slower
+    assert sorted(r["sta"]) == sorted(p.stem.split("__")[-1] for p in (block.ROOT / "lib").glob("*.lib"))
+    for v in r["sta"].values():
+        assert v["max_arrival_ns"] > v["min_arrival_ns"] > 0
+    tt = next(v for k, v in r["sta"].items() if k.startswith("tt"))
+    ss = next(v for k, v in r["sta"].items() if k.startswith("ss"))
+    assert ss["max_arrival_ns"] > tt["max_arrival_ns"]
     used = set(r["facts"]["by_master"])
     for n in cells.names():
         if cells.get(n).kind in ROW_KINDS + ("tap",):

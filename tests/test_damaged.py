@@ -108,3 +108,16 @@ def test_cut_pull_up_fails_simulation(tmp_path):
     bad.write_text("\n".join(lines) + "\n")
     res = simulate.simulate("lsc_inv_1", "tt", netlist=bad, step="sim_tt_damaged")
     assert not res.ok, res.line()
+
+
+def test_two_inputs_of_nand2_swapped_fail_lvs(tmp_path):
+    """The NAND2's series stack is asymmetric (A next to VSS): A and B swapped in the CDL must fail."""
+    c = cells.get("lsc_nand2_1")
+    swap = {"A": "B", "B": "A"}
+    text = "\n".join(" ".join(swap.get(w, w) for w in l.split()) if l.startswith("X") else l
+                     for l in c.cdl_path.read_text().splitlines()) + "\n"
+    ref = tmp_path / "lsc_nand2_1.cdl"
+    ref.write_text(text)
+    gds, _ = damaged_gds("lsc_nand2_1", tmp_path, lambda cv: None)
+    ok, verdict = lvs_of("lsc_nand2_1", gds, tmp_path, ref=ref)
+    assert not ok, verdict

@@ -328,6 +328,10 @@ def run_block(out: Path | None = None, verilog: Path | None = None, top: str = T
         res["lvs"] = {"match": ok, "verdict": verdict, "report": str(ld / "lvs.rpt")}
         times["lvs"] = round(time.time() - s, 1)
         say(f"  {verdict}")
+        say("OpenSTA with our Liberty")
+        s = time.time()
+        res["sta"] = sta(verilog, top, d)
+        times["sta"] = round(time.time() - s, 1)
     except LatchshiftError:
         shutil.rmtree(d, ignore_errors=True)
         raise
@@ -336,6 +340,29 @@ def run_block(out: Path | None = None, verilog: Path | None = None, top: str = T
     res["liberty"] = sorted(str(p.relative_to(ROOT)) for g in ("cells/*/*.lib", "lib/*.lib") for p in ROOT.glob(g))
     (d / "result.json").write_text(json.dumps(res, indent=1))
     return res
+
+
+STA_PERIOD_NS, STA_SLEW_NS, STA_LOAD_PF = 10.0, 0.06, 0.005   # a virtual clock, input ramps, output loads
+
+
+def sta(verilog: Path, top: str, d: Path) -> dict:
+    """OpenSTA on the block's netlist with each of our Liberty files: the worst path's arrival (max, min)."""
+    tool("sta")
+    out = {}
+    libs = sorted((ROOT / "lib").glob("*.lib"))
+    if not libs:
+        raise LatchshiftError(f"block: no Liberty in {ROOT / 'lib'} for OpenSTA")
+    for lib in libs:
+        tag = lib.stem.split("__")[-1]
+        script = render("block_sta.tcl.j2", d / f"sta_{tag}.tcl", lib=lib, verilog=verilog, top=top,
+                        period=STA_PERIOD_NS, slew=STA_SLEW_NS, load=STA_LOAD_PF)
+        log = run(["sta", "-no_init", "-exit", str(script)], d, d / f"sta_{tag}.log", f"block: sta {tag}")
+        bad = [l for l in log.splitlines() if re.match(r"\s*(Error|Warning)\b", l)]
+        arr = [float(x) for x in re.findall(r"^\s*([0-9][0-9.]*)\s+data arrival time", log, re.M)]
+        if bad or len(arr) != 2:
+            raise LatchshiftError(f"block: sta {tag}: {bad[0] if bad else 'no path reported'} ({d / f'sta_{tag}.log'})")
+        out[tag] = {"max_arrival_ns": arr[0], "min_arrival_ns": arr[1], "log": str(d / f"sta_{tag}.log")}
+    return out
 
 
 def report(result: Path | None = None, dest: Path = REPORT) -> str:
@@ -386,11 +413,11 @@ def report(result: Path | None = None, dest: Path = REPORT) -> str:
         if r[deck]["rules"]:
             lines.append(f"{deck} rules: " + ", ".join(f"{w} x{n}" for w, n in r[deck]["rules"]))
             lines.append("")
-    if r["liberty"]:
-        lines.append("Timing: not run. Liberty files were present at run time (" + ", ".join(r["liberty"])
-                     + ") but OpenSTA is not yet part of this flow.")
-    else:
-        lines.append("Timing: not run. OpenSTA needs the cells' Liberty files, which did not exist at run time.")
+    lines.append(f"Timing (OpenSTA, our Liberty, netlist delays without wire parasitics; inputs {STA_SLEW_NS} ns "
+                 f"ramps, outputs {STA_LOAD_PF} pF, all against a {STA_PERIOD_NS} ns virtual clock):")
+    lines.append("")
+    for tag, v in r["sta"].items():
+        lines.append(f"- {tag}: longest path arrival {v['max_arrival_ns']} ns, shortest {v['min_arrival_ns']} ns")
     lines.append("")
     text = "\n".join(lines)
     dest.parent.mkdir(parents=True, exist_ok=True)

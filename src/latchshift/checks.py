@@ -53,4 +53,9 @@ def summary() -> str:
     for n in names:
         lines.append(f"{n:<14}" + "".join(
             f"{({True: 'pass', False: 'FAIL', None: '-'})[res.get((n, c))]:>10}" for c in CHECKS))
+    dmg = [json.loads(p.read_text()) for p in sorted((BUILD / "results" / "damaged").glob("*.json"))]
+    if dmg:
+        missed = [r["test"] for r in dmg if not r["caught"]]
+        lines.append(f"damaged copies caught: {len(dmg) - len(missed)} of {len(dmg)}"
+                     + ("" if not missed else "; NOT caught: " + ", ".join(missed)))
     return "\n".join(lines)

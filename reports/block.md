@@ -15,11 +15,14 @@ flow/pdn.tcl before pdngen, which then drops the VDDL straps onto them with met2
 | instances (all) | 95 |
 | logic and tie cells | 33 (lsc_buf_1 x3, lsc_buf_2 x2, lsc_buf_4 x2, lsc_bufl_1 x3, lsc_bufl_2 x2, lsc_bufl_4 x2, lsc_inv_1 x2, lsc_inv_2 x2, lsc_inv_4 x2, lsc_invl_1 x4, lsc_invl_2 x3, lsc_invl_4 x2, lsc_tiehi x2, lsc_tielo x2) |
 | tap cells (lsc_tap) | 13; farthest row point from a tap: 13.44 um (limit 15.0 um) |
-| fill cells | 49 (lsc_fill_1 x13, lsc_fill_2 x9, lsc_fill_4 x12, lsc_fill_8 x15) |
+| fill cells | 49 (lsc_fill_1 x11, lsc_fill_2 x12, lsc_fill_4 x11, lsc_fill_8 x15) |
 | detailed-router violations | 0 |
 | Magic DRC (full) | 0 errors |
 | KLayout DRC (sky130A_mr.drc, feol beol offgrid) | 0 errors |
 | netgen LVS vs flow/block.v + CDL | Final result: Circuits match uniquely. |
-| run time | 32.7 s (OpenROAD 18.7 s, Magic DRC 1.6 s, KLayout DRC 4.7 s, LVS 7.4 s) |
+| run time | 123.6 s (OpenROAD 96.1 s, Magic DRC 5.3 s, KLayout DRC 9.1 s, LVS 12.7 s) |
 
-Timing: not run. Liberty files were present at run time (lib/latchshift__ss_100C_1v62_1v12.lib, lib/latchshift__tt_025C_1v80_1v25.lib) but OpenSTA is not yet part of this flow.
+Timing (OpenSTA, our Liberty, netlist delays without wire parasitics; inputs 0.06 ns ramps, outputs 0.005 pF, all against a 10.0 ns virtual clock):
+
+- ss_100C_1v62_1v12: longest path arrival 1.2641 ns, shortest 0.5341 ns
+- tt_025C_1v80_1v25: longest path arrival 0.8012 ns, shortest 0.3699 ns
