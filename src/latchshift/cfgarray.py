@@ -119,6 +119,7 @@ def subckt_ports(netlist: Path) -> list[str]:
 
 
 def simulate(corner: str, netlist: Path, d: Path, seed: int = 1) -> dict:
+    netlist = Path(netlist)
     t = template()
     if corner not in t["corners"]:
         raise LatchshiftError(f"unknown corner '{corner}'")
@@ -194,7 +195,7 @@ def simulate(corner: str, netlist: Path, d: Path, seed: int = 1) -> dict:
 
 def damaged_netlist(netlist: Path, dest: Path, row: int = 3) -> Path:
     """The extracted array with word line `row` tied to its neighbour `row + 1`."""
-    text = netlist.read_text()
+    text = Path(netlist).read_text()
     a, b = word_line_net(text, row), word_line_net(text, row + 1)
     lines = text.splitlines()
     end = max(i for i, l in enumerate(lines) if l.lower().startswith(".ends"))
