@@ -166,6 +166,17 @@ Bitstream file, version 1 (`bitstream.load` / `Bitstream.save`): text lines `lat
 `geometry <rows> <cols>`, then per tile `tile <x> <y>` and one `frame <address> <bits>` per address. A
 wrong length, an unknown version, an address out of range or a missing frame is refused with one line.
 
+## Work in progress
+
+- LUT4 on VDDL (`src/latchshift/lut.py`, `reports/lut.md`): VDDH configuration bits enter VDDL through
+  lsc_invl_1; a tree of 15 lsc_tgmux2l with I0 at the leaves, I3 at the root (Y = INIT[{I3,I2,I1,I0}]);
+  select true/complement from pairs of VDDL inverters; routed by OpenROAD, DRC/LVS clean; its extracted
+  truth tables are checked against an Icarus model in `tests/test_lut.py`. Slower than a LUT of five
+  sky130_fd_sc_hd__mux4_1 on VDDH (measured in the report): sizing is open.
+- Level-converting flip-flops (`staging/lcff/`, `src/latchshift/lcff.py`, `reports/lcff.md`): CPN, PPR and
+  DCVS LCFF and the pulse generator as schematics with a schematic-level bench against dfxtp_1; no layout
+  yet, so none of them is a library cell.
+
 ## Reports
 
 `reports/`: `nwell_bias.md` (nwell at VDDH against VDDL), `compare_kit.md` (our inverters and buffers
