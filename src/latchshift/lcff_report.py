@@ -62,31 +62,66 @@ def library_checks(cell: str) -> dict:
         return dict(ex.map(one, checks.CHECKS))
 
 
-def main() -> int:
+def measure() -> dict:
+    """Run every bench and check the report needs; a JSON-able dict (kept in build/lcff/results.json)."""
     corners = list(template()["corners"])
-    t = template()
-    fo = lcff.FANOUT
     pex_pg = lcff.pgen_extracted()
     designs = {}
     for k, d in lcff.DESIGNS.items():
         designs[k] = lcff.Design(**{**d.__dict__, "pgen_netlist": pex_pg}) if d.pulsed else d
     designs["cpn_ext"] = lcff.extracted_design("cpn")
+    jobs = [(k, c) for k in designs for c in corners]
+    with ThreadPoolExecutor(max_workers=4) as ex:
+        bench = dict(zip(jobs, ex.map(lambda j: lcff.bench(designs[j[0]], j[1]), jobs)))
+        xnode = dict(zip(corners, ex.map(lcff.xnode_sizing, corners)))
+        schem = dict(zip(corners, ex.map(lambda c: lcff.check(lcff.DESIGNS["cpn"], c, pgen="schematic",
+                                                              base=BUILD / "lcff" / "schematic_pg"),
+                                         corners)))
+    return {
+        "corners": corners,
+        "bench": {f"{k}|{c}": r for (k, c), r in bench.items()},
+        "clock_pins": {k: list(d.clock_pins) for k, d in designs.items()},
+        "pulsed": {k: d.pulsed for k, d in designs.items()},
+        "x_node": {k: bool(d.x_node) for k, d in designs.items()},
+        "xnode": xnode,
+        "schematic_pg": {c: {"ok": r.ok, "failures": r.failures, "pulse_width": r.measured.get("pulse_width"),
+                             "pulse_peak": r.measured.get("pulse_peak")} for c, r in schem.items()},
+        "physical": {c: {k: [ok, summ] for k, (ok, summ, _) in lcff.staging_physical(c).items()}
+                     for c in LAID_OUT},
+        "library_checks": {c: library_checks(c) for c in LAID_OUT},
+        "width": {c: lcff.staging_canvas(c).width for c in LAID_OUT},
+        "p1_l": next(x.l for x in cdl.parse(lcff.cell_dir("lsc_lcff_cpn") / "lsc_lcff_cpn.cdl").devices
+                     if x.name == "XMP1"),
+    }
+
+
+def main(argv: list[str]) -> int:
+    store = BUILD / "lcff" / "results.json"
+    if argv == ["--from-json"]:      # re-render the last run's numbers (text changes only)
+        data = json.loads(store.read_text())
+    elif not argv:
+        data = json.loads(json.dumps(measure(), default=str))
+        store.parent.mkdir(parents=True, exist_ok=True)
+        store.write_text(json.dumps(data, indent=1))
+    else:
+        print("usage: python -m latchshift.lcff_report [--from-json]", file=sys.stderr)
+        return 2
+    (ROOT / "reports").mkdir(exist_ok=True)
+    (ROOT / "reports" / "lcff.md").write_text(render(data))
+    print("wrote reports/lcff.md")
+    return 0
+
+
+def render(data: dict) -> str:
+    corners = data["corners"]
+    t = template()
+    fo = lcff.FANOUT
+    keys = list(data["pulsed"])
+    results = {(k, c): data["bench"][f"{k}|{c}"] for k in keys for c in corners}
+    xnode, libchk = data["xnode"], data["library_checks"]
     level = {"cpn": "schematic flip-flop, extracted pulse generator", "cpn_ext": "extracted flip-flop and "
              "pulse generator", "ppr": "schematic flip-flop, extracted pulse generator",
              "dcvs": "schematic", "dfxtp": "kit netlist (no parasitics)"}
-    jobs = [(k, c) for k in designs for c in corners]
-    with ThreadPoolExecutor(max_workers=4) as ex:
-        results = dict(zip(jobs, ex.map(lambda j: lcff.bench(designs[j[0]], j[1]), jobs)))
-        xnode = dict(zip(corners, ex.map(lcff.xnode_sizing, corners)))
-        schem_pg = dict(zip(corners, ex.map(lambda c: lcff.check(lcff.DESIGNS["cpn"], c, pgen="schematic",
-                                                                 base=BUILD / "lcff" / "schematic_pg"),
-                                            corners)))
-    phys = {c: lcff.staging_physical(c) for c in LAID_OUT}
-    libchk = {c: library_checks(c) for c in LAID_OUT}
-    (BUILD / "lcff").mkdir(parents=True, exist_ok=True)
-    (BUILD / "lcff" / "results.json").write_text(json.dumps(
-        {"bench": {f"{k}_{c}": r for (k, c), r in results.items()}, "xnode": xnode,
-         "library_checks": libchk}, indent=1, default=str))
     first, bits = lcff.pseudorandom_bits()
     L = []
     w = L.append
@@ -142,7 +177,7 @@ def main() -> int:
           "all, pseudorandom D (fJ/cycle) | of which flip-flop | D buffer | clock share | "
           "power (uW) | min D-to-Q (ps) | PDP (fJ) |")
         w("|---|---|---|---|---|---|---|---|---|---|---|---|")
-        for k in designs:
+        for k in keys:
             r = results[(k, c)]
             dq = worst(r, "dq")
             e = r["random"]
@@ -158,34 +193,34 @@ def main() -> int:
         w("| design | flip-flop only, D=0 / D=1 (fJ/cycle) | clk-to-Q r/f (ps) | setup r/f (ps) | hold r/f (ps) | "
           "static VDDH current (nA) | clock-pin C (fF) |")
         w("|---|---|---|---|---|---|---|")
-        for k, d in designs.items():
+        for k in keys:
             r = results[(k, c)]
             cp = ", ".join(f"{p} {fmt(r[f'cpin_{p}_c0'], 1e15, 2)} ({fmt(r[f'cpin_{p}_c1'], 1e15, 2)})"
-                           for p in d.clock_pins)
+                           for p in data["clock_pins"][k])
             w(f"| {k} | {fmt(r['d0']['ff'], 1e15, 2)} / {fmt(r['d1']['ff'], 1e15, 2)} | "
               f"{fmt(r.get('cq_rise'), 1e12, 0)} / {fmt(r.get('cq_fall'), 1e12, 0)} | "
               f"{fmt(r.get('setup_rise'), 1e12, 0)} / {fmt(r.get('setup_fall'), 1e12, 0)} | "
               f"{hold_text(r, 'rise')} / {hold_text(r, 'fall')} | {fmt(r['static_vddh'], 1e9, 2)} | {cp} |")
         w("")
-        for k, d in designs.items():
-            if d.pulsed:
+        for k in keys:
+            if data["pulsed"][k]:
                 r = results[(k, c)]
                 w(f"- {k}: pulse generator {fmt(r['random']['pgen'] * fo, 1e15, 1)} fJ/cycle for {fo} "
                   f"flip-flops ({fmt(r['random']['pgen'], 1e15, 2)} fJ each), its clock buffer "
                   f"{fmt(r['random']['clk_buffer'] * fo, 1e15, 1)} fJ/cycle ({fmt(r['random']['clk_buffer'], 1e15, 2)}"
                   f" fJ each); CKP pulse {fmt(r['pulse_width'], 1e12, 0)} ps wide at VDDL/2, peak "
                   f"{fmt(r['pulse_peak'], 1, 3)} V, {fmt(r['pulse_delay'], 1e12, 0)} ps after CLK.")
-        for k, d in designs.items():
-            if d.x_node:
+        for k in keys:
+            if data["x_node"][k]:
                 r = results[(k, c)]
                 w(f"- {k}: node X over the 16 cycles with D held high: lowest {fmt(r['x_min_o'], 1, 3)} V, "
                   f"{r['x_toggles_o']} dips below {100 * (1 - lcff.X_TOGGLE_FRAC):.0f} % of VDDH; with the "
                   f"pseudorandom D: {r['x_toggles_r']} dips.")
-        sp = schem_pg[c]
+        sp = data["schematic_pg"][c]
         w(f"- The pulse generator from its CDL instead (schematic): CKP pulse "
-          f"{fmt(sp.measured.get('pulse_width'), 1e12, 0)} ps wide, peak {fmt(sp.measured.get('pulse_peak'), 1, 3)} V; "
-          f"the schematic CPN-LCFF behind it {'passes' if sp.ok else 'FAILS'} the functional check"
-          + ("" if sp.ok else f" ({sp.failures[0]}; {len(sp.failures)} failures)") + ". The extracted "
+          f"{fmt(sp['pulse_width'], 1e12, 0)} ps wide, peak {fmt(sp['pulse_peak'], 1, 3)} V; "
+          f"the schematic CPN-LCFF behind it {'passes' if sp['ok'] else 'FAILS'} the functional check"
+          + ("" if sp["ok"] else f" ({sp['failures'][0]}; {len(sp['failures'])} failures)") + ". The extracted "
           "generator's parasitics widen the pulse; the generator is sized on its extracted view.")
         w("")
     w("## Transistor counts")
@@ -195,10 +230,10 @@ def main() -> int:
     w("")
     w("| design | transistors | clocked | total W (um) | with 1/8 pulse generator: transistors / clocked |")
     w("|---|---|---|---|---|")
-    for k, d in lcff.DESIGNS.items():
+    for k in lcff.DESIGNS:
         r = results[(k, corners[0])]
         extra = "-"
-        if d.pulsed:
+        if data["pulsed"][k]:
             p = r["pgen_transistors"]
             extra = f"{r['transistors'] + p / fo:.1f} / {r['clocked'] + p / fo:.1f}"
         w(f"| {k} | {r['transistors']} | {r['clocked']} | {r['width_um']:.2f} | {extra} |")
@@ -215,9 +250,12 @@ def main() -> int:
       "contention current but slows the return of X after the pulse (which must be complete well before the "
       "next edge, or P2 fights the Q pull-down); the layout widens the X stack's section to fit it.")
     w("2. The Q pull-down (N2-N4 stacks, lvt, one 0.48 um template finger each) against the weak keeper "
-      "pull-up P7 at ss: the number of parallel stacks and P7's length are the smallest / weakest with which "
-      "Q settles within the 5 % margin half a clock period after the edge, on the extracted layout at ss; the "
-      "keeper pull-down N7 is made long enough not to hold Q back against P2.")
+      "pull-up P7, and the keeper pull-down N7 against P2, judged by Q settling within the 5 % margin before "
+      "D next changes (half a period after the edge) at ss. Chosen in design-time runs that this script does "
+      "not repeat: with two stacks Q fell through the keeper in about 1.7 ns at ss (schematic, directed 1-to-0 "
+      "test), three take about 1.3 ns; with P7 at L = 0.8 um the extracted cell left Q at 1.538 V (limit "
+      "1.539 V) at the ss sample, at L = 0.6 um it passes; N7 at L = 0.15 um held the rising Q near 1.55 V "
+      "until Q_fdbk fell, at L = 0.4 um it does not.")
     w("3. The pulse generator: its driver so that the pulse reaches (nearly) VDDL with 8 flip-flops on it, the "
       "delay chain's length so that the extracted pulse is wide enough at ss; both within 18 sites, so that "
       "three abutted copies stay within the latch-up distance of the row's taps.")
@@ -229,11 +267,10 @@ def main() -> int:
     w("| corner | P1 L (um) | X low, D high (V) | X low / VDDH | X, D low (V) | P1 contention current (uA) | "
       "X back to 90 % VDDH after the pulse (ps) |")
     w("|---|---|---|---|---|---|---|")
-    p1 = next(x for x in cdl.parse(lcff.cell_dir("lsc_lcff_cpn") / "lsc_lcff_cpn.cdl").devices if x.name == "XMP1")
     for c in corners:
         vh = t["corners"][c]["vddh"]
         for r in xnode[c]:
-            mark = " (chosen)" if abs(r["p1_l"] - p1.l) < 1e-9 else ""
+            mark = " (chosen)" if abs(r["p1_l"] - data["p1_l"]) < 1e-9 else ""
             w(f"| {c} | {r['p1_l']}{mark} | {r['x_low']:.3f} | {100 * r['x_low'] / vh:.1f} % | {r['x_high']:.3f} | "
               f"{r['i_contention'] * 1e6:.1f} | {fmt(r['restore'], 1e12, 0)} |")
     w("")
@@ -253,8 +290,8 @@ def main() -> int:
     w("")
     for c in LAID_OUT:
         w(f"- `{c}`, staging_physical: " + "; ".join(f"{k} {'pass' if ok else 'FAIL'} ({s})"
-                                                    for k, (ok, s, _) in phys[c].items()))
-    w(f"- Width: " + ", ".join(f"`{c}` {lcff.staging_canvas(c).width:.2f} um" for c in LAID_OUT) + ". The "
+                                                    for k, (ok, s) in data["physical"][c].items()))
+    w(f"- Width: " + ", ".join(f"`{c}` {data['width'][c]:.2f} um" for c in LAID_OUT) + ". The "
       "CPN-LCFF uses met2 inside the cell for two internal nets (DB at the top, CKP at the bottom of the "
       "row), besides the VDDL track.")
     w("")
@@ -275,11 +312,8 @@ def main() -> int:
       "VDDL-swing net reaches the gate of a VDDH-powered PMOS (checked in tests/test_lcff.py); the master's "
       "PMOS are VDDL-powered, as in the reference's SLLS.")
     w("")
-    (ROOT / "reports").mkdir(exist_ok=True)
-    (ROOT / "reports" / "lcff.md").write_text("\n".join(L) + "\n")
-    print("wrote reports/lcff.md")
-    return 0
+    return "\n".join(L) + "\n"
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
