@@ -95,8 +95,9 @@ def test_d_and_ckp_swapped_fails(tmp_path):
     assert any(f.startswith("Q ") for f in res.failures), res.failures
 
 
-# ----- laid-out cells (still under staging/lcff): the library's own checks, run on a copy of cells/ ------
-STAGED = ["lsc_pgen", "lsc_lcff_cpn"]
+# ----- laid-out cells still under staging/lcff: the library's own checks, run on a copy of cells/ ----------
+# (lsc_pgen and lsc_lcff_cpn are library cells in cells/ and pass every check there, tests/test_cells.py)
+STAGED = sorted(p.parent.name for p in lcff.STAGING.glob("*/cell.toml") if "generator" in p.read_text())
 
 
 def staged_cells_dir(tmp_path, cell):
@@ -146,8 +147,12 @@ def test_cut_met2_links_fail_lvs(tmp_path):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_extracted_cpn_passes_bench_check(corner, tmp_path):
-    """The CPN-LCFF and its pulse generator both from their extracted layouts."""
-    res = lcff.check(lcff.extracted_design("cpn", base=tmp_path), corner, base=tmp_path)
-    assert res.ok, f"{corner}: {res.summary}: {res.failures[:4]}"
-    assert res.measured["x_toggles_o"] == 0
+@pytest.mark.parametrize("key", list(lcff.DESIGNS))
+def test_extracted_design_passes_bench_check(key, corner, tmp_path):
+    """Every design from its extracted layout (the pulsed ones with the extracted pulse generator; the kit's
+    dfxtp_1 from the kit's GDS): Q follows the pseudorandom D within the margin of both rails, and the
+    CPN-LCFF's X stays quiet while D is held high."""
+    res = lcff.check(lcff.extracted_design(key, base=tmp_path), corner, base=tmp_path)
+    assert res.ok, f"{key} {corner}: {res.summary}: {res.failures[:4]}"
+    if key == "cpn":
+        assert res.measured["x_toggles_o"] == 0

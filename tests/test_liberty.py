@@ -125,28 +125,33 @@ def _check_comb(lib, g, cell, pins, whens):
 
 def _check_latch(lib, g, cell, pins, whens):
     n = cell.name
-    assert whens == sorted(characterise.latch_state_when(s) for s in characterise.latch_states()), n
+    P = characterise._latch_pins(cell)
+    en, d, dn, q, qn = P["enable"], P["data"], P["data_n"], P["q"], P["qn"]
+    assert whens == sorted(characterise.latch_state_when(s, P) for s in characterise.latch_states(P)), n
     (latch,) = g.get_groups("latch")
     assert [str(a).strip('"') for a in latch.args] == ["IQ", "IQN"], n
-    assert str(latch["enable"]).strip('"') == "WL" and str(latch["data_in"]).strip('"') == "BL", n
-    assert str(pins["Q"]["function"]).strip('"') == "IQ" and str(pins["QN"]["function"]).strip('"') == "IQN", n
-    assert str(pins["WL"]["clock"]) == "true", n
+    assert str(latch["enable"]).strip('"') == en and str(latch["data_in"]).strip('"') == d, n
+    assert str(pins[q]["function"]).strip('"') == "IQ", n
+    assert qn is None or str(pins[qn]["function"]).strip('"') == "IQN", n
+    assert str(pins[en]["clock"]) == "true", n
+    datas = [d] + ([dn] if dn else [])
     for p in cell.inputs:
         assert float(pins[p]["capacitance"]) > 0, (n, p)
     _, cload = characterise.constraint_grid(cell)
     for o in cell.outputs:
         assert float(pins[o]["max_capacitance"]) == pytest.approx(cload), (n, o)
         types = sorted((str(tg["related_pin"]).strip('"'), str(tg["timing_type"])) for tg in pins[o].get_groups("timing"))
-        assert types == [("BL", "combinational"), ("BLB", "combinational"), ("WL", "rising_edge")], (n, o)
-        tg = [tg for tg in pins[o].get_groups("timing") if str(tg["related_pin"]).strip('"') == "WL"][0]
+        assert types == sorted([(x, "combinational") for x in datas] + [(en, "rising_edge")]), (n, o)
+        tg = [tg for tg in pins[o].get_groups("timing") if str(tg["related_pin"]).strip('"') == en][0]
         assert str(tg["timing_sense"]) == "non_unate", n
-    for pin, o in (("WL", "Q"), ("BL", "Q")):
-        _check_tables(lib, cell, pin, o, None, power=True)
-    for pin, o in (("WL", "QN"), ("BL", "QN"), ("BLB", "Q"), ("BLB", "QN")):
-        _check_tables(lib, cell, pin, o, None, power=False)
+    for pin in (en, d):
+        _check_tables(lib, cell, pin, q, None, power=True)
+    for pin, o in [(en, qn), (d, qn)] + ([(dn, q), (dn, qn)] if dn else []):
+        if o:
+            _check_tables(lib, cell, pin, o, None, power=False)
     cs, _ = characterise.constraint_grid(cell)
-    for data in ("BL", "BLB"):
-        con = liberty.constraint_tables(lib, n, data, "WL")
+    for data in datas:
+        con = liberty.constraint_tables(lib, n, data, en)
         for kind in ("setup", "hold"):
             for e in ("rise", "fall"):
                 i1, i2, v = con[kind][e]
@@ -284,10 +289,12 @@ def test_halved_constraints_are_caught(cell):
     i, j = near(ws), near(ds)
     assert cs[1] < ws < cs[2] and cs[1] < ds < cs[2] and s["resim_fraction"] != 0.5
     damaged = text
-    for pin, e_setup, e_hold in (("BL", "rise", "fall"), ("BLB", "fall", "rise")):
-        damaged = _halve(damaged, cell, pin, "timing_type : setup_falling;", f"{e_setup}_constraint", i, j)
-        damaged = _halve(damaged, cell, pin, "timing_type : hold_falling;", f"{e_hold}_constraint", i, j)
-    damaged = _halve(damaged, cell, "WL", "timing_type : min_pulse_width;", "rise_constraint", i, None)
+    P = characterise._latch_pins(cells.get(cell))
+    edge = "rising" if P["flop"] else "falling"
+    for pin, e_setup, e_hold in [(P["data"], "rise", "fall")] + ([(P["data_n"], "fall", "rise")] if P["data_n"] else []):
+        damaged = _halve(damaged, cell, pin, f"timing_type : setup_{edge};", f"{e_setup}_constraint", i, j)
+        damaged = _halve(damaged, cell, pin, f"timing_type : hold_{edge};", f"{e_hold}_constraint", i, j)
+    damaged = _halve(damaged, cell, P["enable"], "timing_type : min_pulse_width;", "rise_constraint", i, None)
     assert damaged != text
     bad.write_text(damaged)
     rows = {r[0]: r for r in liberty.constraint_check(bad, cell, corner, step=f"reconstraint_{corner}_damaged")}

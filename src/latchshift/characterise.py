@@ -76,8 +76,10 @@ def method(cell: cells.Cell) -> str | None:
         return "physical"
     if cell.kind in TIE_KINDS:
         return "tie"
-    if cell.kind in LATCH_KINDS:
+    if cell.kind in LATCH_KINDS or "latch" in cell.params or "flop" in cell.params:
         return "latch"
+    if "pulse" in cell.params:
+        return "pulse"
     if (cell.kind in COMB_KINDS or cell.kind == "custom") and cell.inputs and cell.outputs \
             and "sequence" not in cell.params:
         return "comb"
@@ -90,8 +92,8 @@ def row_cells() -> list[str]:
 
 
 def timed_cells() -> list[str]:
-    """The cells with timing arcs (combinational and latch)."""
-    return [n for n in cells.names() if method(cells.get(n)) in ("comb", "latch")]
+    """The cells with timing arcs (combinational, latch and pulse generator)."""
+    return [n for n in cells.names() if method(cells.get(n)) in ("comb", "latch", "pulse")]
 
 
 def settings() -> dict:
@@ -132,10 +134,16 @@ def fingers(cell: cells.Cell) -> int:
 
 
 def grid(cell: cells.Cell) -> tuple[list[float], list[float]]:
-    """Input slews (ns) and output loads (pF) of the cell's tables."""
+    """Input slews (ns) and output loads (pF) of the cell's tables: the template's indices, the loads times
+    the cell's fingers; a cell whose output cannot meet the whole range (the pulse generator: its pulse
+    must reach the rail) scales them down by cell.toml slew_scale / load_scale (its Liberty's
+    max_transition and max_capacitance then say so)."""
     s = settings()
-    f = fingers(cell)
-    return list(s["slew_index"]), [round(c * f, 9) for c in s["load_index"]]
+    f = float(cell.params.get("load_scale", fingers(cell)))
+    k = float(cell.params.get("slew_scale", 1.0))
+    if not (0 < f and 0 < k <= 1):
+        raise LatchshiftError(f"{cell.folder / 'cell.toml'}: load_scale must be > 0 and slew_scale in (0, 1]")
+    return [round(c * k, 9) for c in s["slew_index"]], [round(c * f, 9) for c in s["load_index"]]
 
 
 def constraint_grid(cell: cells.Cell) -> tuple[list[float], float]:
@@ -505,44 +513,97 @@ LATCH_PINS = dict(enable="WL", data="BL", data_n="BLB", q="Q", qn="QN")
 
 
 def _latch_pins(cell: cells.Cell) -> dict:
-    p = LATCH_PINS
-    if cell.inputs != [p["enable"], p["data"], p["data_n"]] or cell.outputs != [p["q"], p["qn"]]:
-        raise LatchshiftError(f"{cell.folder / 'cell.toml'}: a cfglatch has inputs {[p['enable'], p['data'], p['data_n']]} "
-                              f"and outputs {[p['q'], p['qn']]}")
+    """The latch's pins: the cfglatch's (enable WL, data BL, complement BLB, outputs Q, QN), or a cell.toml
+    [latch] table (enable, data, q; enable_n, data_n and qn optional), e.g. the pulsed LCFF (enable CKP,
+    data D, Q), or a [flop] table (clock, data, q: a rising-edge flip-flop; its clock is `enable` here).
+    enable_n and data_n are always driven as the complements of enable and data."""
+    flop = "flop" in cell.params
+    p = dict(LATCH_PINS) if cell.kind in LATCH_KINDS else {}
+    p.update(cell.params.get("flop" if flop else "latch", {}))
+    if flop:
+        p["enable"] = p.pop("clock", None)
+    p["flop"] = flop
+    for k in ("enable_n", "data_n", "qn"):
+        p.setdefault(k, None)
+    missing = [k for k in ("enable", "data", "q") if not p.get(k)]
+    if missing:
+        raise LatchshiftError(f"{cell.folder / 'cell.toml'}: [{'flop' if flop else 'latch'}] lacks "
+                              f"{', '.join('clock' if flop and k == 'enable' else k for k in missing)}")
+    ins = [p["enable"], p["data"]] + [p[k] for k in ("enable_n", "data_n") if p[k]]
+    outs = [p["q"]] + ([p["qn"]] if p["qn"] else [])
+    if sorted(cell.inputs) != sorted(ins) or sorted(cell.outputs) != sorted(outs):
+        raise LatchshiftError(f"{cell.folder / 'cell.toml'}: a latch has inputs {ins} and outputs {outs}")
     return p
 
 
-def latch_states() -> list[tuple[int, int, int, int]]:
-    """(WL, BL, BLB, Q) of every state of the model: WL low holds either value under any bit lines; WL high
-    with complementary bit lines holds Q = BL."""
-    out = [(0, bl, blb, q) for bl in (0, 1) for blb in (0, 1) for q in (0, 1)]
-    out += [(1, bl, 1 - bl, bl) for bl in (0, 1)]
+def latch_states(p: dict = LATCH_PINS) -> list[tuple[int, ...]]:
+    """(enable, data, [data_n,] Q) of every state of the model: enable low holds either value under any
+    data; enable high (with complementary data, where there is a data_n) holds Q = data. A flip-flop holds
+    either value at either clock level under either data."""
+    if p.get("flop"):
+        return [(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
+    if p.get("data_n"):
+        out = [(0, bl, blb, q) for bl in (0, 1) for blb in (0, 1) for q in (0, 1)]
+        return out + [(1, bl, 1 - bl, bl) for bl in (0, 1)]
+    return [(0, d, q) for d in (0, 1) for q in (0, 1)] + [(1, d, d) for d in (0, 1)]
+
+
+def latch_state_names(p: dict = LATCH_PINS) -> list[str]:
+    return [p["enable"], p["data"]] + ([p["data_n"]] if p.get("data_n") else []) + [p["q"]]
+
+
+def latch_state_when(st, p: dict = LATCH_PINS) -> str:
+    return "&".join(n if b else f"!{n}" for n, b in zip(latch_state_names(p), st))
+
+
+def _with_enable_n(P: dict, alters: list[str], vin: float) -> list[str]:
+    """The enable_n source driven as the complement of the enable's PULSE (alter lines as written by _pulse)."""
+    if not P.get("enable_n"):
+        return alters
+    out = list(alters)
+    for a in alters:
+        m = re.match(rf"alter @V{P['enable']}\[pulse\] = \[ (\S+) (\S+) (.*) \]$", a)
+        if m:
+            out.append(f"alter @V{P['enable_n']}[pulse] = [ {_num(vin - float(m.group(1)))} "
+                       f"{_num(vin - float(m.group(2)))} {m.group(3)} ]")
     return out
-
-
-def latch_state_when(st) -> str:
-    return "&".join(n if b else f"!{n}" for n, b in zip(("WL", "BL", "BLB", "Q"), st))
 
 
 def latch_leak_point(tag: str, cell: cells.Cell, st, vin: float, vout: float) -> dict:
     """Write Q (WL high at DC with BL = Q), then move WL and the bit lines to the state; supply currents
-    latch_leak_settle_ns later."""
+    latch_leak_settle_ns later. (WL, BL, BLB, Q, QN: the latch's enable, data, data_n, outputs.)"""
     s = settings()
-    wl, bl, blb, q = st
+    P = _latch_pins(cell)
+    if P["data_n"]:
+        wl, bl, blb, q = st
+    else:
+        (wl, bl, q), blb = st, None
     ramp = _ramp(s["slew_index"][0])
     td = s["start_ns"]
     big = 1000.0
     tb = td + ramp + s["settle_ns"] / 2
     tend = tb + ramp + s["latch_leak_settle_ns"]
     alters = [f"alter CL{o} = {_num(grid(cell)[1][0])}p" for o in cell.outputs]
-    alters.append(_pulse("WL", vin, vin * wl, td, ramp, big, 2 * big))
-    alters.append(_pulse("BL", vin * q, vin * bl, tb, ramp, big, 2 * big))
-    alters.append(_pulse("BLB", vin * (1 - q), vin * blb, tb, ramp, big, 2 * big))
+    if P["flop"]:
+        # the clock rises at td (capturing Q from the data, at Q since the start), then goes to its state
+        tb = td + 2 * ramp + s["settle_ns"]
+        alters.append(_pulse(P["enable"], 0, vin, td, ramp, big if wl else s["settle_ns"], 2 * big))
+        tb += ramp + s["settle_ns"] / 2
+        tend = tb + ramp + s["latch_leak_settle_ns"]
+    else:
+        alters.append(_pulse(P["enable"], vin, vin * wl, td, ramp, big, 2 * big))
+    alters = _with_enable_n(P, alters, vin)
+    alters.append(_pulse(P["data"], vin * q, vin * bl, tb, ramp, big, 2 * big))
+    if P["data_n"]:
+        alters.append(_pulse(P["data_n"], vin * (1 - q), vin * blb, tb, ramp, big, 2 * big))
     tstep = _tstep(cell, s["slew_index"][0], 0)
     m = [f"{tag}_ih find i(VH) at={_num(tend)}n", f"{tag}_il find i(VL) at={_num(tend)}n",
-         f"{tag}_vq find v(Q) at={_num(tend)}n", f"{tag}_vqn find v(QN) at={_num(tend)}n"]
-    return dict(tag=tag, comment=f"leakage state {latch_state_when(st)}", alters=alters, meas=m,
-                tstep=_num(tstep), tstop=_num(tend + 2 * tstep / 1000), when=latch_state_when(st), q=q)
+         f"{tag}_vq find v({P['q']}) at={_num(tend)}n"]
+    if P["qn"]:
+        m.append(f"{tag}_vqn find v({P['qn']}) at={_num(tend)}n")
+    when = latch_state_when(st, P)
+    return dict(tag=tag, comment=f"leakage state {when}", alters=alters, meas=m,
+                tstep=_num(tstep), tstop=_num(tend + 2 * tstep / 1000), when=when, q=q)
 
 
 def latch_wl_point(tag: str, cell: cells.Cell, slew: float, load: float, vin: float, vout: float,
@@ -550,6 +611,10 @@ def latch_wl_point(tag: str, cell: cells.Cell, slew: float, load: float, vin: fl
     """WL falls, the bit lines turn to 1, WL rises (writes 1: Q rises, QN falls), WL falls, the bit lines
     turn to 0, WL rises (writes 0). Q and QN carry the same load."""
     s = settings()
+    P = _latch_pins(cell)
+    if P["flop"]:
+        return flop_clk_point(tag, cell, slew, load, vin, vout, scale)
+    en, d, dn, q, qn = P["enable"], P["data"], P["data_n"], P["q"], P["qn"]
     ramp = _ramp(slew)
     td = s["start_ns"]
     low = ramp + s["settle_ns"]                    # WL low: the bit lines switch in its middle
@@ -557,46 +622,106 @@ def latch_wl_point(tag: str, cell: cells.Cell, slew: float, load: float, vin: fl
     per = 2 * ramp + low + high
     tb = td + ramp + s["settle_ns"] / 2
     alters = [f"alter CL{o} = {_num(load)}p" for o in cell.outputs]
-    alters.append(_pulse("WL", vin, 0, td, ramp, low, per))
-    alters.append(_pulse("BL", 0, vin, tb, ramp, per - ramp, 2 * per))
-    alters.append(_pulse("BLB", vin, 0, tb, ramp, per - ramp, 2 * per))
+    alters.append(_pulse(en, vin, 0, td, ramp, low, per))
+    alters = _with_enable_n(P, alters, vin)
+    alters.append(_pulse(d, 0, vin, tb, ramp, per - ramp, 2 * per))
+    if dn:
+        alters.append(_pulse(dn, vin, 0, tb, ramp, per - ramp, 2 * per))
     w1 = (td + ramp + low, td + per)
     w2 = (td + per + ramp + low, td + 2 * per)
-    m = [f"{tag}_qr {_delay('WL', 'rise', 1, vin, 'Q', 'rise', 1, vout)}",
-         f"{tag}_qf {_delay('WL', 'rise', 2, vin, 'Q', 'fall', 1, vout)}",
-         f"{tag}_nf {_delay('WL', 'rise', 1, vin, 'QN', 'fall', 1, vout)}",
-         f"{tag}_nr {_delay('WL', 'rise', 2, vin, 'QN', 'rise', 1, vout)}",
-         f"{tag}_tqr {_trans('Q', 'rise', vout)}", f"{tag}_tqf {_trans('Q', 'fall', vout)}",
-         f"{tag}_tnf {_trans('QN', 'fall', vout)}", f"{tag}_tnr {_trans('QN', 'rise', vout)}",
-         f"{tag}_qwlf integ i(VWL) from={_num(td + per)}n to={_num(td + per + ramp + low)}n"]
+    m = [f"{tag}_qr {_delay(en, 'rise', 1, vin, q, 'rise', 1, vout)}",
+         f"{tag}_qf {_delay(en, 'rise', 2, vin, q, 'fall', 1, vout)}"]
+    if qn:
+        m += [f"{tag}_nf {_delay(en, 'rise', 1, vin, qn, 'fall', 1, vout)}",
+              f"{tag}_nr {_delay(en, 'rise', 2, vin, qn, 'rise', 1, vout)}"]
+    m += [f"{tag}_tqr {_trans(q, 'rise', vout)}", f"{tag}_tqf {_trans(q, 'fall', vout)}"]
+    if qn:
+        m += [f"{tag}_tnf {_trans(qn, 'fall', vout)}", f"{tag}_tnr {_trans(qn, 'rise', vout)}"]
+    m.append(f"{tag}_qwlf integ i(V{en}) from={_num(td + per)}n to={_num(td + per + ramp + low)}n")
+    if P["enable_n"]:
+        m.append(f"{tag}_qwlnf integ i(V{P['enable_n']}) from={_num(td + per)}n to={_num(td + per + ramp + low)}n")
     # the bit lines' charge while WL is low (their own switching, the pass gates off)
-    for src in ("VBL", "VBLB"):
+    for src in [d] + ([dn] if dn else []):
         for w, a in ((1, td + ramp), (2, td + per + ramp)):
-            m.append(f"{tag}_low{src.lower()}{w} integ i({src}) from={_num(a)}n to={_num(a + low)}n")
-    _windows(tag, m, (w1, w2), ["WL"], ["Q", "QN"])
+            m.append(f"{tag}_low{('v' + src).lower()}{w} integ i(V{src}) from={_num(a)}n to={_num(a + low)}n")
+    _windows(tag, m, (w1, w2), [en] + ([P["enable_n"]] if P["enable_n"] else []), [q] + ([qn] if qn else []))
     tstep = _tstep(cell, slew, load)
     return dict(tag=tag, comment=f"WL -> Q/QN slew {_num(slew)} ns, load {_num(load)} pF on Q and QN", alters=alters,
                 meas=m, tstep=_num(tstep), tstop=_num(td + 2 * per + 2 * tstep / 1000), slew=slew, load=load)
+
+
+def flop_clk_point(tag: str, cell: cells.Cell, slew: float, load: float, vin: float, vout: float,
+                   scale: float = 1.0) -> dict:
+    """A flip-flop's clock -> Q: the clock, low at the start, rises three times; the first edge captures the
+    data's 0 (the start state, whatever the DC solution left in the slave), the second a 1, the third a 0.
+    The data changes early in the clock's low phases. Measured only after the first edge."""
+    s = settings()
+    P = _latch_pins(cell)
+    en, d, q, qn = P["enable"], P["data"], P["q"], P["qn"]
+    ramp = _ramp(slew)
+    low = ramp + _settle(cell, load, scale)         # the master settles on the new data
+    high = ramp + _settle(cell, load, scale)
+    per = 2 * ramp + low + high
+    t0 = s["start_ns"] + s["settle_ns"]             # first rising edge
+    tb = t0 + 3 * ramp + high                       # the data rises early in the following low phase
+    alters = [f"alter CL{o} = {_num(load)}p" for o in cell.outputs]
+    alters.append(_pulse(en, 0, vin, t0, ramp, high, per))
+    alters.append(_pulse(d, 0, vin, tb, ramp, per - ramp, 2 * per))
+    after = lambda k: f"td={_num(t0 + k * per)}n"  # noqa: E731  edges of Q after clock edge k (0, 1, 2)
+    dp = s["delay_pct"] / 100
+    lo_, hi_ = s["slew_lower_pct"] / 100, s["slew_upper_pct"] / 100
+
+    def tr(node, edge, k):
+        a, b = (lo_, hi_) if edge == "rise" else (hi_, lo_)
+        return (f"trig v({node}) val={_num(a * vout)} {after(k)} {edge}=1 "
+                f"targ v({node}) val={_num(b * vout)} {after(k)} {edge}=1")
+
+    def dl(k, node, edge):
+        return (f"trig v({en}) val={_num(dp * vin)} rise={k + 1} "
+                f"targ v({node}) val={_num(dp * vout)} {after(k)} {edge}=1")
+    m = [f"{tag}_qr {dl(1, q, 'rise')}", f"{tag}_qf {dl(2, q, 'fall')}",
+         f"{tag}_tqr {tr(q, 'rise', 1)}", f"{tag}_tqf {tr(q, 'fall', 2)}"]
+    if qn:
+        m += [f"{tag}_nf {dl(1, qn, 'fall')}", f"{tag}_nr {dl(2, qn, 'rise')}",
+              f"{tag}_tnf {tr(qn, 'fall', 1)}", f"{tag}_tnr {tr(qn, 'rise', 2)}"]
+    fall1 = t0 + per + ramp + high                  # the clock's fall after the second edge
+    m.append(f"{tag}_qwlf integ i(V{en}) from={_num(fall1)}n to={_num(fall1 + ramp + low)}n")
+    # the data's charge in the low phases (it rises in the first, after edge 0, and falls in the second)
+    for w, a in ((1, t0 + ramp + high), (2, fall1)):
+        m.append(f"{tag}_lowv{d.lower()}{w} integ i(V{d}) from={_num(a)}n to={_num(a + ramp + low)}n")
+    w1 = (t0 + per, fall1)                          # the clock's rise and high phase: writes 1
+    w2 = (t0 + 2 * per, t0 + 2 * per + ramp + high)  # writes 0
+    _windows(tag, m, (w1, w2), [en], [q] + ([qn] if qn else []))
+    tstep = _tstep(cell, slew, load)
+    return dict(tag=tag, comment=f"{en} -> {q} (flip-flop) slew {_num(slew)} ns, load {_num(load)} pF",
+                alters=alters, meas=m, tstep=_num(tstep), tstop=_num(w2[1] + 2 * tstep / 1000), slew=slew, load=load)
 
 
 def latch_bl_point(tag: str, cell: cells.Cell, slew: float, load: float, vin: float, vout: float,
                    scale: float = 1.0) -> dict:
     """WL high (transparent): BL rises and BLB falls together, then back."""
     s = settings()
+    P = _latch_pins(cell)
+    en, d, dn, q, qn = P["enable"], P["data"], P["data_n"], P["q"], P["qn"]
     ramp = _ramp(slew)
     half = ramp + _settle(cell, load, scale)
     td = s["start_ns"]
     alters = [f"alter CL{o} = {_num(load)}p" for o in cell.outputs]
-    alters.append(_pulse("WL", vin, vin, td, ramp, half - ramp, 2 * half))
-    alters.append(_pulse("BL", 0, vin, td, ramp, half - ramp, 2 * half))
-    alters.append(_pulse("BLB", vin, 0, td, ramp, half - ramp, 2 * half))
-    m = [f"{tag}_qr {_delay('BL', 'rise', 1, vin, 'Q', 'rise', 1, vout)}",
-         f"{tag}_qf {_delay('BL', 'fall', 1, vin, 'Q', 'fall', 1, vout)}",
-         f"{tag}_nf {_delay('BL', 'rise', 1, vin, 'QN', 'fall', 1, vout)}",
-         f"{tag}_nr {_delay('BL', 'fall', 1, vin, 'QN', 'rise', 1, vout)}",
-         f"{tag}_tqr {_trans('Q', 'rise', vout)}", f"{tag}_tqf {_trans('Q', 'fall', vout)}",
-         f"{tag}_tnf {_trans('QN', 'fall', vout)}", f"{tag}_tnr {_trans('QN', 'rise', vout)}"]
-    _windows(tag, m, ((td, td + half), (td + half, td + 2 * half)), ["BL", "BLB"], ["Q", "QN"])
+    alters.append(_pulse(en, vin, vin, td, ramp, half - ramp, 2 * half))
+    alters = _with_enable_n(P, alters, vin)
+    alters.append(_pulse(d, 0, vin, td, ramp, half - ramp, 2 * half))
+    if dn:
+        alters.append(_pulse(dn, vin, 0, td, ramp, half - ramp, 2 * half))
+    m = [f"{tag}_qr {_delay(d, 'rise', 1, vin, q, 'rise', 1, vout)}",
+         f"{tag}_qf {_delay(d, 'fall', 1, vin, q, 'fall', 1, vout)}"]
+    if qn:
+        m += [f"{tag}_nf {_delay(d, 'rise', 1, vin, qn, 'fall', 1, vout)}",
+              f"{tag}_nr {_delay(d, 'fall', 1, vin, qn, 'rise', 1, vout)}"]
+    m += [f"{tag}_tqr {_trans(q, 'rise', vout)}", f"{tag}_tqf {_trans(q, 'fall', vout)}"]
+    if qn:
+        m += [f"{tag}_tnf {_trans(qn, 'fall', vout)}", f"{tag}_tnr {_trans(qn, 'rise', vout)}"]
+    _windows(tag, m, ((td, td + half), (td + half, td + 2 * half)), [d] + ([dn] if dn else []),
+             [q] + ([qn] if qn else []))
     tstep = _tstep(cell, slew, load)
     return dict(tag=tag, comment=f"BL/BLB -> Q/QN (WL high) slew {_num(slew)} ns, load {_num(load)} pF on Q and QN",
                 alters=alters, meas=m, tstep=_num(tstep), tstop=_num(td + 2 * half + 2 * tstep / 1000),
@@ -607,23 +732,35 @@ def _latch_results(cell: cells.Cell, p: dict, get, c: dict, vin: float, vout: fl
     """Q and QN tables of one latch point (pin WL or BL); energy of each write event, both outputs' load
     energy removed; input charge per input."""
     t = p["tag"]
+    P = _latch_pins(cell)
+    en, d, dn, qp, qnp = P["enable"], P["data"], P["data_n"], P["q"], P["qn"]
     for w, (q_edge, qn_edge) in ((1, ("rise", "fall")), (2, ("fall", "rise"))):
-        _settled(get(f"{t}_vq{w}"), q_edge, vout, f"{what}: point {t} ({p['comment']}), Q after half period {w}")
-        _settled(get(f"{t}_vqn{w}"), qn_edge, vout, f"{what}: point {t} ({p['comment']}), QN after half period {w}")
+        _settled(get(f"{t}_v{qp.lower()}{w}"), q_edge, vout, f"{what}: point {t} ({p['comment']}), {qp} after half period {w}")
+        if qnp:
+            _settled(get(f"{t}_v{qnp.lower()}{w}"), qn_edge, vout,
+                     f"{what}: point {t} ({p['comment']}), {qnp} after half period {w}")
     e = [-(c["vddh"] * get(f"{t}_qvh{w}") + c["vddl"] * get(f"{t}_qvl{w}")) * 1e12 for w in (1, 2)]
-    load_e = 2 * 0.5 * p["load"] * vout ** 2
-    v = {k: get(f"{t}_{k}") * 1e9 for k in ("qr", "qf", "nf", "nr", "tqr", "tqf", "tnf", "tnr")}
+    load_e = len(cell.outputs) * 0.5 * p["load"] * vout ** 2
+    v = {k: get(f"{t}_{k}") * 1e9 for k in ("qr", "qf", "tqr", "tqf") + (("nf", "nr", "tnf", "tnr") if qnp else ())}
     q = dict(cell_rise=v["qr"], cell_fall=v["qf"], rise_transition=v["tqr"], fall_transition=v["tqf"],
              rise_power=e[0] - load_e, fall_power=e[1] - load_e)
-    qn = dict(cell_rise=v["nr"], cell_fall=v["nf"], rise_transition=v["tnr"], fall_transition=v["tnf"])
     _positive(q, t, what)
-    _positive(qn, t, what)
+    out = {qp: q}
+    if qnp:
+        out[qnp] = dict(cell_rise=v["nr"], cell_fall=v["nf"], rise_transition=v["tnr"], fall_transition=v["tnf"])
+        _positive(out[qnp], t, what)
     caps = {}
-    if pin == "WL":     # WL: while it writes; BL rises in the first low phase, BLB in the second
-        caps["WL"] = dict(rise=-get(f"{t}_qvwl1") / vin * 1e12, fall=get(f"{t}_qwlf") / vin * 1e12)
-        caps["BL"] = dict(rise=-get(f"{t}_lowvbl1") / vin * 1e12, fall=get(f"{t}_lowvbl2") / vin * 1e12)
-        caps["BLB"] = dict(rise=-get(f"{t}_lowvblb2") / vin * 1e12, fall=get(f"{t}_lowvblb1") / vin * 1e12)
-    return dict(Q=q, QN=qn, caps=caps)
+    if pin == en:     # WL: while it writes; BL rises in the first low phase, BLB in the second
+        caps[en] = dict(rise=-get(f"{t}_qv{en.lower()}1") / vin * 1e12, fall=get(f"{t}_qwlf") / vin * 1e12)
+        caps[d] = dict(rise=-get(f"{t}_lowv{d.lower()}1") / vin * 1e12, fall=get(f"{t}_lowv{d.lower()}2") / vin * 1e12)
+        if dn:
+            caps[dn] = dict(rise=-get(f"{t}_lowv{dn.lower()}2") / vin * 1e12,
+                            fall=get(f"{t}_lowv{dn.lower()}1") / vin * 1e12)
+        if P["enable_n"]:   # enable_n falls while the enable rises (window 1), rises while it falls
+            enn = P["enable_n"]
+            caps[enn] = dict(rise=-get(f"{t}_qwlnf") / vin * 1e12, fall=get(f"{t}_qv{enn.lower()}1") / vin * 1e12)
+    out["caps"] = caps
+    return out
 
 
 def _vector_alter(src: str, vals: list[str]) -> list[str]:
@@ -652,7 +789,49 @@ def _search(tag: str, cell: cells.Cell, kind: str, edge: str, wl_slew: float, d_
     up = edge == "rise"
     frac = dp if up else 1 - dp                       # fraction of the data ramp before its 50 % point
     e = lambda x: f"({x})*1e-9"                       # noqa: E731  ns expression -> seconds
-    if kind == "setup":
+    P = _latch_pins(cell)
+    pre = None
+    if P["flop"]:
+        # a flip-flop: the clock is the sum of two sources in series, V<clock>_PRE (its first pulse: with
+        # the data at !v since the start it writes Q = !v, whatever the DC solution left in the slave) and
+        # V<clock> (the edge or pulse under test, after the first pulse is over)
+        pre = [_num(0), _num(vin), e(_num(td)), e(_num(rw)), e(_num(rw)), e(_num(settle)), e(_num(2 * big))]
+        ta = td + 2 * rw + settle                      # the first pulse is over
+        if kind == "setup":
+            v = 1 if up else 0
+            t50 = ta + settle + B + rd                 # the clock's 50 % rising point
+            tend = t50 + B + rd + rw + settle
+            wl = [_num(0), _num(vin), e(_num(t50 - dp * rw)), e(_num(rw)), e(_num(rw)), e(_num(big)), e(_num(2 * big))]
+            tb = e(f"{_num(t50 - frac * rd)} - x")
+            bl = [_num(vin * (1 - v)), _num(vin * v), tb, e(_num(rd)), e(_num(rd)), e(_num(big)), e(_num(2 * big))]
+            lo = -B if lo is None else lo
+            hi = B
+        elif kind == "hold":
+            v = 0 if up else 1
+            t50 = ta + rd + settle + B
+            tend = t50 + B + rd + rw + settle
+            wl = [_num(0), _num(vin), e(_num(t50 - dp * rw)), e(_num(rw)), e(_num(rw)), e(_num(big)), e(_num(2 * big))]
+            pw = e(f"{_num(t50 - frac * rd - ta - rd)} + x")
+            bl = [_num(vin * (1 - v)), _num(vin * v), e(_num(ta)), e(_num(rd)), e(_num(rd)), pw, e(_num(2 * big))]
+            lo = -B if lo is None else lo
+            hi = B
+        elif kind == "width":
+            v = 1 if up else 0
+            d_slew = s["slew_index"][0]
+            rd = _ramp(d_slew)
+            low = s["settle_ns"] + rd + settle         # clock low after the first pulse: the data turns to v
+            tr_ = ta + low
+            # the pulse under test: x ns between its 50 % points (PW = x - 2 (1 - dp) rw)
+            wl = [_num(0), _num(vin), e(_num(tr_)), e(_num(rw)), e(_num(rw)), e(f"x - {_num(2 * (1 - dp) * rw)}"),
+                  e(_num(2 * big))]
+            bl = [_num(vin * (1 - v)), _num(vin * v), e(_num(ta + s["settle_ns"] / 2)), e(_num(rd)), e(_num(rd)),
+                  e(_num(big)), e(_num(2 * big))]
+            lo = 2 * (1 - dp) * rw if lo is None else lo
+            hi = lo + B
+            tend = tr_ + 2 * rw + hi + settle          # Q read after the widest pulse is over
+        else:
+            raise LatchshiftError(f"unknown constraint '{kind}'")
+    elif kind == "setup":
         v = 1 if up else 0
         t50 = td + B + rd                              # WL's 50 % falling point
         tend = t50 + B + rd + rw + settle
@@ -685,11 +864,16 @@ def _search(tag: str, cell: cells.Cell, kind: str, edge: str, wl_slew: float, d_
         tend = None                                    # depends on x: the run's end is set below
     else:
         raise LatchshiftError(f"unknown constraint '{kind}'")
-    blb = [bl[1], bl[0]] + bl[2:]
     alters = [f"alter CL{o} = {_num(load)}p" for o in cell.outputs]
-    alters += _vector_alter("WL", wl) + _vector_alter("BL", bl) + _vector_alter("BLB", blb)
+    alters += _vector_alter(P["enable"], wl) + _vector_alter(P["data"], bl)
+    if pre:
+        alters += _vector_alter(f"{P['enable']}_PRE", pre)
+    if P["enable_n"]:
+        alters += _vector_alter(P["enable_n"], [_num(vin - float(wl[0])), _num(vin - float(wl[1]))] + wl[2:])
+    if P["data_n"]:
+        alters += _vector_alter(P["data_n"], [bl[1], bl[0]] + bl[2:])
     tstep = _tstep(cell, max(wl_slew, d_slew), load)
-    if kind == "width":
+    if kind == "width" and not P["flop"]:
         # Q is read just before WL would rise again: td + PER + rw + low, PER at the largest x searched
         tend = td + (hi + low + 2 * dp * rw) + rw + low - 0.01
         # x < hi: the next rise comes earlier; read Q at the fall + low instead (still before the next rise)
@@ -697,9 +881,9 @@ def _search(tag: str, cell: cells.Cell, kind: str, edge: str, wl_slew: float, d_
     iterations = max(1, math.ceil(math.log2((hi - lo) * 1000 / s["bisect_resolution_ps"])))
     return dict(tag=tag, kind=kind, edge=edge, v=v, wl_slew=wl_slew, d_slew=d_slew, load=load,
                 comment=f"{kind} {edge}: WL slew {_num(wl_slew)} ns, bit-line slew {_num(d_slew)} ns, load {_num(load)} pF",
-                alters=alters, lo=_num(lo), hi=_num(hi), iterations=iterations, node="Q", high=bool(v),
+                alters=alters, lo=_num(lo), hi=_num(hi), iterations=iterations, node=P["q"], high=bool(v),
                 threshold=_num(vout / 2), tstep=_num(tstep), tstop=_num(tend + 2 * tstep / 1000),
-                tend=f"{_num(tend)}n" if kind != "width" else "$&tq")
+                tend=f"{_num(tend)}n" if kind != "width" or P["flop"] else "$&tq")
 
 
 def _search_results(searches: list[dict], get, what: str, log: Path) -> list[float]:
@@ -716,6 +900,119 @@ def _search_results(searches: list[dict], get, what: str, log: Path) -> list[flo
         else:
             out.append(get(f"{t}_hi"))          # the smallest x seen to pass
     return out
+
+
+# ---------------------------------------------------------------- the pulse generator
+
+def _pulse_pins(cell: cells.Cell) -> dict:
+    """cell.toml [pulse]: clock (the input), out (the pulse, high after each rising clock edge), out_n (its
+    complement, optional)."""
+    p = dict(cell.params.get("pulse", {}))
+    p.setdefault("out_n", None)
+    missing = [k for k in ("clock", "out") if not p.get(k)]
+    if missing:
+        raise LatchshiftError(f"{cell.folder / 'cell.toml'}: [pulse] lacks {', '.join(missing)}")
+    outs = [p["out"]] + ([p["out_n"]] if p["out_n"] else [])
+    if cell.inputs != [p["clock"]] or sorted(cell.outputs) != sorted(outs):
+        raise LatchshiftError(f"{cell.folder / 'cell.toml'}: a pulse generator has input {[p['clock']]} and outputs {outs}")
+    return p
+
+
+def pulse_point(tag: str, cell: cells.Cell, slew: float, load: float, vin: float, vout: float,
+                scale: float = 1.0) -> dict:
+    """The clock rises (the pulse goes up and comes down again within the half period), then falls. The
+    pulse output carries the load, its complement the grid's first load."""
+    s = settings()
+    P = _pulse_pins(cell)
+    clk, o, on = P["clock"], P["out"], P["out_n"]
+    ramp = _ramp(slew)
+    half = ramp + _settle(cell, load, scale)
+    td = s["start_ns"]
+    tstep = _tstep(cell, slew, load)
+    t1, t2 = td + half, td + 2 * half
+    base = grid(cell)[1][0]
+    alters = [f"alter CL{x} = {_num(load if x == o else base)}p" for x in cell.outputs]
+    alters.append(_pulse(clk, 0, vin, td, ramp, half - ramp, 2 * half))
+    m = [f"{tag}_dr {_delay(clk, 'rise', 1, vin, o, 'rise', 1, vout)}",
+         f"{tag}_df {_delay(clk, 'rise', 1, vin, o, 'fall', 1, vout)}",
+         f"{tag}_tr {_trans(o, 'rise', vout)}", f"{tag}_tf {_trans(o, 'fall', vout)}",
+         f"{tag}_pk max v({o}) from={_num(td)}n to={_num(t1)}n"]
+    if on:
+        m += [f"{tag}_nf {_delay(clk, 'rise', 1, vin, on, 'fall', 1, vout)}",
+              f"{tag}_nr {_delay(clk, 'rise', 1, vin, on, 'rise', 1, vout)}",
+              f"{tag}_tnf {_trans(on, 'fall', vout)}", f"{tag}_tnr {_trans(on, 'rise', vout)}",
+              f"{tag}_nlo min v({on}) from={_num(td)}n to={_num(t1)}n"]
+    _windows(tag, m, ((td, t1), (t1, t2)), [clk], cell.outputs)
+    return dict(tag=tag, comment=f"{clk} -> {o} pulse, slew {_num(slew)} ns (ramp {_num(ramp)} ns), load {_num(load)} pF",
+                alters=alters, meas=m, tstep=_num(tstep), tstop=_num(t2 + 2 * tstep / 1000), slew=slew, load=load)
+
+
+def _pulse_results(cell: cells.Cell, p: dict, get, c: dict, vin: float, vout: float, what: str) -> dict:
+    """Delays from the clock's rising edge to both edges of the pulse (and of its complement); the pulse must
+    reach its rail (settled_tol) and be back at rest at the end of both half periods. Energy: the internal
+    energy of one whole clock cycle (both half periods, 1/2 C V^2 removed for each of the four output
+    transitions), half of it charged to each edge of the pulse."""
+    t = p["tag"]
+    P = _pulse_pins(cell)
+    o, on = P["out"], P["out_n"]
+    tol = settings()["settled_tol"]
+    if get(f"{t}_pk") < (1 - tol) * vout:
+        raise NotSettled(f"{what}: point {t} ({p['comment']}): the pulse peaks at {get(f'{t}_pk'):.4f} V, below "
+                         f"{(1 - tol) * vout:.4f} V")
+    if on and get(f"{t}_nlo") > tol * vout:
+        raise NotSettled(f"{what}: point {t} ({p['comment']}): {on} only falls to {get(f'{t}_nlo'):.4f} V")
+    for w in (1, 2):
+        _settled(get(f"{t}_v{o.lower()}{w}"), "fall", vout, f"{what}: point {t} ({p['comment']}), {o} after half period {w}")
+        if on:
+            _settled(get(f"{t}_v{on.lower()}{w}"), "rise", vout, f"{what}: point {t} ({p['comment']}), {on} after half period {w}")
+    e = sum(-(c["vddh"] * get(f"{t}_qvh{w}") + c["vddl"] * get(f"{t}_qvl{w}")) * 1e12 for w in (1, 2))
+    base = grid(cell)[1][0]
+    e -= 2 * 0.5 * p["load"] * vout ** 2 + (2 * 0.5 * base * vout ** 2 if on else 0.0)
+    q = [get(f"{t}_qv{P['clock'].lower()}{w}") for w in (1, 2)]
+    out = {o: dict(cell_rise=get(f"{t}_dr") * 1e9, cell_fall=get(f"{t}_df") * 1e9, rise_transition=get(f"{t}_tr") * 1e9,
+                   fall_transition=get(f"{t}_tf") * 1e9, rise_power=e / 2, fall_power=e / 2),
+           "width": (get(f"{t}_df") - get(f"{t}_dr")) * 1e9,
+           "cap": dict(rise=-q[0] / vin * 1e12, fall=q[1] / vin * 1e12)}
+    _positive(out[o], t, what)
+    if on:
+        out[on] = dict(cell_rise=get(f"{t}_nr") * 1e9, cell_fall=get(f"{t}_nf") * 1e9,
+                       rise_transition=get(f"{t}_tnr") * 1e9, fall_transition=get(f"{t}_tnf") * 1e9)
+        _positive(out[on], t, what)
+    return out
+
+
+def _compute_pulse(cell: cells.Cell, b: _Bench, result: dict) -> None:
+    P = _pulse_pins(cell)
+    slews, loads = grid(cell)
+    ci, cj = settings()["pin_cap_point"]
+    sts = states(cell, b.vin)
+
+    def attempt(scale):
+        pts = [pulse_point(f"p{k}", cell, sl, ld, b.vin, b.vout, scale)
+               for k, (sl, ld) in enumerate((sl, ld) for sl in slews for ld in loads)]
+        get, log = b.run("char", states=sts, points=pts)
+        if "Timestep too small" in log.read_text():
+            # ngspice can abort on the clock's falling-edge breakpoint ("timestep too small", seen at ss
+            # with a 1.6 ps print step); the same points once more with a 1.25 x longer print step
+            for p in pts:
+                p["tstep"] = _num(float(p["tstep"]) * 1.25)
+            get, log = b.run("char_step", states=sts, points=pts)
+        leak = _comb_leakage(b, get, sts, log)
+        res = [_pulse_results(cell, p, get, b.c, b.vin, b.vout, f"{b.what} ({log})") for p in pts]
+        return leak, res, scale
+
+    leak, res, scale = _retry_settle(attempt)
+    at = res[ci * len(loads) + cj]
+    tabs = lambda out, keys: _tables([r[out] for r in res], keys, len(loads), len(slews))   # noqa: E731
+    arcs = [dict(pin=P["clock"], out=P["out"], sense="non_unate", type="rising_edge", when=None,
+                 tables=tabs(P["out"], DELAYS + POWERS))]
+    if P["out_n"]:
+        arcs.append(dict(pin=P["clock"], out=P["out_n"], sense="non_unate", type="rising_edge", when=None,
+                         tables=tabs(P["out_n"], DELAYS)))
+    result.update(slews=slews, loads=loads, arcs=arcs, leakage=leak, settle_scale=scale, pulse=P,
+                  pulse_width=[[res[i * len(loads) + j]["width"] for j in range(len(loads))] for i in range(len(slews))],
+                  pin_cap={P["clock"]: dict(at["cap"], at=dict(slew=slews[ci], load=loads[cj]))},
+                  functions={})
 
 
 # ---------------------------------------------------------------- running
@@ -780,6 +1077,8 @@ class _Bench:
         deck = render("char_cell.spice.j2", self.d / f"{name}.spice", cell=self.cell.name, corner=self.corner_name,
                       modellib=model_lib(), model=c["model"], netlist=self.netlist, temp=c["temp"], vddh=c["vddh"],
                       vddl=c["vddl"], vin=self.vin, vout=self.vout, ports=self.ports, inputs=self.cell.inputs,
+                      pre=[_latch_pins(self.cell)["enable"]] if method(self.cell) == "latch"
+                      and _latch_pins(self.cell)["flop"] else [],
                       outputs=self.cell.outputs, states=list(states), points=list(points), searches=list(searches),
                       delay_pct=s["delay_pct"], lo_pct=s["slew_lower_pct"], hi_pct=s["slew_upper_pct"])
         log = self.d / f"{name}.log"
@@ -885,29 +1184,31 @@ def _latch_constraints(cell: cells.Cell, b: _Bench, wl_slews: list[float], d_sle
 
 
 def _compute_latch(cell: cells.Cell, b: _Bench, result: dict) -> None:
-    _latch_pins(cell)
+    P = _latch_pins(cell)
+    en, d, dn, qp, qnp = P["enable"], P["data"], P["data_n"], P["q"], P["qn"]
     slews, loads = grid(cell)
-    leak_pts = [latch_leak_point(f"l{k}", cell, st, b.vin, b.vout) for k, st in enumerate(latch_states())]
+    leak_pts = [latch_leak_point(f"l{k}", cell, st, b.vin, b.vout) for k, st in enumerate(latch_states(P))]
     cs, cload = constraint_grid(cell)
     c = b.c
 
     def attempt(scale):
         wl_pts = [latch_wl_point(f"w{k}", cell, sl, ld, b.vin, b.vout, scale)
                   for k, (sl, ld) in enumerate((sl, ld) for sl in slews for ld in loads)]
-        bl_pts = [latch_bl_point(f"b{k}", cell, sl, ld, b.vin, b.vout, scale)
-                  for k, (sl, ld) in enumerate((sl, ld) for sl in slews for ld in loads)]
+        bl_pts = [] if P["flop"] else [latch_bl_point(f"b{k}", cell, sl, ld, b.vin, b.vout, scale)
+                                       for k, (sl, ld) in enumerate((sl, ld) for sl in slews for ld in loads)]
         get, log = b.run("char", points=leak_pts + wl_pts + bl_pts)
         what = f"{b.what} ({log})"
         leak = []
         for p in leak_pts:
-            q = get(f"{p['tag']}_vq")
-            qn = get(f"{p['tag']}_vqn")
-            _settled(q, "rise" if p["q"] else "fall", b.vout, f"{what}: leakage state {p['when']}, Q")
-            _settled(qn, "fall" if p["q"] else "rise", b.vout, f"{what}: leakage state {p['when']}, QN")
+            _settled(get(f"{p['tag']}_vq"), "rise" if p["q"] else "fall", b.vout,
+                     f"{what}: leakage state {p['when']}, {qp}")
+            if qnp:
+                _settled(get(f"{p['tag']}_vqn"), "fall" if p["q"] else "rise", b.vout,
+                         f"{what}: leakage state {p['when']}, {qnp}")
             leak.append(dict(when=p["when"],
                              nw=-(c["vddh"] * get(f"{p['tag']}_ih") + c["vddl"] * get(f"{p['tag']}_il")) * 1e9))
-        wl = [_latch_results(cell, p, get, c, b.vin, b.vout, what, "WL") for p in wl_pts]
-        bl = [_latch_results(cell, p, get, c, b.vin, b.vout, what, "BL") for p in bl_pts]
+        wl = [_latch_results(cell, p, get, c, b.vin, b.vout, what, en) for p in wl_pts]
+        bl = [_latch_results(cell, p, get, c, b.vin, b.vout, what, d) for p in bl_pts]
         return leak, wl, bl, scale
 
     with ThreadPoolExecutor(max_workers=2) as ex:
@@ -921,19 +1222,24 @@ def _compute_latch(cell: cells.Cell, b: _Bench, result: dict) -> None:
 
     def tabs(rows, out, keys):
         return _tables([r[out] for r in rows], keys, len(loads), len(slews))
-    arcs = [
-        dict(pin="WL", out="Q", sense="non_unate", type="rising_edge", when=None, tables=tabs(wl, "Q", DELAYS + POWERS)),
-        dict(pin="WL", out="QN", sense="non_unate", type="rising_edge", when=None, tables=tabs(wl, "QN", DELAYS)),
-        dict(pin="BL", out="Q", sense="positive_unate", type="combinational", when=None, tables=tabs(bl, "Q", DELAYS + POWERS)),
-        dict(pin="BL", out="QN", sense="negative_unate", type="combinational", when=None, tables=tabs(bl, "QN", DELAYS)),
-        dict(pin="BLB", out="QN", sense="positive_unate", type="combinational", when=None, tables=tabs(bl, "QN", DELAYS),
-             pair="BL"),
-        dict(pin="BLB", out="Q", sense="negative_unate", type="combinational", when=None, tables=tabs(bl, "Q", DELAYS),
-             pair="BL"),
-    ]
+    arcs = [dict(pin=en, out=qp, sense="non_unate", type="rising_edge", when=None, tables=tabs(wl, qp, DELAYS + POWERS))]
+    if qnp:
+        arcs.append(dict(pin=en, out=qnp, sense="non_unate", type="rising_edge", when=None, tables=tabs(wl, qnp, DELAYS)))
+    if not P["flop"]:      # a latch is transparent: data -> Q arcs
+        arcs.append(dict(pin=d, out=qp, sense="positive_unate", type="combinational", when=None,
+                         tables=tabs(bl, qp, DELAYS + POWERS)))
+    if qnp and not P["flop"]:
+        arcs.append(dict(pin=d, out=qnp, sense="negative_unate", type="combinational", when=None,
+                         tables=tabs(bl, qnp, DELAYS)))
+    if dn:
+        arcs.append(dict(pin=dn, out=qnp, sense="positive_unate", type="combinational", when=None,
+                         tables=tabs(bl, qnp, DELAYS), pair=d))
+        arcs.append(dict(pin=dn, out=qp, sense="negative_unate", type="combinational", when=None,
+                         tables=tabs(bl, qp, DELAYS), pair=d))
     result.update(slews=slews, loads=loads, arcs=arcs, pin_cap=caps, leakage=leak, constraints=cons, settle_scale=scale,
-                  constraint_load=cload, latch=dict(enable="WL", data_in="BL", data_n="BLB"),
-                  functions=dict(Q="IQ", QN="IQN"))
+                  constraint_load=cload, latch=dict(enable=en, data_in=d, data_n=dn, enable_n=P["enable_n"],
+                                                    flop=P["flop"]),
+                  functions={qp: "IQ", **({qnp: "IQN"} if qnp else {})})
 
 
 def _compute(cell: cells.Cell, corner_name: str, key: str) -> dict:
@@ -949,6 +1255,8 @@ def _compute(cell: cells.Cell, corner_name: str, key: str) -> dict:
         _compute_comb(cell, b, result)
     elif m == "latch":
         _compute_latch(cell, b, result)
+    elif m == "pulse":
+        _compute_pulse(cell, b, result)
     else:
         sts = states(cell, b.vin)
         get, log = b.run("char", states=sts)
@@ -995,7 +1303,7 @@ def characterise_all(corner_names: list[str], names: list[str] | None = None, jo
     settings()
     tasks = [(n, c) for n in names for c in corner_names]
     # the long decks first (latch, then multi-input, then wide cells), so the short ones fill the gaps
-    order = {"latch": 0, "comb": 1, "tie": 2, "physical": 2}
+    order = {"latch": 0, "pulse": 1, "comb": 1, "tie": 2, "physical": 2}
     tasks.sort(key=lambda t: (order[method(cells.get(t[0]))], -len(cells.get(t[0]).inputs),
                               -fingers(cells.get(t[0])), t))
 
@@ -1020,7 +1328,11 @@ def resim_arc(cell: cells.Cell) -> dict:
     if m == "comb":
         return sensitisations(cell.inputs, cell.outputs, truth_table(cell))[0]
     if m == "latch":
-        return dict(pin="WL", out="Q", sense="non_unate", type="rising_edge", when=None)
+        P = _latch_pins(cell)
+        return dict(pin=P["enable"], out=P["q"], sense="non_unate", type="rising_edge", when=None)
+    if m == "pulse":
+        P = _pulse_pins(cell)
+        return dict(pin=P["clock"], out=P["out"], sense="non_unate", type="rising_edge", when=None)
     raise LatchshiftError(f"{cell.name}: no timing arc to re-simulate")
 
 
@@ -1040,9 +1352,13 @@ def resimulate(cell_name: str, corner_name: str, slew: float, load: float, step:
             p = comb_point("r0", cell, arc, slew, load, b.vin, b.vout, scale)
             get, log = b.run("resim", points=[p])
             return _comb_results(cell, arc, p, get, b.c, b.vin, b.vout, f"{what} ({log})")
+        if method(cell) == "pulse":
+            p = pulse_point("r0", cell, slew, load, b.vin, b.vout, scale)
+            get, log = b.run("resim", points=[p])
+            return _pulse_results(cell, p, get, b.c, b.vin, b.vout, f"{what} ({log})")[arc["out"]]
         p = latch_wl_point("r0", cell, slew, load, b.vin, b.vout, scale)
         get, log = b.run("resim", points=[p])
-        return _latch_results(cell, p, get, b.c, b.vin, b.vout, f"{what} ({log})", "WL")["Q"]
+        return _latch_results(cell, p, get, b.c, b.vin, b.vout, f"{what} ({log})", arc["pin"])[arc["out"]]
     return _retry_settle(attempt)
 
 

@@ -10,6 +10,7 @@ import re
 from pathlib import Path
 
 from . import cells, layout, liberty
+from .characterise import _latch_pins, method
 from .config import BUILD, ROOT, LatchshiftError, pdk_root, template
 
 PICTURES = BUILD / "datasheets"
@@ -81,13 +82,19 @@ def _our(lib, cell: cells.Cell, slew: float, load: float) -> dict:
                              type=str(tg["timing_type"]).strip('"'),
                              values={k: liberty.bilinear(*tabs[k], slew, load) for k in tabs}))
     out["arcs"] = arcs
+    if method(cell) == "pulse":     # the pulse: from the clock edge's CKP rise to its fall, at 50 %
+        from .characterise import _pulse_pins
+        o = _pulse_pins(cell)["out"]
+        a = next(a for a in arcs if a["label"].endswith(f"-> {o}"))["values"]
+        out["pulse_width"] = a["cell_fall"] - a["cell_rise"]
     if len(arcs) == 1:
         out.update(arcs[0]["values"])
-    if any(a["type"] == "rising_edge" for a in arcs):
-        con = liberty.constraint_tables(lib, cell.name, "BL", "WL")
+    if method(cell) == "latch":
+        P = _latch_pins(cell)
+        con = liberty.constraint_tables(lib, cell.name, P["data"], P["enable"])
         out["constraints"] = {f"{kind} {e}": liberty.bilinear(*con[kind][e], slew, slew)
                               for kind in ("setup", "hold") for e in ("rise", "fall")}
-        out["constraints"]["WL min pulse width"] = liberty.linear(*con["width"], slew)
+        out["constraints"][f"{P['enable']} min pulse width"] = liberty.linear(*con["width"], slew)
         out["max_cap"] = float(liberty.pin_group(g, cell.outputs[0])["max_capacitance"])
     return out
 
@@ -159,12 +166,21 @@ def text(name: str, libs: dict) -> str:
                          + " | " + (leak if k_arc == 0 else "as above") + " |")
         if not v["arcs"]:
             lines.append(f"| {corner} | {libname} | {leak} |")
+    if "pulse_width" in first:
+        lines += ["", f"Pulse width (CKP high, 50 % to 50 %: cell_fall - cell_rise of the rising_edge arc) at clock slew "
+                  f"{slew} ns and load {load} pF: " + ", ".join(f"{corner} {_g(v['pulse_width'] * 1000)} ps"
+                                                            for corner, v in vals.items()) + "."]
     if "constraints" in first:
         keys = list(first["constraints"])
-        lines += ["", f"Constraints of the bit lines (BL; BLB, driven as its complement, has the same with rise and "
-                  f"fall exchanged) against WL falling, and the WL high pulse that writes, at WL and bit-line slew "
-                  f"{slew} ns, from the Liberty tables: bisected on the extracted netlist with "
-                  f"{first['max_cap']:g} pF (the outputs' max_capacitance) on Q and on QN.", "",
+        from .characterise import _latch_pins
+        P = _latch_pins(c)
+        en, d = P["enable"], P["data"]
+        pair = (f"{d}; {P['data_n']}, driven as its complement, has the same with rise and fall exchanged"
+                if P["data_n"] else d)
+        outs = " and on ".join(c.outputs)
+        lines += ["", f"Constraints of the data ({pair}) against {en} falling, and the {en} high pulse that writes, "
+                  f"at {en} and data slew {slew} ns, from the Liberty tables: bisected on the extracted netlist with "
+                  f"{first['max_cap']:g} pF (the outputs' max_capacitance) on {outs}.", "",
                   "| corner | " + " | ".join(f"{k} (ps)" for k in keys) + " |", "|---|" + "---|" * len(keys)]
         for corner, v in vals.items():
             lines.append(f"| {corner} | " + " | ".join(_g(v["constraints"][k] * 1000) for k in keys) + " |")

@@ -123,10 +123,10 @@ class Design:
         return names.pop()
 
     def subckt(self) -> cdl.Subckt:
+        if self.netlist is not None:   # a damaged copy or an extracted view (ours or the kit's): ports only
+            return cdl.Subckt(self.cell, subckt_ports(self.netlist, self.cell))
         if self.kit:
             return kit_subckt(self.cell)
-        if self.netlist is not None:   # a damaged copy or an extracted view: ports only
-            return cdl.Subckt(self.cell, subckt_ports(self.netlist, self.cell))
         return cdl.parse(self.path())
 
 
@@ -539,6 +539,19 @@ def extracted(name: str, base: Path | None = None) -> Path:
     return pex
 
 
+def kit_extracted(name: str = KIT_FF, base: Path | None = None) -> Path:
+    """A kit cell's own layout (the kit's GDS under PDK_ROOT, read in place, never copied into the project)
+    extracted by Magic with parasitic capacitance, as ours are: the same level for the comparison."""
+    from . import verify
+    gds = pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
+    if not gds.is_file():
+        raise LatchshiftError(f"{gds}: the kit's GDS is missing")
+    d = ((base or BUILD / "lcff") / f"extracted_{name}").resolve()
+    d.mkdir(parents=True, exist_ok=True)
+    _, pex = verify.extract(gds, name, d, f"{name}: kit cell extraction for the bench")
+    return pex
+
+
 def pgen_extracted(base: Path | None = None) -> Path:
     return extracted(PGEN, base)
 
@@ -547,7 +560,7 @@ def extracted_design(key: str, base: Path | None = None) -> Design:
     """A design with its own extracted layout as the flip-flop netlist (and the extracted pulse generator)."""
     d = DESIGNS[key]
     return Design(**{**d.__dict__, "key": f"{key}_ext", "title": d.title + ", extracted",
-                     "netlist": extracted(d.cell, base),
+                     "netlist": kit_extracted(d.cell, base) if d.kit else extracted(d.cell, base),
                      "pgen_netlist": pgen_extracted(base) if d.pulsed else None})
 
 

@@ -17,7 +17,8 @@ from concurrent.futures import ThreadPoolExecutor
 from . import cdl, checks, lcff
 from .config import BUILD, ROOT, template
 
-LAID_OUT = ("lsc_pgen", "lsc_lcff_cpn")
+LAID_OUT = ("lsc_pgen", "lsc_lcff_cpn", "lsc_lcff_ppr", "lsc_lcff_dcvs")
+EXTRACTED = ("cpn", "ppr", "dcvs", "dfxtp")    # designs benched again from their extracted layouts
 
 
 def fmt(v, scale=1.0, digits=1, none="-"):
@@ -44,12 +45,15 @@ def q_ok(r, corner) -> bool:
 
 
 def library_checks(cell: str) -> dict:
-    """`python -m latchshift check CELL CHECK` for every check, the cell copied into a copy of cells/."""
+    """`python -m latchshift check CELL CHECK` for every check (a cell still under staging/ copied into a
+    copy of cells/)."""
     base = BUILD / "lcff" / "library_checks" / cell
     shutil.rmtree(base, ignore_errors=True)
-    shutil.copytree(ROOT / "cells", base / "cells")
-    shutil.copytree(lcff.cell_dir(cell), base / "cells" / cell)
-    env = dict(os.environ, LATCHSHIFT_CELLS=str(base / "cells"), LATCHSHIFT_BUILD=str(base / "build"))
+    env = dict(os.environ, LATCHSHIFT_BUILD=str(base / "build"))
+    if not (ROOT / "cells" / cell).is_dir():
+        shutil.copytree(ROOT / "cells", base / "cells")
+        shutil.copytree(lcff.cell_dir(cell), base / "cells" / cell)
+        env["LATCHSHIFT_CELLS"] = str(base / "cells")
 
     def one(chk):
         r = subprocess.run([sys.executable, "-m", "latchshift", "check", cell, chk], capture_output=True,
@@ -62,6 +66,25 @@ def library_checks(cell: str) -> dict:
         return dict(ex.map(one, checks.CHECKS))
 
 
+def kit_area(name: str) -> float:
+    """A kit cell's area from the kit's LEF SIZE (read in place under PDK_ROOT)."""
+    import re
+    from .config import pdk_root
+    lef = pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+    m = re.search(rf"MACRO {name}\n.*?SIZE ([0-9.]+) BY ([0-9.]+)", lef.read_text(), re.S)
+    if not m:
+        raise lcff.LatchshiftError(f"{lef}: no SIZE for {name}")
+    return float(m.group(1)) * float(m.group(2))
+
+
+def area_of(designs: dict) -> dict:
+    h = template()["row"]["height"]
+    out = {k: (kit_area(d.cell) if d.kit else lcff.staging_canvas(d.cell).width * h)
+           for k, d in lcff.DESIGNS.items()}
+    out["pgen"] = lcff.staging_canvas(lcff.PGEN).width * h
+    return out
+
+
 def measure() -> dict:
     """Run every bench and check the report needs; a JSON-able dict (kept in build/lcff/results.json)."""
     corners = list(template()["corners"])
@@ -69,7 +92,8 @@ def measure() -> dict:
     designs = {}
     for k, d in lcff.DESIGNS.items():
         designs[k] = lcff.Design(**{**d.__dict__, "pgen_netlist": pex_pg}) if d.pulsed else d
-    designs["cpn_ext"] = lcff.extracted_design("cpn")
+    for k in EXTRACTED:
+        designs[f"{k}_ext"] = lcff.extracted_design(k)
     jobs = [(k, c) for k in designs for c in corners]
     with ThreadPoolExecutor(max_workers=4) as ex:
         bench = dict(zip(jobs, ex.map(lambda j: lcff.bench(designs[j[0]], j[1]), jobs)))
@@ -86,10 +110,9 @@ def measure() -> dict:
         "xnode": xnode,
         "schematic_pg": {c: {"ok": r.ok, "failures": r.failures, "pulse_width": r.measured.get("pulse_width"),
                              "pulse_peak": r.measured.get("pulse_peak")} for c, r in schem.items()},
-        "physical": {c: {k: [ok, summ] for k, (ok, summ, _) in lcff.staging_physical(c).items()}
-                     for c in LAID_OUT},
         "library_checks": {c: library_checks(c) for c in LAID_OUT},
         "width": {c: lcff.staging_canvas(c).width for c in LAID_OUT},
+        "area": area_of(designs),
         "p1_l": next(x.l for x in cdl.parse(lcff.cell_dir("lsc_lcff_cpn") / "lsc_lcff_cpn.cdl").devices
                      if x.name == "XMP1"),
     }
@@ -121,7 +144,8 @@ def render(data: dict) -> str:
     xnode, libchk = data["xnode"], data["library_checks"]
     level = {"cpn": "schematic flip-flop, extracted pulse generator", "cpn_ext": "extracted flip-flop and "
              "pulse generator", "ppr": "schematic flip-flop, extracted pulse generator",
-             "dcvs": "schematic", "dfxtp": "kit netlist (no parasitics)"}
+             "ppr_ext": "extracted flip-flop and pulse generator", "dcvs": "schematic", "dcvs_ext": "extracted",
+             "dfxtp": "kit netlist (no parasitics)", "dfxtp_ext": "kit layout, extracted"}
     first, bits = lcff.pseudorandom_bits()
     L = []
     w = L.append
@@ -132,10 +156,12 @@ def render(data: dict) -> str:
     w("")
     w("**Level of each number.** `cpn`, `ppr`: the flip-flop from its hand-written CDL (no wiring, no "
       "junction areas), the shared pulse generator `lsc_pgen` from its Magic-extracted layout (parasitic "
-      "capacitance). `cpn_ext`: the CPN-LCFF and the pulse generator both Magic-extracted from their layouts. "
-      "`dcvs`: schematic (CDL). `dfxtp`: the kit's netlist of `sky130_fd_sc_hd__dfxtp_1` (included from "
-      "PDK_ROOT), which carries no parasitics either. Schematic rows are optimistic against layout; the "
-      "reference paper's Table I is from extracted 0.18 um layouts and is not comparable number for number.")
+      "capacitance). `dcvs`: schematic (CDL). `dfxtp`: the kit's netlist of `sky130_fd_sc_hd__dfxtp_1` "
+      "(included from PDK_ROOT), which carries no parasitics either. The `_ext` rows are the comparison: every "
+      "flip-flop (and the pulse generator) Magic-extracted with parasitic capacitance from its layout, ours "
+      "from the library's layouts, `dfxtp_ext` from the kit's own GDS under PDK_ROOT (read in place, never "
+      "copied). Schematic rows are optimistic against layout; the reference paper's Table I is from extracted "
+      "0.18 um layouts and is not comparable number for number.")
     w("")
     w("## Set-up")
     w("")
@@ -228,15 +254,37 @@ def render(data: dict) -> str:
     w(f"Clocked: gate on a clock pin or on a node an inverter of a clock node drives. Every device of the pulse "
       f"generator switches each cycle; per flip-flop it adds 1/{fo} of them.")
     w("")
-    w("| design | transistors | clocked | total W (um) | with 1/8 pulse generator: transistors / clocked |")
-    w("|---|---|---|---|---|")
+    w("| design | transistors | clocked | total W (um) | with 1/8 pulse generator: transistors / clocked | "
+      "area (um^2) | with 1/8 pulse generator (um^2) |")
+    w("|---|---|---|---|---|---|---|")
     for k in lcff.DESIGNS:
         r = results[(k, corners[0])]
-        extra = "-"
+        extra, area, area_pg = "-", data["area"].get(k), "-"
         if data["pulsed"][k]:
             p = r["pgen_transistors"]
             extra = f"{r['transistors'] + p / fo:.1f} / {r['clocked'] + p / fo:.1f}"
-        w(f"| {k} | {r['transistors']} | {r['clocked']} | {r['width_um']:.2f} | {extra} |")
+            area_pg = f"{area + data['area']['pgen'] / fo:.2f}"
+        w(f"| {k} | {r['transistors']} | {r['clocked']} | {r['width_um']:.2f} | {extra} | {area:.2f} | {area_pg} |")
+    w("")
+    w(f"Areas: ours from the cell width x the {t['row']['height']} um row; dfxtp_1 from the kit's LEF SIZE "
+      "(sky130_fd_sc_hd, 2.72 um row).")
+    w("")
+    w("## CPN-LCFF against the PPR-LCFF (extracted, compared with the reference's gains, not required)")
+    w("")
+    w("| corner | power, pseudorandom D: CPN / PPR (uW) | CPN saving | min D-to-Q: CPN / PPR (ps) | CPN gain |")
+    w("|---|---|---|---|---|")
+    for c in corners:
+        a, b = results.get(("cpn_ext", c)), results.get(("ppr_ext", c))
+        if not a or not b:
+            continue
+        pa, pb = a["random"]["total"] / lcff.PERIOD, b["random"]["total"] / lcff.PERIOD
+        da, db = worst(a, "dq"), worst(b, "dq")
+        gain = "-" if da is None or db is None else f"{100 * (db - da) / db:.1f} %"
+        w(f"| {c} | {fmt(pa, 1e6, 2)} / {fmt(pb, 1e6, 2)} | {100 * (pb - pa) / pb:.1f} % | "
+          f"{fmt(da, 1e12, 0)} / {fmt(db, 1e12, 0)} | {gain} |")
+    w("")
+    w("The reference reports 8 % lower power and 15.6 % lower D-to-Q delay for its CPN-LCFF against its "
+      "PPR-LCFF (0.18 um); a positive number above is a gain of the same sign.")
     w("")
     w("## Sizing of the CPN-LCFF")
     w("")
@@ -276,11 +324,9 @@ def render(data: dict) -> str:
     w("")
     w("## Layout state")
     w("")
-    w("Laid out by `src/latchshift/layout_seq.py` (cell.toml `kind = \"custom\"`, `generator = "
-      "\"layout_seq:...\"`), still under `staging/lcff/`. Below: the library's own checks "
-      "(`python -m latchshift check CELL CHECK`) run on a copy of `cells/` holding the cell, then "
-      "`lcff.staging_physical` (the same decks; its array context inserts a tap only where a row stretch "
-      "would exceed the latch-up distance, which for these 18-site cells it does not).")
+    w("Laid out by `src/latchshift/layout_seq.py` (pulse generator, CPN-LCFF), `layout_ppr.py` and "
+      "`layout_dcvs.py` (cell.toml `kind = \"custom\"`, `generator = ...`). Below: the library's own checks "
+      "(`python -m latchshift check CELL CHECK`, the same as `make test` runs for every cell).")
     w("")
     w("| cell | check | result |")
     w("|---|---|---|")
@@ -288,9 +334,6 @@ def render(data: dict) -> str:
         for k in checks.CHECKS:
             w(f"| {c} | {k} | {'pass' if libchk[c][k][0] else 'FAIL'}: {libchk[c][k][1]} |")
     w("")
-    for c in LAID_OUT:
-        w(f"- `{c}`, staging_physical: " + "; ".join(f"{k} {'pass' if ok else 'FAIL'} ({s})"
-                                                    for k, (ok, s) in data["physical"][c].items()))
     w(f"- Width: " + ", ".join(f"`{c}` {data['width'][c]:.2f} um" for c in LAID_OUT) + ". The "
       "CPN-LCFF uses met2 inside the cell for two internal nets (DB at the top, CKP at the bottom of the "
       "row), besides the VDDL track.")

@@ -118,7 +118,7 @@ def _swap_edges(tab: dict) -> dict:
 def _input_pin(cell: cells.Cell, r: dict, pin: str, out: list[str], tm: dict) -> None:
     cap = r["pin_cap"][pin]
     out += [f'    pin ("{pin}") {{', "      direction : input;"]
-    if r.get("latch", {}).get("enable") == pin:
+    if r.get("latch", {}).get("enable") == pin or r.get("pulse", {}).get("clock") == pin:
         out.append("      clock : true;")
     out += [f"      capacitance : {num((cap['rise'] + cap['fall']) / 2)};",
             f"      rise_capacitance : {num(cap['rise'])};", f"      fall_capacitance : {num(cap['fall'])};",
@@ -133,7 +133,8 @@ def _input_pin(cell: cells.Cell, r: dict, pin: str, out: list[str], tm: dict) ->
             _table1(out, "        ", "rise_constraint", tm["width"], w["index_1"], w["values"])
             out.append("      }")
         elif pin in (r["latch"]["data_in"], r["latch"].get("data_n")):
-            for kind, ttype in (("setup", "setup_falling"), ("hold", "hold_falling")):
+            edge = "rising" if r["latch"].get("flop") else "falling"   # a flop's clock edge, a latch's closing
+            for kind, ttype in (("setup", f"setup_{edge}"), ("hold", f"hold_{edge}")):
                 tab = cons[kind] if pin == r["latch"]["data_in"] else _swap_edges(cons[kind])
                 out += ["      timing () {", f'        related_pin : "{en}";', f"        timing_type : {ttype};"]
                 for e in ("rise_constraint", "fall_constraint"):
@@ -146,8 +147,10 @@ def _output_pin(cell: cells.Cell, r: dict, o: str, out: list[str], tm: dict) -> 
     rail = cell.supply
     slews, loads = r["slews"], r["loads"]
     maxcap = r["constraint_load"] if r.get("constraints") else loads[-1]
-    out += [f'    pin ("{o}") {{', "      direction : output;", f'      function : "{r["functions"][o]}";',
-            f"      max_capacitance : {num(maxcap)};", f'      power_down_function : "(!{rail} + VSS)";',
+    out += [f'    pin ("{o}") {{', "      direction : output;"]
+    if o in r["functions"]:     # a pulse generator's outputs have no Boolean function
+        out.append(f'      function : "{r["functions"][o]}";')
+    out += [f"      max_capacitance : {num(maxcap)};", f'      power_down_function : "(!{rail} + VSS)";',
             f'      related_power_pin : "{rail}";', '      related_ground_pin : "VSS";']
     arcs = [a for a in r["arcs"] if a["out"] == o]
     for a in arcs:
@@ -181,7 +184,10 @@ def cell_text(cell: cells.Cell, r: dict) -> list[str]:
     if cell.inputs:
         for x in leak:
             out += ["    leakage_power () {", f'      when : "{x["when"]}";', f"      value : {num(x['nw'])};", "    }"]
-    if r.get("latch"):
+    if r.get("latch", {}).get("flop"):
+        out += ['    ff ("IQ", "IQN") {', f'      clocked_on : "{r["latch"]["enable"]}";',
+                f'      next_state : "{r["latch"]["data_in"]}";', "    }"]
+    elif r.get("latch"):
         out += ['    latch ("IQ", "IQN") {', f'      enable : "{r["latch"]["enable"]}";',
                 f'      data_in : "{r["latch"]["data_in"]}";', "    }"]
     _pg_pins(cell, out, "    ")
@@ -373,9 +379,10 @@ def constraint_tables(lib, cell_name: str, pin: str, enable: str) -> dict:
     enable's width table (i1, values)."""
     cell = cell_group(lib, cell_name)
     out = {}
-    for kind, ttype in (("setup", "setup_falling"), ("hold", "hold_falling")):
+    for kind in ("setup", "hold"):
+        ttype = f"{kind}_falling or {kind}_rising"   # a latch's closing edge, a flip-flop's clock edge
         gs = [g for g in pin_group(cell, pin).get_groups("timing")
-              if _attr(g, "related_pin") == enable and _attr(g, "timing_type") == ttype]
+              if _attr(g, "related_pin") == enable and _attr(g, "timing_type") in (f"{kind}_falling", f"{kind}_rising")]
         if len(gs) != 1:
             raise LatchshiftError(f"Liberty: {cell_name} pin {pin}: {len(gs)} {ttype} groups related to {enable}")
         out[kind] = {e: table(gs[0], f"{e}_constraint") for e in ("rise", "fall")}
@@ -400,13 +407,11 @@ def linear(i1, v, x: float) -> float:
 
 
 def off_grid_point(cell_name: str) -> tuple[float, float]:
-    s = settings()
-    slews, loads = s["slew_index"], s["load_index"]
-    f = s["resim_fraction"]
-    from .characterise import fingers
-    k = fingers(cells.get(cell_name))
+    from .characterise import grid
+    slews, loads = grid(cells.get(cell_name))
+    f = settings()["resim_fraction"]
     sl = slews[3] + f * (slews[4] - slews[3])
-    ld = (loads[3] + f * (loads[4] - loads[3])) * k
+    ld = loads[3] + f * (loads[4] - loads[3])
     return round(sl, 9), round(ld, 9)
 
 
@@ -447,13 +452,16 @@ def constraint_check(lib_path_: Path, cell_name: str, corner_name: str, step: st
     from .characterise import remeasure_constraints
     cell = cells.get(cell_name)
     lib = parse(lib_path_)
-    en, data, data_n = "WL", "BL", "BLB"
+    from .characterise import _latch_pins
+    P = _latch_pins(cell)
+    en, data, data_n = P["enable"], P["data"], P["data_n"]
     tabs = constraint_tables(lib, cell_name, data, en)
-    tabs_n = constraint_tables(lib, cell_name, data_n, en)
-    for kind in ("setup", "hold"):
-        for e, o in (("rise", "fall"), ("fall", "rise")):
-            if not np.array_equal(tabs[kind][e][2], tabs_n[kind][o][2]):
-                raise LatchshiftError(f"Liberty: {cell_name}: {data_n} {kind} {o} is not {data} {kind} {e}")
+    if data_n:
+        tabs_n = constraint_tables(lib, cell_name, data_n, en)
+        for kind in ("setup", "hold"):
+            for e, o in (("rise", "fall"), ("fall", "rise")):
+                if not np.array_equal(tabs[kind][e][2], tabs_n[kind][o][2]):
+                    raise LatchshiftError(f"Liberty: {cell_name}: {data_n} {kind} {o} is not {data} {kind} {e}")
     ws, ds = off_grid_constraint_point()
     for kind in ("setup", "hold"):
         i1, i2, _ = tabs[kind]["rise"]

@@ -16,9 +16,11 @@ LOAD = "5f"         # output load for the truth-table run
 RLOAD = "1meg"      # tie cells: 1 MOhm to the opposite rail (1.8 uA, far above any gate leakage)
 
 
-def model_outputs(cell: cells.Cell, codes: list[int], d: Path) -> list[dict]:
+def model_outputs(cell: cells.Cell, codes: list[int], d: Path, unknown_until_defined: bool = False) -> list[dict]:
     """Drive the cell's Verilog model (Icarus Verilog) with the input steps; its outputs after each step.
-    Input i of a step is bit i of its code."""
+    Input i of a step is bit i of its code. With unknown_until_defined (a step sequence), an output the model
+    leaves 'x' in the leading steps (a flip-flop before its first clock edge) is None there: not compared;
+    'x' after the output was once 0/1, or an output never defined, is an error."""
     ports = cell.inputs + cell.outputs
     tb = render("tb_truth.v.j2", d / "tb.v", cell=cell.name, inputs=cell.inputs, outputs=cell.outputs,
                 ports=ports,
@@ -26,13 +28,22 @@ def model_outputs(cell: cells.Cell, codes: list[int], d: Path) -> list[dict]:
     what = f"{cell.name}: verilog model"
     run(["iverilog", "-o", str(d / "tb.vvp"), str(tb), str(cell.verilog_path)], d, d / "iverilog.log", what)
     text = run(["vvp", "-n", str(d / "tb.vvp")], d, d / "vvp.log", what)
-    rows = []
+    rows, defined = [], set()
     for line in text.splitlines():
         if line.startswith("ROW"):
             outs = line.split(":", 1)[1].split()
-            if any(v not in "01" for v in outs):
-                raise LatchshiftError(f"{what}: model gives '{line}' (not 0/1)")
-            rows.append(dict(zip(cell.outputs, map(int, outs))))
+            row = {}
+            for o, v in zip(cell.outputs, outs):
+                if v in ("0", "1"):
+                    row[o] = int(v)
+                    defined.add(o)
+                elif unknown_until_defined and v == "x" and o not in defined:
+                    row[o] = None
+                else:
+                    raise LatchshiftError(f"{what}: model gives '{line}' (not 0/1)")
+            rows.append(row)
+    if set(cell.outputs) - defined:
+        raise LatchshiftError(f"{what}: the model never defines {sorted(set(cell.outputs) - defined)}")
     if len(rows) != len(codes):
         raise LatchshiftError(f"{what}: expected {len(codes)} steps from the model, got {len(rows)}")
     return rows
@@ -109,7 +120,7 @@ def simulate(cell_name: str, corner: str, netlist: Path | None = None, step: str
         return Result(cell_name, check, ok, "supply currents " + ", ".join(f"{k}={v:.3g} A" for k, v in cur.items())
                       + f" (limit {limit:g} A)", d)
     seq = steps(cell)
-    expected = model_outputs(cell, seq, d)
+    expected = model_outputs(cell, seq, d, unknown_until_defined="sequence" in cell.params)
     if not cell.inputs:   # tie cells: DC with a load to the opposite rail
         want = expected[0]
         load_to = {o: ("VSS" if v else "VDDH") for o, v in want.items()}
@@ -142,6 +153,8 @@ def simulate(cell_name: str, corner: str, netlist: Path | None = None, step: str
     samples, expect = [], {}
     for k, row in enumerate(expected):
         for o in cell.outputs:
+            if row[o] is None:     # before the model's first defined value (a flip-flop's first edge)
+                continue
             name = f"s{k}_{o}".lower()
             samples.append((name, o, f"{(k + 1) * PERIOD - SAMPLE:.4g}"))
             expect[name] = row[o]

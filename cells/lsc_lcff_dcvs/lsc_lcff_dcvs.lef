@@ -1,0 +1,204 @@
+# lsc_lcff_dcvs: written by latchshift.lef from tech/template.toml and the cell layouts; do not edit
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO lsc_lcff_dcvs
+  CLASS CORE ;
+  FOREIGN lsc_lcff_dcvs ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 21.600 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE lsc_core3v33 ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.795 1.610 3.965 1.940 ;
+    END
+  END D
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.835 1.610 1.005 1.940 ;
+    END
+  END CLK
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 20.035 0.415 20.205 2.970 ;
+    END
+  END Q
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 21.600 3.570 ;
+    END
+  END VDDH
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 2.570 21.600 2.870 ;
+    END
+  END VDDL
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 21.600 0.240 ;
+    END
+  END VSS
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.550 21.790 3.520 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 10.750 0.725 10.850 0.825 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 21.600 0.085 ;
+      RECT 0.000 3.245 21.600 3.415 ;
+      RECT 0.395 0.000 0.565 0.745 ;
+      RECT 0.395 2.585 0.565 2.915 ;
+      RECT 1.275 0.415 1.445 2.915 ;
+      RECT 2.035 0.415 2.205 2.915 ;
+      RECT 2.475 1.040 2.645 1.370 ;
+      RECT 2.475 1.610 2.645 1.940 ;
+      RECT 2.915 2.205 3.085 2.915 ;
+      RECT 3.795 0.000 3.965 0.745 ;
+      RECT 3.795 2.585 3.965 2.915 ;
+      RECT 4.235 1.040 4.405 1.370 ;
+      RECT 4.675 2.205 4.845 2.915 ;
+      RECT 5.115 1.610 5.285 1.940 ;
+      RECT 5.555 0.415 5.725 2.915 ;
+      RECT 5.995 1.610 6.165 1.940 ;
+      RECT 6.755 1.610 6.925 1.940 ;
+      RECT 7.195 0.000 7.365 0.745 ;
+      RECT 7.195 2.585 7.365 2.915 ;
+      RECT 7.635 1.610 7.805 1.940 ;
+      RECT 8.075 0.415 8.245 2.915 ;
+      RECT 8.955 2.585 9.125 2.915 ;
+      RECT 9.715 0.000 9.885 0.775 ;
+      RECT 10.595 0.445 10.765 0.775 ;
+      RECT 11.035 1.040 11.205 1.370 ;
+      RECT 11.475 0.000 11.645 0.775 ;
+      RECT 12.355 0.445 12.525 0.775 ;
+      RECT 12.795 1.040 12.965 1.370 ;
+      RECT 13.235 0.445 13.405 1.660 ;
+      RECT 14.115 0.445 14.285 0.775 ;
+      RECT 14.555 1.040 14.725 1.370 ;
+      RECT 14.995 0.445 15.165 1.860 ;
+      RECT 14.995 1.690 17.685 1.860 ;
+      RECT 15.875 0.445 16.045 0.775 ;
+      RECT 16.635 0.415 16.805 2.915 ;
+      RECT 17.515 0.000 17.685 0.745 ;
+      RECT 17.515 1.040 17.685 1.370 ;
+      RECT 17.515 1.120 19.765 1.290 ;
+      RECT 17.515 1.610 17.685 1.940 ;
+      RECT 17.515 2.585 17.685 3.330 ;
+      RECT 18.395 0.415 18.565 2.915 ;
+      RECT 19.155 0.000 19.325 0.745 ;
+      RECT 19.155 2.300 19.325 3.330 ;
+      RECT 19.595 1.040 19.765 1.370 ;
+      RECT 20.915 0.000 21.085 0.745 ;
+      RECT 20.915 2.300 21.085 3.330 ;
+    LAYER met1 ;
+      RECT 0.350 2.550 0.610 2.890 ;
+      RECT 0.790 1.775 1.050 1.945 ;
+      RECT 0.790 1.785 1.050 2.105 ;
+      RECT 0.805 1.630 1.035 1.920 ;
+      RECT 1.230 0.675 1.490 0.995 ;
+      RECT 1.990 1.045 2.250 1.365 ;
+      RECT 2.430 0.675 2.690 0.995 ;
+      RECT 2.430 0.835 2.690 1.205 ;
+      RECT 2.430 1.775 2.690 1.945 ;
+      RECT 2.430 1.785 2.690 2.105 ;
+      RECT 2.445 1.060 2.675 1.350 ;
+      RECT 2.445 1.630 2.675 1.920 ;
+      RECT 2.855 2.175 3.145 2.405 ;
+      RECT 3.000 2.220 4.760 2.360 ;
+      RECT 3.750 2.550 4.010 2.890 ;
+      RECT 4.190 1.205 4.450 1.575 ;
+      RECT 4.190 1.415 4.450 1.735 ;
+      RECT 4.205 1.060 4.435 1.350 ;
+      RECT 4.615 2.175 4.905 2.405 ;
+      RECT 5.070 1.775 5.330 1.945 ;
+      RECT 5.070 1.785 5.330 2.105 ;
+      RECT 5.085 1.630 5.315 1.920 ;
+      RECT 5.510 1.045 5.770 1.365 ;
+      RECT 5.950 0.675 6.210 0.995 ;
+      RECT 5.950 0.835 6.210 1.775 ;
+      RECT 5.965 1.630 6.195 1.920 ;
+      RECT 6.710 1.415 6.970 1.735 ;
+      RECT 6.710 1.575 6.970 1.775 ;
+      RECT 6.725 1.630 6.955 1.920 ;
+      RECT 7.150 2.550 7.410 2.890 ;
+      RECT 7.590 1.045 7.850 1.365 ;
+      RECT 7.590 1.205 7.850 1.775 ;
+      RECT 7.605 1.630 7.835 1.920 ;
+      RECT 8.030 1.415 8.290 1.735 ;
+      RECT 8.910 2.550 9.170 2.890 ;
+      RECT 10.535 0.495 10.825 0.725 ;
+      RECT 10.680 0.540 15.960 0.680 ;
+      RECT 10.990 1.205 11.250 1.945 ;
+      RECT 10.990 1.785 11.250 2.105 ;
+      RECT 11.005 1.060 11.235 1.350 ;
+      RECT 12.295 0.495 12.585 0.725 ;
+      RECT 12.750 1.205 13.010 1.575 ;
+      RECT 12.750 1.415 13.010 1.735 ;
+      RECT 12.765 1.060 12.995 1.350 ;
+      RECT 13.190 1.415 13.450 1.735 ;
+      RECT 14.055 0.495 14.345 0.725 ;
+      RECT 14.510 1.045 14.770 1.365 ;
+      RECT 15.815 0.495 16.105 0.725 ;
+      RECT 18.350 1.415 18.610 1.735 ;
+    LAYER met2 ;
+      RECT 0.790 1.785 1.050 2.105 ;
+      RECT 0.850 1.875 11.190 2.015 ;
+      RECT 1.230 0.675 1.490 0.995 ;
+      RECT 1.290 0.765 6.150 0.905 ;
+      RECT 1.990 1.045 2.250 1.365 ;
+      RECT 2.050 1.135 14.710 1.275 ;
+      RECT 2.430 0.675 2.690 0.995 ;
+      RECT 2.430 1.785 2.690 2.105 ;
+      RECT 4.190 1.415 4.450 1.735 ;
+      RECT 4.250 1.505 12.950 1.645 ;
+      RECT 5.070 1.785 5.330 2.105 ;
+      RECT 5.510 1.045 5.770 1.365 ;
+      RECT 5.950 0.675 6.210 0.995 ;
+      RECT 6.710 1.415 6.970 1.735 ;
+      RECT 7.590 1.045 7.850 1.365 ;
+      RECT 8.030 1.415 8.290 1.735 ;
+      RECT 10.990 1.785 11.250 2.105 ;
+      RECT 12.750 1.415 13.010 1.735 ;
+      RECT 13.190 1.415 13.450 1.735 ;
+      RECT 13.250 1.505 18.550 1.645 ;
+      RECT 14.510 1.045 14.770 1.365 ;
+      RECT 18.350 1.415 18.610 1.735 ;
+  END
+END lsc_lcff_dcvs
+
+END LIBRARY

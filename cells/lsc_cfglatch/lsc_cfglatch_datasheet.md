@@ -48,7 +48,7 @@ At input slew 0.06 ns and load 0.005 pF, bilinear from the Liberty tables (delay
 | ss | `lib/latchshift__ss_100C_1v62_1v12.lib` | BL -> QN (combinational) | 463 | 229 | 311 | 287 | - | - | as above |
 | ss | `lib/latchshift__ss_100C_1v62_1v12.lib` | BLB -> QN (combinational) | 463 | 229 | 311 | 287 | - | - | as above |
 
-Constraints of the bit lines (BL; BLB, driven as its complement, has the same with rise and fall exchanged) against WL falling, and the WL high pulse that writes, at WL and bit-line slew 0.06 ns, from the Liberty tables: bisected on the extracted netlist with 0.01 pF (the outputs' max_capacitance) on Q and on QN.
+Constraints of the data (BL; BLB, driven as its complement, has the same with rise and fall exchanged) against WL falling, and the WL high pulse that writes, at WL and data slew 0.06 ns, from the Liberty tables: bisected on the extracted netlist with 0.01 pF (the outputs' max_capacitance) on Q and on QN.
 
 | corner | setup rise (ps) | setup fall (ps) | hold rise (ps) | hold fall (ps) | WL min pulse width (ps) |
 |---|---|---|---|---|---|
