@@ -29,6 +29,7 @@ ROW = characterise.row_cells()
 TIMED = characterise.timed_cells()
 COMB = [n for n in TIMED if characterise.method(cells.get(n)) == "comb"]
 LATCH = [n for n in TIMED if characterise.method(cells.get(n)) == "latch"]
+PULSE = [n for n in TIMED if characterise.method(cells.get(n)) == "pulse"]
 WORK = BUILD / "test_liberty"
 
 
@@ -83,6 +84,8 @@ def test_liberty_parses_and_is_complete(corner):
             assert str(pins[o]["function"]).strip('"') == ("1" if cell.kind == "tiehi" else "0"), n
         elif n in COMB:
             _check_comb(lib, g, cell, pins, whens)
+        elif n in PULSE:
+            _check_pulse(lib, g, cell, pins, whens)
         else:
             assert n in LATCH, n
             _check_latch(lib, g, cell, pins, whens)
@@ -123,14 +126,37 @@ def _check_comb(lib, g, cell, pins, whens):
         _check_tables(lib, cell, a["pin"], a["out"], a["when"], power=True)
 
 
+def _check_pulse(lib, g, cell, pins, whens):
+    """The pulse generator: leakage per clock level, the clock pin marked as a clock with a capacitance,
+    rising_edge arcs to both outputs whose pulse end (cell_fall of the pulse) comes after its start, and
+    energy on the pulse output; tables on the cell's own (scaled) grid."""
+    n = cell.name
+    P = characterise._pulse_pins(cell)
+    assert whens == sorted(characterise.state_when(cell.inputs, c) for c in range(2 ** len(cell.inputs))), n
+    assert str(pins[P["clock"]]["clock"]) == "true" and float(pins[P["clock"]]["capacitance"]) > 0, n
+    for o in cell.outputs:
+        (tg,) = pins[o].get_groups("timing")
+        assert str(tg["timing_type"]) == "rising_edge" and str(tg["related_pin"]).strip('"') == P["clock"], (n, o)
+        _check_tables(lib, cell, P["clock"], o, None, power=(o == P["out"]))
+    tabs = liberty.arc_tables(lib, n, P["clock"], P["out"])
+    assert (tabs["cell_fall"][2] > tabs["cell_rise"][2]).all(), n     # a pulse: it ends after it starts
+
+
 def _check_latch(lib, g, cell, pins, whens):
     n = cell.name
     P = characterise._latch_pins(cell)
     en, d, dn, q, qn = P["enable"], P["data"], P["data_n"], P["q"], P["qn"]
     assert whens == sorted(characterise.latch_state_when(s, P) for s in characterise.latch_states(P)), n
-    (latch,) = g.get_groups("latch")
-    assert [str(a).strip('"') for a in latch.args] == ["IQ", "IQN"], n
-    assert str(latch["enable"]).strip('"') == en and str(latch["data_in"]).strip('"') == d, n
+    if P["flop"]:
+        assert not g.get_groups("latch"), n
+        (ff,) = g.get_groups("ff")
+        assert [str(a).strip('"') for a in ff.args] == ["IQ", "IQN"], n
+        assert str(ff["clocked_on"]).strip('"') == en and str(ff["next_state"]).strip('"') == d, n
+    else:
+        assert not g.get_groups("ff"), n
+        (latch,) = g.get_groups("latch")
+        assert [str(a).strip('"') for a in latch.args] == ["IQ", "IQN"], n
+        assert str(latch["enable"]).strip('"') == en and str(latch["data_in"]).strip('"') == d, n
     assert str(pins[q]["function"]).strip('"') == "IQ", n
     assert qn is None or str(pins[qn]["function"]).strip('"') == "IQN", n
     assert str(pins[en]["clock"]) == "true", n
@@ -141,12 +167,14 @@ def _check_latch(lib, g, cell, pins, whens):
     for o in cell.outputs:
         assert float(pins[o]["max_capacitance"]) == pytest.approx(cload), (n, o)
         types = sorted((str(tg["related_pin"]).strip('"'), str(tg["timing_type"])) for tg in pins[o].get_groups("timing"))
-        assert types == sorted([(x, "combinational") for x in datas] + [(en, "rising_edge")]), (n, o)
+        # a flip-flop has no transparent data -> Q arc
+        comb = [] if P["flop"] else [(x, "combinational") for x in datas]
+        assert types == sorted(comb + [(en, "rising_edge")]), (n, o)
         tg = [tg for tg in pins[o].get_groups("timing") if str(tg["related_pin"]).strip('"') == en][0]
         assert str(tg["timing_sense"]) == "non_unate", n
-    for pin in (en, d):
+    for pin in (en,) if P["flop"] else (en, d):
         _check_tables(lib, cell, pin, q, None, power=True)
-    for pin, o in [(en, qn), (d, qn)] + ([(dn, q), (dn, qn)] if dn else []):
+    for pin, o in [(en, qn)] + ([] if P["flop"] else [(d, qn)] + ([(dn, q), (dn, qn)] if dn else [])):
         if o:
             _check_tables(lib, cell, pin, o, None, power=False)
     cs, _ = characterise.constraint_grid(cell)
@@ -186,11 +214,21 @@ def test_opensta_reads_liberty(corner):
         if n in COMB:
             for a in characterise.sensitisations(cell.inputs, cell.outputs, characterise.truth_table(cell)):
                 assert f" {a['pin']} -> {a['out']}\n  combinational" in block, (n, a, block)
+        elif n in PULSE:      # the pulse generator: both pulse edges follow the rising clock edge
+            P = characterise._pulse_pins(cell)
+            for o in cell.outputs:
+                assert f" {P['clock']} -> {o}\n  Reg Clk to Q\n  ^ -> ^\n  ^ -> v" in block, (n, o, block)
         else:
-            for want in (" WL -> Q\n  Latch En to Q", " WL -> QN\n  Latch En to Q", " BL -> Q\n  Latch D to Q",
-                         " WL -> BL\n  setup", " WL -> BL\n  hold", " WL -> BLB\n  setup", " WL -> BLB\n  hold",
-                         " WL -> WL\n  width"):
-                assert want in block, (n, want, block)
+            P = characterise._latch_pins(cell)
+            en, datas = P["enable"], [x for x in (P["data"], P["data_n"]) if x]
+            outs = [x for x in (P["q"], P["qn"]) if x]
+            want = [f" {en} -> {o}\n  {'Reg Clk to Q' if P['flop'] else 'Latch En to Q'}" for o in outs]
+            if not P["flop"]:
+                want.append(f" {P['data']} -> {P['q']}\n  Latch D to Q")
+            want += [f" {en} -> {x}\n  {k}" for x in datas for k in ("setup", "hold")]
+            want.append(f" {en} -> {en}\n  width")
+            for w in want:
+                assert w in block, (n, w, block)
 
 
 def test_opensta_check_can_fail():

@@ -919,19 +919,20 @@ def _pulse_pins(cell: cells.Cell) -> dict:
 
 
 def pulse_point(tag: str, cell: cells.Cell, slew: float, load: float, vin: float, vout: float,
-                scale: float = 1.0) -> dict:
+                scale: float = 1.0, loaded: str | None = None) -> dict:
     """The clock rises (the pulse goes up and comes down again within the half period), then falls. The
-    pulse output carries the load, its complement the grid's first load."""
+    output `loaded` (default: the pulse) carries the load, the other the grid's first load."""
     s = settings()
     P = _pulse_pins(cell)
     clk, o, on = P["clock"], P["out"], P["out_n"]
+    loaded = loaded or o
     ramp = _ramp(slew)
     half = ramp + _settle(cell, load, scale)
     td = s["start_ns"]
     tstep = _tstep(cell, slew, load)
     t1, t2 = td + half, td + 2 * half
     base = grid(cell)[1][0]
-    alters = [f"alter CL{x} = {_num(load if x == o else base)}p" for x in cell.outputs]
+    alters = [f"alter CL{x} = {_num(load if x == loaded else base)}p" for x in cell.outputs]
     alters.append(_pulse(clk, 0, vin, td, ramp, half - ramp, 2 * half))
     m = [f"{tag}_dr {_delay(clk, 'rise', 1, vin, o, 'rise', 1, vout)}",
          f"{tag}_df {_delay(clk, 'rise', 1, vin, o, 'fall', 1, vout)}",
@@ -943,8 +944,9 @@ def pulse_point(tag: str, cell: cells.Cell, slew: float, load: float, vin: float
               f"{tag}_tnf {_trans(on, 'fall', vout)}", f"{tag}_tnr {_trans(on, 'rise', vout)}",
               f"{tag}_nlo min v({on}) from={_num(td)}n to={_num(t1)}n"]
     _windows(tag, m, ((td, t1), (t1, t2)), [clk], cell.outputs)
-    return dict(tag=tag, comment=f"{clk} -> {o} pulse, slew {_num(slew)} ns (ramp {_num(ramp)} ns), load {_num(load)} pF",
-                alters=alters, meas=m, tstep=_num(tstep), tstop=_num(t2 + 2 * tstep / 1000), slew=slew, load=load)
+    return dict(tag=tag, comment=f"{clk} -> {o} pulse, slew {_num(slew)} ns (ramp {_num(ramp)} ns), load {_num(load)} pF "
+                f"on {loaded}", alters=alters, meas=m, tstep=_num(tstep), tstop=_num(t2 + 2 * tstep / 1000),
+                slew=slew, load=load, loaded=loaded)
 
 
 def _pulse_results(cell: cells.Cell, p: dict, get, c: dict, vin: float, vout: float, what: str) -> dict:
@@ -967,7 +969,7 @@ def _pulse_results(cell: cells.Cell, p: dict, get, c: dict, vin: float, vout: fl
             _settled(get(f"{t}_v{on.lower()}{w}"), "rise", vout, f"{what}: point {t} ({p['comment']}), {on} after half period {w}")
     e = sum(-(c["vddh"] * get(f"{t}_qvh{w}") + c["vddl"] * get(f"{t}_qvl{w}")) * 1e12 for w in (1, 2))
     base = grid(cell)[1][0]
-    e -= 2 * 0.5 * p["load"] * vout ** 2 + (2 * 0.5 * base * vout ** 2 if on else 0.0)
+    e -= sum(2 * 0.5 * (p["load"] if x == p["loaded"] else base) * vout ** 2 for x in cell.outputs)
     q = [get(f"{t}_qv{P['clock'].lower()}{w}") for w in (1, 2)]
     out = {o: dict(cell_rise=get(f"{t}_dr") * 1e9, cell_fall=get(f"{t}_df") * 1e9, rise_transition=get(f"{t}_tr") * 1e9,
                    fall_transition=get(f"{t}_tf") * 1e9, rise_power=e / 2, fall_power=e / 2),
@@ -988,7 +990,9 @@ def _compute_pulse(cell: cells.Cell, b: _Bench, result: dict) -> None:
     sts = states(cell, b.vin)
 
     def attempt(scale):
-        pts = [pulse_point(f"p{k}", cell, sl, ld, b.vin, b.vout, scale)
+        # the pulse output's tables with the load on it; its complement's with the load on the complement
+        pts = [pulse_point(f"{t}{k}", cell, sl, ld, b.vin, b.vout, scale, loaded=x)
+               for t, x in (("p", P["out"]), ("n", P["out_n"])) if x
                for k, (sl, ld) in enumerate((sl, ld) for sl in slews for ld in loads)]
         get, log = b.run("char", states=sts, points=pts)
         if "Timestep too small" in log.read_text():
@@ -1001,9 +1005,13 @@ def _compute_pulse(cell: cells.Cell, b: _Bench, result: dict) -> None:
         res = [_pulse_results(cell, p, get, b.c, b.vin, b.vout, f"{b.what} ({log})") for p in pts]
         return leak, res, scale
 
-    leak, res, scale = _retry_settle(attempt)
+    leak, res_all, scale = _retry_settle(attempt)
+    n = len(slews) * len(loads)
+    res, res_n = res_all[:n], res_all[n:]
     at = res[ci * len(loads) + cj]
-    tabs = lambda out, keys: _tables([r[out] for r in res], keys, len(loads), len(slews))   # noqa: E731
+
+    def tabs(out, keys):
+        return _tables([r[out] for r in (res if out == P["out"] else res_n)], keys, len(loads), len(slews))
     arcs = [dict(pin=P["clock"], out=P["out"], sense="non_unate", type="rising_edge", when=None,
                  tables=tabs(P["out"], DELAYS + POWERS))]
     if P["out_n"]:

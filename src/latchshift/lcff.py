@@ -100,6 +100,7 @@ class Design:
     kit: bool = False
     netlist: Path | None = None   # override of the flip-flop netlist (damaged copies, extracted views)
     pgen_netlist: Path | None = None   # override of the pulse generator's netlist (extracted view)
+    fanout: int = 0        # flip-flops per pulse generator, when not FANOUT (a design that loads it more)
 
     def path(self) -> Path:
         if self.netlist is not None:
@@ -133,7 +134,9 @@ class Design:
 DESIGNS = {
     "cpn": Design("cpn", "lsc_lcff_cpn", "CPN-LCFF (clocked pseudo-NMOS, conditional discharge)", ("CKP",),
                   True, "X", x_quiet=True),
-    "ppr": Design("ppr", "lsc_lcff_ppr", "PPR-LCFF (pulse precharged)", ("CKP", "CKPB"), True, "X"),
+    # the PPR-LCFF loads the generator with CKP on six lvt fingers (N3, N5) and CKPB on the precharge
+    # device: extracted, one generator brings its pulse to VDDL for 2 of them at ss, not for 4 (reports/lcff.md)
+    "ppr": Design("ppr", "lsc_lcff_ppr", "PPR-LCFF (pulse precharged)", ("CKP", "CKPB"), True, "X", fanout=2),
     "dcvs": Design("dcvs", "lsc_lcff_dcvs", "DCVS-LCFF (master-slave, differential VDDH slave)", ("CLK",),
                    False),
     "dfxtp": Design("dfxtp", KIT_FF, "sky130_fd_sc_hd__dfxtp_1 on VDDH (kit, no level conversion)",
@@ -266,7 +269,7 @@ class Bench:
             raise LatchshiftError(f"unknown corner '{corner}' (known: {', '.join(t['corners'])})")
         self.d, self.corner, self.cn = design, corner, t["corners"][corner]
         self.vddh, self.vddl = self.cn["vddh"], self.cn["vddl"]
-        self.fanout = fanout if design.pulsed else 1
+        self.fanout = (design.fanout or fanout) if design.pulsed else 1
         self.deck = Deck()
         self.sub = design.subckt()
         self.deck.supplies += [("H", "vh", self.vddh), ("L", "vl", self.vddl)]   # unmetered helpers
@@ -854,45 +857,13 @@ def staging_canvas(name: str):
 
 
 def context_rows(name: str, context: str) -> list[list[tuple[str, bool]]]:
-    """The rows of a test context as (cell, mirrored) lists: assemble.py's, with one difference for wide
-    cells: a tap is inserted before a cell that would make the stretch since the last tap so long that its
-    middle lies farther than [tap] latchup_max_um (less one site-pair margin) from a tap (LU.2 / LU.3), as
-    a placer must. assemble.py places taps only at the row ends: three abutted copies of a 9 um cell
-    between two taps leave diffusion > 15 um from either. Abutments of the cell with itself and with its
-    mirror image are kept."""
+    """The rows of a test context (assemble.context_rows, the library's own), with the staging cell's canvas."""
     from . import assemble
-    tap = "lsc_tap"
     if context == "cell":
         return [[(name, False)]]
-    if context == "taps":
-        rows, mirrors = [[tap, name, tap]], [()]
-    elif context == "array":
-        a, b, c = assemble.NEIGHBOURS
-        rows = [[tap, a, name, name, name, b, tap], [tap, name, c, a, name, name, tap],
-                ["lsc_fill_1", name, tap, c, name, "lsc_fill_2", a, name, tap]]
-        mirrors = [(4,), (5,), (7,)]
-    else:
+    if context not in ("taps", "array"):
         raise LatchshiftError(f"unknown context '{context}'")
-    t = template()
-    lu = t["tap"]["latchup_max_um"]
-    margin = 2 * t["row"]["site_width"]
-    out = []
-    for row, mir in zip(rows, mirrors):
-        placed, since, closed = [], 0.0, False   # closed: the stretch began at a tap
-        for i, n in enumerate(row):
-            w = staging_canvas(n).width
-            if n == tap:
-                placed.append((n, i in mir))
-                since, closed = 0.0, True
-                continue
-            limit = 2 * lu - margin if closed else lu - margin
-            if since + w > limit:
-                placed.append((tap, False))
-                since, closed = 0.0, True
-            placed.append((n, i in mir))
-            since += w
-        out.append(placed)
-    return out
+    return assemble.context_rows(name, context, width=lambda n: staging_canvas(n).width)
 
 
 def write_staging_gds(name: str, context: str, path: Path) -> str:

@@ -170,9 +170,12 @@ def render(data: dict) -> str:
     w(f"- D: {lcff.NBITS}-cycle pseudorandom sequence (16-bit LFSR window with exactly {lcff.TOGGLES} changes, "
       f"activity {100 * lcff.TOGGLES / lcff.NBITS:.2f} %): start {first}, bits {''.join(map(str, bits))}; "
       f"D changes at the falling clock edge; {lcff.WARMUP} warm-up edges first.")
-    w(f"- Pulsed designs (CPN, PPR): one `lsc_pgen` and its clock buffer per {fo} flip-flops; the bench "
-      f"builds the whole group (the other {fo - 1} flip-flops are the pulse generator's real load) and charges "
-      f"each flip-flop 1/{fo} of the pulse generator's and its clock buffer's energy. Non-pulsed designs "
+    fo_ppr = lcff.DESIGNS["ppr"].fanout or fo
+    w(f"- Pulsed designs (CPN, PPR): one `lsc_pgen` and its clock buffer per {fo} CPN-LCFF or per {fo_ppr} "
+      f"PPR-LCFF (the PPR loads the generator more: CKP on its two clocked stacks, CKPB on its precharge "
+      f"device; extracted, with 4 on one generator its pulse no longer writes Q at ss); the bench "
+      f"builds the whole group (the other flip-flops are the pulse generator's real load) and charges "
+      f"each flip-flop 1/fan-out of the pulse generator's and its clock buffer's energy. Non-pulsed designs "
       "(DCVS, dfxtp) have their own clock buffer each, charged in full.")
     w("- dfxtp_1 runs on VDDH with D and CLK from the VDDL buffers (a VDDL clock on its VDDH PMOS gates).")
     w("- Energies: integrals of each metered supply (flip-flop VDDH, flip-flop VDDL, D buffer, clock buffer, "
@@ -213,7 +216,7 @@ def render(data: dict) -> str:
               f"{fmt(e['d_driver'], 1e15, 2)} | {fmt(e['clock'], 1e15, 2)} | {fmt(pw, 1e6, 2)} | "
               f"{fmt(dq, 1e12, 0)} | {fmt(None if dq is None else pw * dq, 1e15, 2)} |")
         w("")
-        w("'all' = flip-flop + D buffer + clock share (clock buffer, and 1/8 of the pulse generator for the pulsed "
+        w("'all' = flip-flop + D buffer + clock share (clock buffer, and its share of the pulse generator for the pulsed "
           "designs); the clock energy per cycle with D constant is the D=0 / D=1 column.")
         w("")
         w("| design | flip-flop only, D=0 / D=1 (fJ/cycle) | clk-to-Q r/f (ps) | setup r/f (ps) | hold r/f (ps) | "
@@ -231,6 +234,7 @@ def render(data: dict) -> str:
         for k in keys:
             if data["pulsed"][k]:
                 r = results[(k, c)]
+                fo = r["fanout"]
                 w(f"- {k}: pulse generator {fmt(r['random']['pgen'] * fo, 1e15, 1)} fJ/cycle for {fo} "
                   f"flip-flops ({fmt(r['random']['pgen'], 1e15, 2)} fJ each), its clock buffer "
                   f"{fmt(r['random']['clk_buffer'] * fo, 1e15, 1)} fJ/cycle ({fmt(r['random']['clk_buffer'], 1e15, 2)}"
@@ -252,16 +256,18 @@ def render(data: dict) -> str:
     w("## Transistor counts")
     w("")
     w(f"Clocked: gate on a clock pin or on a node an inverter of a clock node drives. Every device of the pulse "
-      f"generator switches each cycle; per flip-flop it adds 1/{fo} of them.")
+      f"generator switches each cycle; per flip-flop it adds 1/fan-out of them (CPN 1/{lcff.FANOUT}, "
+      f"PPR 1/{lcff.DESIGNS['ppr'].fanout or lcff.FANOUT}).")
     w("")
-    w("| design | transistors | clocked | total W (um) | with 1/8 pulse generator: transistors / clocked | "
-      "area (um^2) | with 1/8 pulse generator (um^2) |")
+    w("| design | transistors | clocked | total W (um) | with its share of the pulse generator: transistors / "
+      "clocked | area (um^2) | with its share of the pulse generator (um^2) |")
     w("|---|---|---|---|---|---|---|")
     for k in lcff.DESIGNS:
         r = results[(k, corners[0])]
         extra, area, area_pg = "-", data["area"].get(k), "-"
         if data["pulsed"][k]:
             p = r["pgen_transistors"]
+            fo = r["fanout"]
             extra = f"{r['transistors'] + p / fo:.1f} / {r['clocked'] + p / fo:.1f}"
             area_pg = f"{area + data['area']['pgen'] / fo:.2f}"
         w(f"| {k} | {r['transistors']} | {r['clocked']} | {r['width_um']:.2f} | {extra} | {area:.2f} | {area_pg} |")

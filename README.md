@@ -60,6 +60,9 @@ to VDDH, P+ tap to VSS); the PMOS of VDDL cells have their source on VDDL and th
 | lsc_fill_1/2/4/8 | filler | - | rails, nwell, VDDL track |
 | lsc_tgmux2l | Z = SEL ? D1 : D0 (SELN = !SEL), transmission gates | VDDL | LUT tree element, no drive of its own |
 | lsc_cfglatch | configuration latch: WL ? Q = BL, QN = BLB : hold | VDDH state, VDDL WL/BL/BLB | cross-coupled inverters, lvt NMOS pass gates; WL on met1 across the cell |
+| lsc_pgen | shared pulse generator: CKP high for ~3 inverter delays after each rising CLK, CKPB = !CKP | VDDL | five-finger CKP driver; drives up to 8 lsc_lcff_cpn (Liberty loads up to 30 fF) |
+| lsc_lcff_cpn | clocked pseudo-NMOS level-converting pulsed flip-flop (pulsed latch: Q follows D while CKP = 1) | D, CKP on VDDL; Q on VDDH | with lsc_pgen in front: a rising-edge flip-flop on CLK |
+| lsc_lcff_dcvs | master-slave level-converting flip-flop, rising edge, differential (DCVSL) VDDH slave | D, CLK on VDDL; Q on VDDH | no VDDL signal on a VDDH PMOS gate |
 
 Each folder `cells/<cell>/` holds `cell.toml` (kind, supply, pins, route), the hand-written CDL
 (`<cell>.cdl`, sky130 X-card devices: used by netgen) and the Verilog model with a specify block.
@@ -86,6 +89,10 @@ Cells are drawn by the gdstk generator `src/latchshift/layout.py` from the templ
 - `lsc_nand2_1`, `lsc_nor2_1` (single-supply) have not been tried in lclayout yet; gdstk for now.
 - `lsc_tgmux2l` (the LUT's 2:1 transmission-gate mux on VDDL) is drawn by its own gdstk generator
   (`src/latchshift/layout_lut.py`, `kind = "custom"`): a VDDL cell with lvt NMOS, out of lclayout's reach.
+- The sequential cells `lsc_pgen`, `lsc_lcff_cpn` (`src/latchshift/layout_seq.py`, a column placer on
+  the template) and `lsc_lcff_dcvs` (`src/latchshift/layout_dcvs.py`, on the same placer) are gdstk cells:
+  they mix VDDL and VDDH devices (two supply nets besides VSS) and lvt with regular NMOS, both outside
+  lclayout 0.0.18.
 
 ## Checks (`make test`)
 
@@ -132,6 +139,19 @@ sky130_fd_sc_hd and sky130_fd_sc_hs cell at both abutting alignments; hdll has n
   non-controlling value. The configuration latch is a Liberty latch (enable WL, data BL; BL and BLB are
   assumed complementary), WL->Q/QN arcs, BL/BLB setup and hold against WL falling and the WL minimum
   pulse width bisected on the extracted netlist; its inputs relate to VDDL, its outputs to VDDH.
+  The same method, named by a `[latch]` table in cell.toml, makes `lsc_lcff_cpn` a Liberty latch (enable
+  CKP, data D: the pulsed latch); a `[flop]` table makes `lsc_lcff_dcvs` a Liberty `ff` (clocked_on CLK,
+  next_state D, CLK->Q rising_edge, setup/hold_rising, CLK high min_pulse_width). Its clock is the sum of
+  two sources in series in the characterisation deck: a first pulse writes the start state (whatever DC
+  solution the slave began in), the second is the edge under test. A `[pulse]` table makes `lsc_pgen` a
+  pulse generator: CLK->CKP and CLK->CKPB `rising_edge` arcs whose cell_rise and cell_fall are both
+  measured from the rising clock edge (the pulse's rise and its end), internal energy of the whole clock
+  cycle split over the pulse's two edges, and every grid point must give a pulse that reaches VDDL; its
+  tables span 0.2 x the template's loads and 0.4 x its slews (`load_scale`, `slew_scale` in cell.toml:
+  beyond them the pulse no longer reaches the rail at tt), which its max_capacitance / max_transition
+  state. The datasheet gives its pulse width (tt 643 ps, ss 969 ps at 60 ps slew, 5 fF).
+  Flip-flop and pulse-generator step sequences in the extracted-netlist check compare only from the
+  Verilog model's first defined output on (a flip-flop's Q is unknown before its first clock edge).
 - Verilog: `cells/<cell>/<cell>.v`, power pins under `USE_POWER_PINS`, specify blocks.
 - Datasheets: `cells/<cell>/<cell>_datasheet.md` (layout pictures rendered into build/).
 
@@ -173,13 +193,27 @@ wrong length, an unknown version, an address out of range or a missing frame is 
   select true/complement from pairs of VDDL inverters; routed by OpenROAD, DRC/LVS clean; its extracted
   truth tables are checked against an Icarus model in `tests/test_lut.py`. Slower than a LUT of five
   sky130_fd_sc_hd__mux4_1 on VDDH (measured in the report): sizing is open.
-- Level-converting flip-flops (`staging/lcff/`, `src/latchshift/lcff.py`, `reports/lcff.md`): CPN, PPR and
-  DCVS LCFF and the pulse generator as schematics with a schematic-level bench against dfxtp_1; no layout
-  yet, so none of them is a library cell.
+- Logic element (`src/latchshift/le.py`, `reports/le.md`, `tests/test_le.py`): the LUT4 above, its 16
+  bits from lsc_cfglatch Q, lsc_pgen + lsc_lcff_cpn on the LUT output (rising-edge flip-flop on CLK, Q at
+  VDDH) buffered by lsc_buf_2, and one lsc_tgmux2l as output mux whose SEL / SELN come from a 17th
+  latch's Q / QN (VDDH swing); O swings to VDDL in combinational mode and to VDDH in registered mode (no
+  buffer after the mux). Written through WL0..WL16 with shared BL / BLB; routed by lut.build with the
+  [le] template section (the router reads the library LEF with the cells' own met1 / met2 pads over
+  lsc_lcff_cpn/CKP and lsc_pgen/CLK moved from OBS into those pins, `le.lef_access`); DRC / LVS clean;
+  extracted truth tables in both modes against an Icarus model
+  (`python -m latchshift.le cases | run | check tt|ss | report`).
+- Level-converting flip-flops (`src/latchshift/lcff.py`, `reports/lcff.md`): `lsc_pgen`, `lsc_lcff_cpn`
+  and `lsc_lcff_dcvs` are library cells (every check above, LEF, Liberty, datasheet). The bench runs each
+  design from its CDL and from its extracted layout beside the kit's dfxtp_1 (its netlist, and its own
+  GDS extracted the same way); `tests/test_lcff.py` checks Q within the margin of both rails for every
+  design at tt and ss (schematic and extracted), X of the CPN-LCFF quiet under constant D, the damaged
+  copies (Q_fdbk off N5; D and CKP swapped), device rules (no VDDL net on a VDDH PMOS gate). The PPR-LCFF
+  (`staging/lcff/lsc_lcff_ppr`) is the comparison design still under staging.
 
 ## Reports
 
 `reports/`: `nwell_bias.md` (nwell at VDDH against VDDL), `compare_kit.md` (our inverters and buffers
-beside sky130_fd_sc_hd in one bench), `originality.md`, `block.md`, `cfgarray.md`, `lclayout.md`.
+beside sky130_fd_sc_hd in one bench), `originality.md`, `block.md`, `cfgarray.md`, `lclayout.md`, `lut.md`,
+`lcff.md` (the flip-flop bench).
 
 Build outputs (GDS, extraction, decks, logs) go to `build/`, which is not committed.
