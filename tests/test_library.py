@@ -1,7 +1,7 @@
 """Library-wide facts: names, views present, the template's own consistency."""
 import re
 
-from latchshift import cells, layout
+from latchshift import lcff, cells, layout
 from latchshift.config import template
 
 EXPECTED = {"inv": 3, "buf": 3, "tiehi": 1, "tielo": 1, "tap": 1, "fill": 4}
@@ -40,7 +40,15 @@ def test_lvt_exactly_where_gates_see_vddl_signals():
         c = cells.get(n)
         sub = c.netlist()
         nets = {t for d in sub.devices for t in (d.d, d.g, d.s)}
-        vddl_nets = nets if c.supply == "VDDL" else set(c.inputs if c.input_supply == "VDDL" else [])
+        # VDDL-swing nets: every net of a VDDL cell; in a VDDH cell with VDDL inputs, the inputs and the nodes
+        # its VDDL-powered stages drive (a level-converting flip-flop's D inverter: DB)
+        if c.supply == "VDDL":
+            vddl_nets = nets
+        elif c.input_supply == "VDDL":
+            low = lcff.vddl_nets(sub, c.inputs)
+            vddl_nets = low | lcff.lifted_nets(sub, low)
+        else:
+            vddl_nets = set()
         for d in sub.devices:
             if d.kind == "n":
                 assert d.model.endswith("_lvt") == (d.g in vddl_nets), (n, d.name)
