@@ -134,10 +134,11 @@ def _check_pulse(lib, g, cell, pins, whens):
     P = characterise._pulse_pins(cell)
     assert whens == sorted(characterise.state_when(cell.inputs, c) for c in range(2 ** len(cell.inputs))), n
     assert str(pins[P["clock"]]["clock"]) == "true" and float(pins[P["clock"]]["capacitance"]) > 0, n
-    for o in cell.outputs:
-        (tg,) = pins[o].get_groups("timing")
-        assert str(tg["timing_type"]) == "rising_edge" and str(tg["related_pin"]).strip('"') == P["clock"], (n, o)
-        _check_tables(lib, cell, P["clock"], o, None, power=(o == P["out"]))
+    (tg,) = pins[P["out"]].get_groups("timing")
+    assert str(tg["timing_type"]) == "rising_edge" and str(tg["related_pin"]).strip('"') == P["clock"], n
+    _check_tables(lib, cell, P["clock"], P["out"], None, power=True)
+    if P["out_n"]:      # the complement: checked in every point, no tables (characterise._compute_pulse)
+        assert not pins[P["out_n"]].get_groups("timing"), n
     tabs = liberty.arc_tables(lib, n, P["clock"], P["out"])
     assert (tabs["cell_fall"][2] > tabs["cell_rise"][2]).all(), n     # a pulse: it ends after it starts
 
@@ -216,8 +217,8 @@ def test_opensta_reads_liberty(corner):
                 assert f" {a['pin']} -> {a['out']}\n  combinational" in block, (n, a, block)
         elif n in PULSE:      # the pulse generator: both pulse edges follow the rising clock edge
             P = characterise._pulse_pins(cell)
-            for o in cell.outputs:
-                assert f" {P['clock']} -> {o}\n  Reg Clk to Q\n  ^ -> ^\n  ^ -> v" in block, (n, o, block)
+            o = P["out"]
+            assert f" {P['clock']} -> {o}\n  Reg Clk to Q\n  ^ -> ^\n  ^ -> v" in block, (n, o, block)
         else:
             P = characterise._latch_pins(cell)
             en, datas = P["enable"], [x for x in (P["data"], P["data_n"]) if x]

@@ -991,8 +991,10 @@ def _compute_pulse(cell: cells.Cell, b: _Bench, result: dict) -> None:
 
     def attempt(scale):
         # the pulse output's tables with the load on it; its complement's with the load on the complement
-        pts = [pulse_point(f"{t}{k}", cell, sl, ld, b.vin, b.vout, scale, loaded=x)
-               for t, x in (("p", P["out"]), ("n", P["out_n"])) if x
+        # the pulse output carries the load; its complement (checked to reach ground in every point, at the
+        # grid's first load) gets no timing tables: its low pulse is as short as the pulse and reaches ground
+        # only under a few fF, so it serves the generator's own driver and the PPR comparison design only
+        pts = [pulse_point(f"p{k}", cell, sl, ld, b.vin, b.vout, scale)
                for k, (sl, ld) in enumerate((sl, ld) for sl in slews for ld in loads)]
         get, log = b.run("char", states=sts, points=pts)
         if "Timestep too small" in log.read_text():
@@ -1005,18 +1007,13 @@ def _compute_pulse(cell: cells.Cell, b: _Bench, result: dict) -> None:
         res = [_pulse_results(cell, p, get, b.c, b.vin, b.vout, f"{b.what} ({log})") for p in pts]
         return leak, res, scale
 
-    leak, res_all, scale = _retry_settle(attempt)
-    n = len(slews) * len(loads)
-    res, res_n = res_all[:n], res_all[n:]
+    leak, res, scale = _retry_settle(attempt)
     at = res[ci * len(loads) + cj]
 
     def tabs(out, keys):
-        return _tables([r[out] for r in (res if out == P["out"] else res_n)], keys, len(loads), len(slews))
+        return _tables([r[out] for r in res], keys, len(loads), len(slews))
     arcs = [dict(pin=P["clock"], out=P["out"], sense="non_unate", type="rising_edge", when=None,
                  tables=tabs(P["out"], DELAYS + POWERS))]
-    if P["out_n"]:
-        arcs.append(dict(pin=P["clock"], out=P["out_n"], sense="non_unate", type="rising_edge", when=None,
-                         tables=tabs(P["out_n"], DELAYS)))
     result.update(slews=slews, loads=loads, arcs=arcs, leakage=leak, settle_scale=scale, pulse=P,
                   pulse_width=[[res[i * len(loads) + j]["width"] for j in range(len(loads))] for i in range(len(slews))],
                   pin_cap={P["clock"]: dict(at["cap"], at=dict(slew=slews[ci], load=loads[cj]))},

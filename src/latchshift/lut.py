@@ -94,13 +94,24 @@ def ports() -> list[str]:
     return CONFIG_PINS + SELECTS + ["Y"]
 
 
-def verilog(dest: Path) -> Path:
+def design() -> dict:
+    """What build() places, routes and checks: the LUT. Another macro (latchshift.le) passes its own
+    dict with these keys: top, instances, inputs, outputs (ports = inputs + outputs), settings (its
+    template section: utilization, core_margin, placement_density, strap_width, strap_spacing),
+    title (the netlist's comment), sources (further files its build key depends on) and, optionally,
+    lef_hook (library LEF text -> the LEF text the router reads)."""
+    return {"top": TOP, "instances": instances(), "inputs": CONFIG_PINS + SELECTS, "outputs": ["Y"],
+            "settings": settings(), "title": "4-input LUT on VDDL, written by latchshift.lut", "sources": []}
+
+
+def verilog(dest: Path, dz: dict | None = None) -> Path:
     """The structural Verilog of the macro (OpenROAD's input and the Icarus structural check)."""
-    insts = instances()
-    nets = sorted({n for _, _, c in insts for n in c.values()} - set(ports()))
-    lines = [f"// {TOP}: 4-input LUT on VDDL, written by latchshift.lut (do not edit)",
-             f"module {TOP} ({', '.join(ports())});"]
-    lines += [f"  input {p};" for p in CONFIG_PINS + SELECTS] + ["  output Y;"]
+    dz = dz or design()
+    top, insts, ports_ = dz["top"], dz["instances"], dz["inputs"] + dz["outputs"]
+    nets = sorted({n for _, _, c in insts for n in c.values()} - set(ports_))
+    lines = [f"// {top}: {dz['title']} (do not edit)",
+             f"module {top} ({', '.join(ports_)});"]
+    lines += [f"  input {p};" for p in dz["inputs"]] + [f"  output {p};" for p in dz["outputs"]]
     lines += [f"  wire {n};" for n in nets]
     for c, name, conns in insts:
         lines.append(f"  {c} {name} (" + ", ".join(f".{p}({n})" for p, n in conns.items()) + ");")
@@ -109,14 +120,15 @@ def verilog(dest: Path) -> Path:
     return dest
 
 
-def reference_netlist(dest: Path) -> Path:
+def reference_netlist(dest: Path, dz: dict | None = None) -> Path:
     """LVS reference: the cells' hand-written CDL and the macro's instances; bodies on the rails."""
-    insts = instances()
+    dz = dz or design()
+    top, insts = dz["top"], dz["instances"]
     body = {"VPB": "VDDH", "VNB": "VSS"}
-    lines = [f"* {TOP}: LVS reference composed from the cells' CDL (written by latchshift.lut)"]
+    lines = [f"* {top}: LVS reference composed from the cells' CDL (written by latchshift.lut)"]
     for c in sorted({c for c, _, _ in insts}):
         lines += cells.get(c).cdl_path.read_text().splitlines()
-    lines.append(f".SUBCKT {TOP} {' '.join(ports())} VDDH VDDL VSS")
+    lines.append(f".SUBCKT {top} {' '.join(dz['inputs'] + dz['outputs'])} VDDH VDDL VSS")
     for c, name, conns in insts:
         sub = cells.get(c).netlist()
         nets = []
@@ -128,7 +140,7 @@ def reference_netlist(dest: Path) -> Path:
             elif p in body:
                 nets.append(body[p])
             else:
-                raise LatchshiftError(f"{TOP}: instance {name} leaves pin {p} of {c} open")
+                raise LatchshiftError(f"{top}: instance {name} leaves pin {p} of {c} open")
         lines.append(f"X{name} {' '.join(nets)} {c}")
     lines += [".ENDS", ""]
     dest.write_text("\n".join(lines))
@@ -136,7 +148,7 @@ def reference_netlist(dest: Path) -> Path:
 
 
 # ----- place, route, check -------------------------------------------------------------------------
-def def_to_gds(def_path: Path, lefs: list[Path], cell_gds: Path, out: Path, d: Path) -> None:
+def def_to_gds(def_path: Path, lefs: list[Path], cell_gds: Path, out: Path, d: Path, top: str = TOP) -> None:
     """The routed DEF as GDS with the cells' own GDS merged in (never their LEF geometry)."""
     import klayout.db as db
     cell_layout = db.Layout()
@@ -156,22 +168,25 @@ def def_to_gds(def_path: Path, lefs: list[Path], cell_gds: Path, out: Path, d: P
     ly = db.Layout()
     ly.read(str(def_path), opt)
     tops = [c.name for c in ly.top_cells()]
-    if tops != [TOP]:
-        raise LatchshiftError(f"{def_path}: merged layout has top cells {tops}, expected [{TOP}]")
+    if tops != [top]:
+        raise LatchshiftError(f"{def_path}: merged layout has top cells {tops}, expected [{top}]")
     empty = [c.name for c in ly.each_cell() if c.name.startswith("lsc_") and c.is_empty()]
     if empty:
         raise LatchshiftError(f"{def_path}: cells without GDS in the merged layout: {empty}")
     ly.write(str(out))
 
 
-def build(out: Path | None = None) -> dict:
-    """Netlist, OpenROAD, GDS merge, Magic and KLayout DRC, extraction, netgen LVS into out."""
+def build(out: Path | None = None, dz: dict | None = None) -> dict:
+    """Netlist, OpenROAD, GDS merge, Magic and KLayout DRC, extraction, netgen LVS into out (of the
+    LUT, or of the macro dz: see design())."""
+    dz = dz or design()
+    top = dz["top"]
     d = Path(out) if out else WORK
     pdk_root()
     block.kit_tech_lef()
     for t in ("openroad", "magic", "netgen", "klayout"):
         tool(t)
-    for c in {c for c, _, _ in instances()}:
+    for c in {c for c, _, _ in dz["instances"]}:
         cells.get(c)
     if d.exists():
         shutil.rmtree(d)
@@ -180,12 +195,14 @@ def build(out: Path | None = None) -> dict:
     t0 = time.time()
     try:
         say("netlist, technology set-up, cell GDS")
-        v = verilog(d / f"{TOP}.v")
+        v = verilog(d / f"{top}.v", dz)
         paths = block.tech_setup(d)
+        if dz.get("lef_hook"):      # a macro's own correction of the library abstract (latchshift.le)
+            paths["lib_lef"].write_text(dz["lef_hook"](paths["lib_lef"].read_text()))
         cgds = d / "cells.gds"
         block.cells_gds(cgds)
-        t, s = template(), settings()
-        flow = render("lut_flow.tcl.j2", d / "flow.tcl", top=TOP, out=d, verilog=v, site=t["row"]["site_name"],
+        t, s = template(), dz["settings"]
+        flow = render("lut_flow.tcl.j2", d / "flow.tcl", top=top, out=d, verilog=v, site=t["row"]["site_name"],
                       row_height=t["row"]["height"], rail_width=t["rails"]["met1_width"],
                       vddl_y=t["vddl"]["y"], vddl_width=t["vddl"]["width"],
                       tap_cell=f"{t['library']['prefix']}tap",
@@ -194,18 +211,18 @@ def build(out: Path | None = None) -> dict:
                       utilization=s["utilization"], core_margin=s["core_margin"], density=s["placement_density"],
                       fill_cells=sorted((n for n in cells.names() if cells.get(n).kind == "fill"),
                                         key=lambda n: -int(cells.get(n).params["sites"])),
-                      tracks=t["tracks"], pdn_script=block.FLOW / "pdn.tcl", **paths)
+                      tracks=t["tracks"], pdn_script=block.FLOW / "pdn.tcl", threads=s.get("threads"), **paths)
         say("OpenROAD: floorplan, taps, placement, PDN, fill, routing")
         st = time.time()
-        log = run(["openroad", "-exit", "-no_init", str(flow)], d, d / "openroad.log", f"{TOP}: openroad",
+        log = run(["openroad", "-exit", "-no_init", str(flow)], d, d / "openroad.log", f"{top}: openroad",
                   timeout=1200)
         times["openroad"] = round(time.time() - st, 1)
-        def_path = d / f"{TOP}.def"
+        def_path = d / f"{top}.def"
         if not def_path.is_file() or "[ERROR" in log:
-            raise LatchshiftError(f"{TOP}: openroad wrote no DEF or reported an error ({d / 'openroad.log'})")
+            raise LatchshiftError(f"{top}: openroad wrote no DEF or reported an error ({d / 'openroad.log'})")
         facts = block.def_facts(def_path)
-        gds = d / f"{TOP}.gds"
-        def_to_gds(def_path, [paths["tech_lef"], paths["site_lef"], paths["lib_lef"]], cgds, gds, d)
+        gds = d / f"{top}.gds"
+        def_to_gds(def_path, [paths["tech_lef"], paths["site_lef"], paths["lib_lef"]], cgds, gds, d, top)
         res: dict = {"gds": str(gds), "facts": {k: v for k, v in facts.items() if k != "placed"}}
         res["tap_max_distance_um"] = max(block.tap_gaps(facts).values())
         res["router_violations"] = block.router_violations(log, d / "openroad.log")
@@ -214,7 +231,7 @@ def build(out: Path | None = None) -> dict:
             st = time.time()
             dd = d / deck
             dd.mkdir()
-            n, rules = fn(gds, TOP, dd, f"{TOP}: {deck}")
+            n, rules = fn(gds, top, dd, f"{top}: {deck}")
             res[deck] = {"count": n, "rules": rules}
             times[deck] = round(time.time() - st, 1)
             say(f"  {n} errors")
@@ -222,9 +239,9 @@ def build(out: Path | None = None) -> dict:
         st = time.time()
         ld = d / "lvs"
         ld.mkdir()
-        ref = reference_netlist(ld / f"{TOP}.ref.spice")
-        lvs_net, pex_net = verify.extract(gds, TOP, ld, f"{TOP}: extraction")
-        ok, verdict = verify.netgen(lvs_net, ref, TOP, ld, f"{TOP}: lvs")
+        ref = reference_netlist(ld / f"{top}.ref.spice", dz)
+        lvs_net, pex_net = verify.extract(gds, top, ld, f"{top}: extraction")
+        ok, verdict = verify.netgen(lvs_net, ref, top, ld, f"{top}: lvs")
         res["lvs"] = {"match": ok, "verdict": verdict, "report": str(ld / "lvs.rpt")}
         res["pex_netlist"] = str(pex_net)
         times["lvs"] = round(time.time() - st, 1)
@@ -241,40 +258,41 @@ def build(out: Path | None = None) -> dict:
     return res
 
 
-def _key(d: Path) -> str:
+def _key(d: Path, dz: dict | None = None) -> str:
     """What the macro's build depends on: the cells' layouts and CDL, the netlist, the flow and the checks."""
     import hashlib
     from . import layout
+    dz = dz or design()
     d.mkdir(parents=True, exist_ok=True)
     h = hashlib.sha256()
     for n in cells.names():     # every cell's drawn shapes (the GDS file itself carries a time stamp)
         cv = layout.canvas(cells.get(n))
         h.update(repr((n, cv.width, cv.shapes, cv.labels)).encode())
-    h.update(verilog(d / "key.v").read_bytes())
+    h.update(verilog(d / "key.v", dz).read_bytes())
     (d / "key.v").unlink()
     from . import lef
-    h.update(lef.library_lef().encode())
-    for c in sorted({c for c, _, _ in instances()}):
+    h.update(lef.library_lef().encode() if not dz.get("lef_hook") else dz["lef_hook"](lef.library_lef()).encode())
+    for c in sorted({c for c, _, _ in dz["instances"]}):
         h.update(cells.get(c).cdl_path.read_bytes())
     src = Path(__file__).parent
     for p in (TEMPLATES / "lut_flow.tcl.j2", TEMPLATES / "magic_drc.tcl.j2", TEMPLATES / "magic_extract.tcl.j2",
               block.FLOW / "pdn.tcl", ROOT / "tech" / "template.toml", src / "lut.py", src / "verify.py",
-              src / "block.py"):
+              src / "block.py", *dz["sources"]):
         h.update(p.read_bytes())
     return h.hexdigest()
 
 
-def ensure_built(out: Path | None = None) -> dict:
+def ensure_built(out: Path | None = None, dz: dict | None = None) -> dict:
     """The build in out if its inputs are unchanged, else a new one; concurrent callers wait for one build."""
     d = Path(out) if out else WORK
     with block.locked(d):
-        key = _key(d.parent / f".{d.name}.key")
+        key = _key(d.parent / f".{d.name}.key", dz)
         p = d / "result.json"
         if p.is_file():
             res = json.loads(p.read_text())
             if res.get("key") == key:
                 return res
-        res = build(d)
+        res = build(d, dz)
         res["key"] = key
         p.write_text(json.dumps(res, indent=1))
         return res

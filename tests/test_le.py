@@ -1,0 +1,98 @@
+"""The logic element macro (latchshift.le): LUT4 on VDDL, CPN level-converting flip-flop, output mux and
+17 configuration latches.
+
+- the committed configurations (tests/cases/le_configs.txt) are the ones `python -m latchshift.le cases`
+  writes; the LE's Verilog model gives the LUT function in combinational mode and the registered value
+  after each clock edge;
+- the macro, placed and routed by OpenROAD, has no router violation, Magic DRC (full) and the kit's
+  KLayout deck find no error, and netgen LVS matches it with the netlist composed from the cells' CDL;
+- ngspice on the extracted macro at tt and ss: the 17 bits written through WL / BL / BLB, every input
+  code in combinational mode (O within the VDDL swing) and in registered mode (a CLK edge per code, O
+  within the VDDH swing), against the Verilog model on the same steps: AND4, OR4, XOR4, majority and
+  const0 at both corners, const1 and the mux at one each, and a pseudorandom word per corner
+  (different ones at tt and ss);
+- a damaged copy (select order reversed: I0 <-> I3, I1 <-> I2) fails for configurations whose function
+  the reversal changes and passes for a symmetric one.
+"""
+import pytest
+
+from latchshift import le, lut
+from latchshift.config import BUILD, template
+
+OUT = BUILD / "test_le"
+JOBS = 4        # ngspice runs side by side per corner (two corners may run at once under xdist)
+FIXED = ["and4", "or4", "xor4", "maj4", "const0"]               # at every corner
+SPREAD = ["mux_i3_i1_i0", "const1"]                              # one per corner, in turn
+
+
+def picked(corner: str) -> list[str]:
+    """The configurations simulated at corner (the LE run is long: the others at other corners)."""
+    n = template()["le"]["test_random_configs"]
+    i = list(template()["corners"]).index(corner)
+    return FIXED + [SPREAD[i % len(SPREAD)]] + [f"rand{k}" for k in range(i * n, (i + 1) * n)]
+
+
+@pytest.fixture(scope="module")
+def macro():
+    return le.ensure_built(OUT)
+
+
+def test_committed_cases_are_generated_ones(tmp_path):
+    fresh = le.write_cases(tmp_path / "le_configs.txt")
+    assert le.CASES.read_text() == fresh.read_text(), "run: python -m latchshift.le cases"
+    names = [n for n, _ in le.read_cases()]
+    for n in FIXED + SPREAD:
+        assert n in names
+    assert sum(n.startswith("rand") for n in names) >= 12
+
+
+def test_model_is_lut_then_register(tmp_path):
+    words = [w for _, w in le.read_cases()]
+    table = le.model_table(words, tmp_path / "model")
+    seq = lut.codes()
+    for w, row in zip(words, table):
+        _, smp = le.steps(w)
+        got = dict(zip([n for _, n, _ in smp], row))
+        for n, code in enumerate(seq):
+            assert got[f"c{n}"] == w >> code & 1              # combinational: INIT[{I3, I2, I1, I0}]
+            assert got[f"r{n}"] == w >> code & 1              # registered: after the clock edge
+            if n:
+                assert got[f"p{n}"] == w >> seq[n - 1] & 1    # before the edge: the previous code's value
+
+
+def test_macro_is_drc_and_lvs_clean(macro):
+    assert macro["router_violations"] == 0
+    assert macro["drc_magic"]["count"] == 0, macro["drc_magic"]["rules"]
+    assert macro["drc_klayout"]["count"] == 0, macro["drc_klayout"]["rules"]
+    assert macro["lvs"]["match"], macro["lvs"]["verdict"]
+    assert macro["tap_max_distance_um"] <= template()["tap"]["latchup_max_um"]
+
+
+@pytest.mark.parametrize("corner", list(template()["corners"]))
+def test_extracted_le_follows_the_model(macro, corner):
+    names = picked(corner)
+    results = le.check(corner, OUT, jobs=JOBS, names=names)
+    assert sorted(r["name"] for r in results) == sorted(names)
+    bad = [f"{r['name']} {r['word']:04x}: {r['wrong'][:3]}" for r in results if not r["ok"]]
+    assert not bad, bad
+    cn, ck = template()["corners"][corner], template()["checks"]
+    for mode, rail, sw in (("c", cn["vddl"], ck["vddl_swing"]), ("r", cn["vddh"], ck["vddh_swing"])):
+        assert min(r[f"{mode}_high_min"] for r in results if r[f"{mode}_high_min"] is not None) >= sw * rail
+        assert max(r[f"{mode}_low_max"] for r in results if r[f"{mode}_low_max"] is not None) <= (1 - sw) * rail
+    # registered mode really reaches VDDH (above what a VDDL level could give)
+    assert min(r["r_high_min"] for r in results if r["r_high_min"] is not None) > cn["vddl"]
+
+
+def test_reversed_select_order_is_caught(macro, tmp_path):
+    cases = dict(le.read_cases())
+    pick = ["xor4", "mux_i3_i1_i0", "rand0"]
+    path = tmp_path / "cases.txt"
+    path.write_text("".join(f"{n} {cases[n]:04x}\n" for n in pick))
+
+    def reversed_word(w):
+        return sum((w >> sum((k >> i & 1) << (3 - i) for i in range(4)) & 1) << k for k in range(16))
+    results = {r["name"]: r for r in le.check("tt", OUT, reverse_selects=True, cases=path, jobs=JOBS)}
+    for n in pick:
+        changed = reversed_word(cases[n]) != cases[n]
+        assert results[n]["ok"] != changed, (n, results[n]["wrong"][:3])
+    assert not results["rand0"]["ok"] and results["xor4"]["ok"]

@@ -144,8 +144,10 @@ sky130_fd_sc_hd and sky130_fd_sc_hs cell at both abutting alignments; hdll has n
   next_state D, CLK->Q rising_edge, setup/hold_rising, CLK high min_pulse_width). Its clock is the sum of
   two sources in series in the characterisation deck: a first pulse writes the start state (whatever DC
   solution the slave began in), the second is the edge under test. A `[pulse]` table makes `lsc_pgen` a
-  pulse generator: CLK->CKP and CLK->CKPB `rising_edge` arcs whose cell_rise and cell_fall are both
-  measured from the rising clock edge (the pulse's rise and its end), internal energy of the whole clock
+  pulse generator: a CLK->CKP `rising_edge` arc whose cell_rise and cell_fall are both measured from the
+  rising clock edge (the pulse's rise and its end; CKPB, whose equally short low pulse reaches ground only
+  under a few fF at ss, is checked in every point but has no timing tables: it serves the generator's own
+  driver and the PPR comparison design), internal energy of the whole clock
   cycle split over the pulse's two edges, and every grid point must give a pulse that reaches VDDL; its
   tables span 0.2 x the template's loads and 0.4 x its slews (`load_scale`, `slew_scale` in cell.toml:
   beyond them the pulse no longer reaches the rail at tt), which its max_capacitance / max_transition
