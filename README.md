@@ -207,7 +207,9 @@ wrong length, an unknown version, an address out of range or a missing frame is 
 - Level-converting flip-flops (`src/latchshift/lcff.py`, `reports/lcff.md`): `lsc_pgen`, `lsc_lcff_cpn`
   and `lsc_lcff_dcvs` are library cells (every check above, LEF, Liberty, datasheet). The bench runs each
   design from its CDL and from its extracted layout beside the kit's dfxtp_1 (its netlist, and its own
-  GDS extracted the same way); `tests/test_lcff.py` checks Q within the margin of both rails for every
+  GDS extracted the same way). The committed `reports/lcff.md` is still the earlier run (schematic rows
+  and the extracted CPN-LCFF only): its regeneration with the extracted PPR, DCVS and dfxtp rows
+  (`python -m latchshift.lcff_report`, over 30 minutes on 8 cores) has not been run to completion yet; `tests/test_lcff.py` checks Q within the margin of both rails for every
   design at tt and ss (schematic and extracted), X of the CPN-LCFF quiet under constant D, the damaged
   copies (Q_fdbk off N5; D and CKP swapped), device rules (no VDDL net on a VDDH PMOS gate). The PPR-LCFF
   (`staging/lcff/lsc_lcff_ppr`) is the comparison design still under staging.
