@@ -514,22 +514,22 @@ LATCH_PINS = dict(enable="WL", data="BL", data_n="BLB", q="Q", qn="QN")
 
 def _latch_pins(cell: cells.Cell) -> dict:
     """The latch's pins: the cfglatch's (enable WL, data BL, complement BLB, outputs Q, QN), or a cell.toml
-    [latch] table (enable, data, q; enable_n, data_n and qn optional), e.g. the pulsed LCFF (enable CKP,
+    [latch] table (enable, data, q; data_n and qn optional), e.g. the pulsed LCFF (enable CKP,
     data D, Q), or a [flop] table (clock, data, q: a rising-edge flip-flop; its clock is `enable` here).
-    enable_n and data_n are always driven as the complements of enable and data."""
+    data_n is always driven as the complement of data."""
     flop = "flop" in cell.params
     p = dict(LATCH_PINS) if cell.kind in LATCH_KINDS else {}
     p.update(cell.params.get("flop" if flop else "latch", {}))
     if flop:
         p["enable"] = p.pop("clock", None)
     p["flop"] = flop
-    for k in ("enable_n", "data_n", "qn"):
+    for k in ("data_n", "qn"):
         p.setdefault(k, None)
     missing = [k for k in ("enable", "data", "q") if not p.get(k)]
     if missing:
         raise LatchshiftError(f"{cell.folder / 'cell.toml'}: [{'flop' if flop else 'latch'}] lacks "
                               f"{', '.join('clock' if flop and k == 'enable' else k for k in missing)}")
-    ins = [p["enable"], p["data"]] + [p[k] for k in ("enable_n", "data_n") if p[k]]
+    ins = [p["enable"], p["data"]] + ([p["data_n"]] if p["data_n"] else [])
     outs = [p["q"]] + ([p["qn"]] if p["qn"] else [])
     if sorted(cell.inputs) != sorted(ins) or sorted(cell.outputs) != sorted(outs):
         raise LatchshiftError(f"{cell.folder / 'cell.toml'}: a latch has inputs {ins} and outputs {outs}")
@@ -556,19 +556,6 @@ def latch_state_when(st, p: dict = LATCH_PINS) -> str:
     return "&".join(n if b else f"!{n}" for n, b in zip(latch_state_names(p), st))
 
 
-def _with_enable_n(P: dict, alters: list[str], vin: float) -> list[str]:
-    """The enable_n source driven as the complement of the enable's PULSE (alter lines as written by _pulse)."""
-    if not P.get("enable_n"):
-        return alters
-    out = list(alters)
-    for a in alters:
-        m = re.match(rf"alter @V{P['enable']}\[pulse\] = \[ (\S+) (\S+) (.*) \]$", a)
-        if m:
-            out.append(f"alter @V{P['enable_n']}[pulse] = [ {_num(vin - float(m.group(1)))} "
-                       f"{_num(vin - float(m.group(2)))} {m.group(3)} ]")
-    return out
-
-
 def latch_leak_point(tag: str, cell: cells.Cell, st, vin: float, vout: float) -> dict:
     """Write Q (WL high at DC with BL = Q), then move WL and the bit lines to the state; supply currents
     latch_leak_settle_ns later. (WL, BL, BLB, Q, QN: the latch's enable, data, data_n, outputs.)"""
@@ -592,7 +579,6 @@ def latch_leak_point(tag: str, cell: cells.Cell, st, vin: float, vout: float) ->
         tend = tb + ramp + s["latch_leak_settle_ns"]
     else:
         alters.append(_pulse(P["enable"], vin, vin * wl, td, ramp, big, 2 * big))
-    alters = _with_enable_n(P, alters, vin)
     alters.append(_pulse(P["data"], vin * q, vin * bl, tb, ramp, big, 2 * big))
     if P["data_n"]:
         alters.append(_pulse(P["data_n"], vin * (1 - q), vin * blb, tb, ramp, big, 2 * big))
@@ -623,7 +609,6 @@ def latch_wl_point(tag: str, cell: cells.Cell, slew: float, load: float, vin: fl
     tb = td + ramp + s["settle_ns"] / 2
     alters = [f"alter CL{o} = {_num(load)}p" for o in cell.outputs]
     alters.append(_pulse(en, vin, 0, td, ramp, low, per))
-    alters = _with_enable_n(P, alters, vin)
     alters.append(_pulse(d, 0, vin, tb, ramp, per - ramp, 2 * per))
     if dn:
         alters.append(_pulse(dn, vin, 0, tb, ramp, per - ramp, 2 * per))
@@ -638,13 +623,11 @@ def latch_wl_point(tag: str, cell: cells.Cell, slew: float, load: float, vin: fl
     if qn:
         m += [f"{tag}_tnf {_trans(qn, 'fall', vout)}", f"{tag}_tnr {_trans(qn, 'rise', vout)}"]
     m.append(f"{tag}_qwlf integ i(V{en}) from={_num(td + per)}n to={_num(td + per + ramp + low)}n")
-    if P["enable_n"]:
-        m.append(f"{tag}_qwlnf integ i(V{P['enable_n']}) from={_num(td + per)}n to={_num(td + per + ramp + low)}n")
     # the bit lines' charge while WL is low (their own switching, the pass gates off)
     for src in [d] + ([dn] if dn else []):
         for w, a in ((1, td + ramp), (2, td + per + ramp)):
             m.append(f"{tag}_low{('v' + src).lower()}{w} integ i(V{src}) from={_num(a)}n to={_num(a + low)}n")
-    _windows(tag, m, (w1, w2), [en] + ([P["enable_n"]] if P["enable_n"] else []), [q] + ([qn] if qn else []))
+    _windows(tag, m, (w1, w2), [en], [q] + ([qn] if qn else []))
     tstep = _tstep(cell, slew, load)
     return dict(tag=tag, comment=f"WL -> Q/QN slew {_num(slew)} ns, load {_num(load)} pF on Q and QN", alters=alters,
                 meas=m, tstep=_num(tstep), tstop=_num(td + 2 * per + 2 * tstep / 1000), slew=slew, load=load)
@@ -708,7 +691,6 @@ def latch_bl_point(tag: str, cell: cells.Cell, slew: float, load: float, vin: fl
     td = s["start_ns"]
     alters = [f"alter CL{o} = {_num(load)}p" for o in cell.outputs]
     alters.append(_pulse(en, vin, vin, td, ramp, half - ramp, 2 * half))
-    alters = _with_enable_n(P, alters, vin)
     alters.append(_pulse(d, 0, vin, td, ramp, half - ramp, 2 * half))
     if dn:
         alters.append(_pulse(dn, vin, 0, td, ramp, half - ramp, 2 * half))
@@ -756,9 +738,6 @@ def _latch_results(cell: cells.Cell, p: dict, get, c: dict, vin: float, vout: fl
         if dn:
             caps[dn] = dict(rise=-get(f"{t}_lowv{dn.lower()}2") / vin * 1e12,
                             fall=get(f"{t}_lowv{dn.lower()}1") / vin * 1e12)
-        if P["enable_n"]:   # enable_n falls while the enable rises (window 1), rises while it falls
-            enn = P["enable_n"]
-            caps[enn] = dict(rise=-get(f"{t}_qwlnf") / vin * 1e12, fall=get(f"{t}_qv{enn.lower()}1") / vin * 1e12)
     out["caps"] = caps
     return out
 
@@ -868,8 +847,6 @@ def _search(tag: str, cell: cells.Cell, kind: str, edge: str, wl_slew: float, d_
     alters += _vector_alter(P["enable"], wl) + _vector_alter(P["data"], bl)
     if pre:
         alters += _vector_alter(f"{P['enable']}_PRE", pre)
-    if P["enable_n"]:
-        alters += _vector_alter(P["enable_n"], [_num(vin - float(wl[0])), _num(vin - float(wl[1]))] + wl[2:])
     if P["data_n"]:
         alters += _vector_alter(P["data_n"], [bl[1], bl[0]] + bl[2:])
     tstep = _tstep(cell, max(wl_slew, d_slew), load)
@@ -1242,8 +1219,7 @@ def _compute_latch(cell: cells.Cell, b: _Bench, result: dict) -> None:
         arcs.append(dict(pin=dn, out=qp, sense="negative_unate", type="combinational", when=None,
                          tables=tabs(bl, qp, DELAYS), pair=d))
     result.update(slews=slews, loads=loads, arcs=arcs, pin_cap=caps, leakage=leak, constraints=cons, settle_scale=scale,
-                  constraint_load=cload, latch=dict(enable=en, data_in=d, data_n=dn, enable_n=P["enable_n"],
-                                                    flop=P["flop"]),
+                  constraint_load=cload, latch=dict(enable=en, data_in=d, data_n=dn, flop=P["flop"]),
                   functions={qp: "IQ", **({qnp: "IQN"} if qnp else {})})
 
 
