@@ -16,7 +16,7 @@
 """
 import pytest
 
-from latchshift import le, lut
+from latchshift import cells, cfgarray, le, lut, tile
 from latchshift.config import BUILD, template
 
 OUT = BUILD / "test_le"
@@ -58,6 +58,26 @@ def test_model_is_lut_then_register(tmp_path):
             assert got[f"r{n}"] == w >> code & 1              # registered: after the clock edge
             if n:
                 assert got[f"p{n}"] == w >> seq[n - 1] & 1    # before the edge: the previous code's value
+
+
+@pytest.mark.parametrize("module", [lut, le, cfgarray, tile], ids=lambda m: m.__name__.split(".")[-1])
+def test_gates_see_the_swing_they_are_made_for(module):
+    """Every gate input driven only by VDDH outputs (configuration latches) is made for VDDH (regular
+    NMOS), every one driven only by VDDL outputs is made for VDDL (lvt NMOS)."""
+    assert cells.swing_violations(module.instances()) == []
+
+
+def test_lvt_entry_under_a_latch_is_caught(monkeypatch):
+    """The LUT's configuration entry drawn with lvt NMOS (lsc_invl_1) under the latches' VDDH Q, and the
+    output mux as an lvt transmission-gate mux under latch 16, are both caught."""
+    monkeypatch.setattr(lut, "ENTRY", "lsc_invl_1")
+    bad = cells.swing_violations(le.instances())
+    assert len(bad) == lut.NBITS and all("lsc_invl_1" in b and "VDDH levels only" in b for b in bad)
+    monkeypatch.undo()
+    tg = [x for x in le.instances() if x[2].get("B") != "O"]
+    tg.append((lut.MUX, "uomux", {"D0": "y", "D1": "qb", "SEL": "rsel", "SELN": "rseln", "Z": "O"}))
+    bad = cells.swing_violations(tg)
+    assert sorted(b.split()[3].rstrip(":") for b in bad) == ["SEL", "SELN"]
 
 
 def test_macro_is_drc_and_lvs_clean(macro):

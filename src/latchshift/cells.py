@@ -115,3 +115,33 @@ def get(name: str) -> Cell:
     if supply not in ("VDDH", "VDDL"):
         raise LatchshiftError(f"{spec}: supply must be VDDH or VDDL")
     return Cell(name, folder, kind, supply, params)
+
+
+def swing_violations(instances: list[tuple[str, str, dict]]) -> list[str]:
+    """A macro's netlist (cell, instance, {pin: net}) against the library's device rule at the level of
+    nets: a net whose every driver is a VDDH output (a configuration latch's Q, a level-converting
+    flip-flop's Q) may only enter inputs made for VDDH levels (pin_supply VDDH: regular NMOS), and a net
+    whose every driver is a VDDL output only inputs made for VDDL levels (lvt NMOS, or a level converter's
+    VDDL input). Only pins that reach a transistor gate in the cell's CDL are judged (a transmission
+    gate's terminals pass either level). Nets with drivers of both swings (a routing track a registered output may drive) and nets
+    with no driver in the list (the macro's ports) are not judged."""
+    drivers: dict[str, set[str]] = {}
+    for c, _, conns in instances:
+        cell = get(c)
+        for p in cell.outputs:
+            if p in conns:
+                drivers.setdefault(conns[p], set()).add(cell.pin_supply(p))
+    bad = []
+    gates: dict[str, set[str]] = {}
+    for c, name, conns in instances:
+        cell = get(c)
+        if c not in gates:
+            gates[c] = {d.g for d in cell.netlist().devices}
+        for p in cell.inputs:
+            if p not in gates[c]:
+                continue
+            sw = drivers.get(conns.get(p), set())
+            if len(sw) == 1 and cell.pin_supply(p) not in sw:
+                bad.append(f"{name} ({c}) pin {p}: net {conns[p]} carries {next(iter(sw))} levels only, the pin "
+                           f"is made for {cell.pin_supply(p)} levels")
+    return bad

@@ -73,6 +73,9 @@ class Builder:
         self.dv = self.t["devices"]
         self.cv = Canvas(cell.name)
         self.vddl = cell.supply == "VDDL"
+        # lvtn under the row's NMOS exactly where the CDL's NMOS are lvt (a VDDL cell whose gates see VDDL
+        # signals; a VDDL cell driven from VDDH, such as lsc_invlh_1, has regular NMOS)
+        self.lvt = any(d.model.endswith("_lvt") for d in cell.netlist().devices if d.kind == "n")
         self.H = self.t["row"]["height"]
         # contact and strap geometry derived from the rules
         self.half_con = self.r["licon"] / 2
@@ -110,7 +113,7 @@ class Builder:
             cv.rect("psdm", 0, split, W, H - inset)
             # body pins of the devices: the nwell (VPB) and the substrate (VNB)
             self.body_pins()
-            if self.vddl:
+            if self.lvt:
                 cv.rect("lvtn", 0, inset, W, wells["lvtn_top"])
         elif implants == "tap":
             tp = t["tap"]

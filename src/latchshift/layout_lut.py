@@ -158,11 +158,13 @@ def _m1_bridge(b: Builder, net: str, xs: list[float], y: float, pin: bool) -> No
 
 
 def _no_lvt(b: Builder) -> None:
-    """Routing cells: a VDDL cell whose NMOS gates see VDDH-swing selects (regular NMOS, no lvtn)."""
+    """Routing cells: a VDDL cell whose NMOS gates see VDDH-swing selects (regular NMOS in the CDL, so
+    frame() draws no lvtn)."""
     cell = b.cell
     if cell.supply != "VDDL":
         raise LatchshiftError(f"{cell.name}: the routing TG generators draw VDDL cells only")
-    b.vddl = False                    # frame(): no lvtn; the cell has no supply connection of its own
+    if b.lvt:
+        raise LatchshiftError(f"{cell.name}: a routing cell's NMOS see VDDH selects and must not be lvt")
 
 
 def tgmux2(b: Builder):

@@ -16,9 +16,10 @@ Structure (pins I0..I3, CLK, WL0..WL16, BL, BLB, O; supplies VDDH, VDDL, VSS):
   during the pulse and delivers the registered q at VDDH: a rising-edge flip-flop on CLK; a VDDH
   buffer (lsc_buf_2) after it: the CPN latch's pseudo-NMOS output rises slowly under the mux and the
   output load (at ss, without it, O reached only 1.13 V of 1.62 V 1.25 ns after the clock edge);
-- the output mux: one lsc_tgmux2l, D0 = y (combinational, VDDL), D1 = buffered q (registered, VDDH), its SEL /
-  SELN straight from Q / QN of configuration latch 16 (full VDDH swing on the transmission-gate gates,
-  so that a VDDH level passes fully and the off gate stays off against it). No buffer after the mux:
+- the output mux: two lsc_swpass routing switches into O, one from y (combinational, VDDL), one from the
+  buffered q (registered, VDDH), their EN / ENB straight from QN / Q and Q / QN of configuration latch 16
+  (full VDDH swing on the transmission-gate gates, so that a VDDH level passes fully and the off gate
+  stays off against it; regular NMOS, as these gates see VDDH levels). No buffer after the mux:
   **O swings to VDDL in combinational mode (bit 16 = 0) and to VDDH in registered mode (bit 16 = 1)**
   (a VDDH buffer would lift the combinational output to VDDH too; the transmission gate drives the
   template's test load, see reports/le.md for the delay it costs);
@@ -47,7 +48,7 @@ TOP = "le"
 LATCH = "lsc_cfglatch"
 PGEN = "lsc_pgen"
 FF = "lsc_lcff_cpn"
-OMUX = "lsc_tgmux2l"
+SWITCH = "lsc_swpass"                 # the output mux: two switches (regular NMOS, VDDH selects)
 OMUX_NAME = "uomux"
 QBUF = "lsc_buf_2"                    # VDDH buffer between the flip-flop and the mux
 NCFG = lut.NBITS + 1                   # 16 LUT bits and the output-mux bit
@@ -82,7 +83,10 @@ def instances() -> list[tuple[str, str, dict]]:
     out.append((PGEN, "upgen", {"CLK": "CLK", "CKP": "ckp", "CKPB": "ckpb"}))
     out.append((FF, "uff", {"D": "y", "CKP": "ckp", "Q": "q"}))
     out.append((QBUF, "uqbuf", {"A": "q", "Y": "qb"}))
-    out.append((OMUX, OMUX_NAME, {"D0": "y", "D1": "qb", "SEL": "rsel", "SELN": "rseln", "Z": "O"}))
+    # the output mux as two switches: their gates see latch 16's VDDH levels, so regular NMOS (lvt is for
+    # VDDL gates only); switch 0 passes y (combinational), switch 1 the buffered flip-flop output
+    out.append((SWITCH, f"{OMUX_NAME}0", {"A": "y", "B": "O", "EN": "rseln", "ENB": "rsel"}))
+    out.append((SWITCH, f"{OMUX_NAME}1", {"A": "qb", "B": "O", "EN": "rsel", "ENB": "rseln"}))
     return out
 
 

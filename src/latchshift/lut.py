@@ -11,7 +11,8 @@ truth-table check of the extracted macro against the LUT's Verilog model.
 Structure (Y = lut_init[{I3, I2, I1, I0}], lut_init bit k on pin Mk):
 
 - M0..M15: the configuration bits, full VDDH swing (lsc_cfglatch Q). Each enters the VDDL domain
-  through a VDDL inverter (lsc_invl_1): its PMOS source is VDDL, so a VDDH high only turns the PMOS off
+  through a VDDL inverter with a regular NMOS (lsc_invlh_1: its gate sees VDDH levels, lvt being for
+  gates that see VDDL signals): its PMOS source is VDDL, so a VDDH high only turns the PMOS off
   harder, and the tree only ever carries VDDL levels (no VDDH level reaches a transmission gate, whose
   PMOS gate swings to VDDL only). The tree thus carries the complement of the bits.
 - a 16:1 tree of lsc_tgmux2l: I0 selects at the leaves (8 muxes), I1 at level 2 (4), I2 at level 3
@@ -43,7 +44,7 @@ from .tools import render, run
 
 TOP = "lut4l"
 MUX = "lsc_tgmux2l"
-ENTRY = "lsc_invl_1"           # config bit (VDDH) -> tree (VDDL), inverting
+ENTRY = "lsc_invlh_1"          # config bit (VDDH) -> tree (VDDL), inverting (regular NMOS)
 MID = "lsc_invl_2"             # after level 2, inverting
 OUT = "lsc_bufl_4"             # Y
 # per select I0..I3: (the inverter making SiN from Ii, the one making SiT from SiN); Ii drives 8, 4, 2, 1 muxes

@@ -84,12 +84,7 @@ def instances() -> list[tuple[str, str, dict]]:
     for cell, name, conns in le.instances():
         if cell == le.LATCH:
             continue
-        c = {p: lmap.get(n, f"le_{n}") for p, n in conns.items()}
-        if name == le.OMUX_NAME:     # as two switches: regular NMOS, as the select is a latch's VDDH level
-            out.append((SWITCH, f"le_{name}0", {"A": c["D0"], "B": c["Z"], "EN": c["SELN"], "ENB": c["SEL"]}))
-            out.append((SWITCH, f"le_{name}1", {"A": c["D1"], "B": c["Z"], "EN": c["SEL"], "ENB": c["SELN"]}))
-        else:
-            out.append((cell, f"le_{name}", c))
+        out.append((cell, f"le_{name}", {p: lmap.get(n, f"le_{n}") for p, n in conns.items()}))
     # connection boxes: Ii = track[cb_sel_i]
     tr = cb_tracks()
     for i in range(4):

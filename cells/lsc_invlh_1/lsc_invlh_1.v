@@ -1,0 +1,18 @@
+`timescale 1ns / 1ps
+`celldefine
+module lsc_invlh_1 (Y, A
+`ifdef USE_POWER_PINS
+  , VDDH, VDDL, VSS, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VDDH, VDDL, VSS, VPB, VNB;
+`endif
+  not (Y, A);
+  specify
+    (A => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
