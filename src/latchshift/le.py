@@ -179,7 +179,7 @@ def model_table(words: list[int], d: Path) -> list[list[int]]:
     """O of the LE's Verilog model (Icarus) at each sample of steps(word), per configuration word."""
     d = Path(d).resolve()
     d.mkdir(parents=True, exist_ok=True)
-    model = render("le_model.v.j2", d / "le_model.v", top=TOP, ncfg=NCFG)
+    model = render("le_model.v.j2", d / f"{TOP}.v", top=TOP, ncfg=NCFG)     # the committed view (le_views)
     runs = []
     for w in words:
         ev, smp = steps(w)
@@ -192,7 +192,7 @@ def model_table(words: list[int], d: Path) -> list[list[int]]:
             prev = t
         out.append((f"{tstop(w) - prev:.4f}", ";"))
         runs.append(out)
-    tb = render("le_tb.v.j2", d / "le_tb.v", dut=f"{TOP}_model", ncfg=NCFG, runs=runs)
+    tb = render("le_tb.v.j2", d / "le_tb.v", dut=TOP, ncfg=NCFG, runs=runs)
     what = f"{TOP}: verilog model"
     run(["iverilog", "-o", str(d / "tb.vvp"), str(tb), str(model)], d, d / "iverilog.log", what)
     text = run(["vvp", "-n", str(d / "tb.vvp")], d, d / "vvp.log", what)
