@@ -73,9 +73,10 @@ class Builder:
         self.dv = self.t["devices"]
         self.cv = Canvas(cell.name)
         self.vddl = cell.supply == "VDDL"
-        # lvtn under the row's NMOS exactly where the CDL's NMOS are lvt (a VDDL cell whose gates see VDDL
-        # signals; a VDDL cell driven from VDDH, such as lsc_invlh_1, has regular NMOS)
-        self.lvt = any(d.model.endswith("_lvt") for d in cell.netlist().devices if d.kind == "n")
+        # frame() lays lvtn under the whole NMOS row of a VDDL cell whose CDL has lvt NMOS (its gates see
+        # VDDL signals); a VDDL cell driven from VDDH (lsc_invlh_1, the routing switches) has regular NMOS
+        # and no lvtn; VDDH cells with some lvt devices draw their own lvtn over those devices only
+        self.lvt = self.vddl and any(d.model.endswith("_lvt") for d in cell.netlist().devices if d.kind == "n")
         self.H = self.t["row"]["height"]
         # contact and strap geometry derived from the rules
         self.half_con = self.r["licon"] / 2

@@ -53,6 +53,7 @@ to VDDH, P+ tap to VSS); the PMOS of VDDL cells have their source on VDDL and th
 | lsc_buf_1/2/4 | Y = A | VDDH | one-finger first stage, 1/2/4-finger output |
 | lsc_invl_1/2/4 | Y = !A | VDDL (lvt NMOS, PMOS source on VDDL) | as lsc_inv |
 | lsc_bufl_1/2/4 | Y = A | VDDL | as lsc_buf |
+| lsc_invlh_1 | Y = !A | VDDL output, A from VDDH (a configuration latch) | Wn 0.48 (regular NMOS: its gate sees VDDH levels), Wp 0.83; the LUT's configuration entry |
 | lsc_nand2_1, lsc_nor2_1 | Y = !(A & B), Y = !(A \| B) | VDDH | one finger per input |
 | lsc_nand2l_1, lsc_nor2l_1 | as above | VDDL | as above |
 | lsc_tiehi, lsc_tielo | HI = 1, LO = 0 | VDDH | diode-connected device holds the driver's gate |
@@ -269,6 +270,41 @@ vertical routes meet each row's met2 VDDL rail); the macro with stand-in switche
 KLayout deck and LVS, the build with the real switch cells and the path simulations have not yet
 completed on this machine, so `make macro` is outside `make` and `make test` for now.
 
+## Logic element (`le`, issue 6)
+
+`src/latchshift/le.py` builds the logic element as a routed macro: the LUT4 above (its 16 bits from
+lsc_cfglatch Q through lsc_invlh_1), lsc_pgen + lsc_lcff_cpn on the LUT output (a rising-edge flip-flop
+on CLK, Q at VDDH) buffered by lsc_buf_2, and the output mux as two lsc_swpass switches into O (regular
+NMOS: their EN / ENB come from a 17th latch's Q / QN, VDDH levels). Written through WL0..WL16 with
+shared BL / BLB (VDDL levels). Pin supplies: I0..I3, CLK, WL0..WL16, BL, BLB swing to VDDL; **O swings to
+VDDL in combinational mode (bit 16 = 0) and to VDDH in registered mode (bit 16 = 1)** (no buffer after
+the mux). Routed by lut.build with the [le] template section and the committed library LEF; DRC / LVS
+clean; extracted truth tables in both modes against its Verilog model (`python -m latchshift.le cases |
+run | check tt|ss | report`, `tests/test_le.py`, `reports/le.md`).
+
+Every gate in the LUT, LE, configuration array and tile sees the swing it is made for: a net driven only
+by configuration latches (VDDH) enters only regular-NMOS inputs (cell.toml `pin_supply` VDDH), a net
+driven only by VDDL cells only lvt inputs (`cells.swing_violations`; a lvt entry inverter or a lvt TG mux
+under latch 16 is caught).
+
+Views (`macro/le/`, `python -m latchshift.le_views lef | verilog | liberty`, `tests/test_le_views.py`):
+
+- `le.v`: the Verilog model the truth-table tests run (y = INIT[{I3, I2, I1, I0}], rising-edge register,
+  O = bit 16 ? q : y), power pins under `USE_POWER_PINS`, a specify block (I0..I3 -> O, CLK -> O,
+  $setuphold of each input against CLK rising);
+- `le.lef`: CLASS BLOCK of the die's size; signal pins exactly where the router placed them on the die
+  edge (met3 / met4); VDDH / VDDL / VSS on the PDN's met4 straps; li1..met4 obstructed over the whole die
+  except the pins of that layer (met5 is free over the macro). The test checks it equals a fresh one, that
+  each pin lies over the GDS label netgen matched as that port, that every drawn shape lies under the
+  obstruction or in a pin and that no obstruction touches a pin; OpenROAD reads it;
+- `le__<corner>.lib` (tt and ss, both supplies): configuration XOR4; I0..I3 -> O in combinational mode
+  (non_unate), CLK -> O in registered mode, 3 x 3 NLDM tables (`lib_slew_points`, `lib_load_points`);
+  setup / hold of I0..I3 against CLK rising bisected to 10 ps at one slew (scalar); pin capacitances from
+  the charge each source delivers; leakage with every input static. O is related to VDDL (its lower
+  swing). WL / BL / BLB are configuration pins (capacitance only). The test re-simulates the arcs off the
+  grid on the fresh extracted macro (within 10 %), re-simulates each setup / hold value (passes) and 50 ps
+  inside it (fails), and catches a halved table.
+
 ## Work in progress
 
 - LUT4 on VDDL (`src/latchshift/lut.py`, `reports/lut.md`): VDDH configuration bits enter VDDL through
@@ -276,14 +312,6 @@ completed on this machine, so `make macro` is outside `make` and `make test` for
   select true/complement from pairs of VDDL inverters; routed by OpenROAD, DRC/LVS clean; its extracted
   truth tables are checked against an Icarus model in `tests/test_lut.py`. Slower than a LUT of five
   sky130_fd_sc_hd__mux4_1 on VDDH (measured in the report): sizing is open.
-- Logic element (`src/latchshift/le.py`, `reports/le.md`, `tests/test_le.py`): the LUT4 above, its 16
-  bits from lsc_cfglatch Q, lsc_pgen + lsc_lcff_cpn on the LUT output (rising-edge flip-flop on CLK, Q at
-  VDDH) buffered by lsc_buf_2, and one lsc_tgmux2l as output mux whose SEL / SELN come from a 17th
-  latch's Q / QN (VDDH swing); O swings to VDDL in combinational mode and to VDDH in registered mode (no
-  buffer after the mux). Written through WL0..WL16 with shared BL / BLB; routed by lut.build with the
-  [le] template section and the library LEF as committed; DRC / LVS clean;
-  extracted truth tables in both modes against an Icarus model
-  (`python -m latchshift.le cases | run | check tt|ss | report`).
 - Level-converting flip-flops (`src/latchshift/lcff.py`, `reports/lcff.md`): `lsc_pgen`, `lsc_lcff_cpn`
   and `lsc_lcff_dcvs` are library cells (every check above, LEF, Liberty, datasheet). The bench runs each
   design from its CDL and from its extracted layout beside the kit's dfxtp_1 (its netlist, and its own
