@@ -210,9 +210,8 @@ def test_setup_and_hold_hold_when_resimulated(macro):
         v = float(g.get_group(f"{'rise' if e == 'r' else 'fall'}_constraint").get_array("values").ravel()[0])
         pts += [((kind, i, e), v), ((kind, i, e), v - 0.05)]
     ls = le_views.lib_settings()
-    w = le_views.constraint_wave("tt", pts)
     d = OUT / "views_constraints"
     shutil.rmtree(d, ignore_errors=True)
-    m = le_views.transient(w, "tt", ls["loads"][len(ls["loads"]) // 2], le.built(OUT)["pex_netlist"], d, "resim")
-    got = [le_views.sample_ok(m, w, f"c{n}") for n in range(len(pts))]
+    got = le_views.trial_results("tt", pts, le.built(OUT)["pex_netlist"], d, ls["loads"][len(ls["loads"]) // 2],
+                                 "resim")
     assert got == [True, False] * len(le_views.TRIALS), list(zip(pts, got))

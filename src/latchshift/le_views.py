@@ -222,11 +222,12 @@ class Wave:
 
 def transient(w: Wave, corner: str, load_pf: float, netlist: Path, d: Path, name: str) -> dict:
     cn = w.cn
+    d = Path(d).resolve()
     d.mkdir(parents=True, exist_ok=True)
     deck = render("le_lib.spice.j2", d / f"{name}.spice", title=f"{TOP} {name}", corner=corner,
                   modellib=model_lib(), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
                   vddl=cn["vddl"], sources=w.sources(), load=f"{load_pf * 1e3:.6g}f", top=TOP,
-                  ports=le.port_nets(netlist), step=f"{le.settings()['bench_tstep_ps']}p",
+                  ports=le.port_nets(Path(netlist)), step=f"{le.settings()['lib_tstep_ps']}p",
                   tstop=f"{(w.t + 1.0) * 1e-9:.6g}", measures=w.meas)
     log = run(["ngspice", "-b", str(deck)], d, d / f"{name}.log", f"{TOP}: {name}", err_log=d / f"{name}.err")
     from .simulate import measures
@@ -352,6 +353,24 @@ def constraint_wave(corner: str, points: list[tuple[tuple, float]]) -> Wave:
     return w
 
 
+def trial_results(corner: str, points: list[tuple[tuple, float]], netlist: Path, d: Path, load: float,
+                  name: str) -> list[bool]:
+    """Pass / fail of each (trial, t), one transient per input (side by side), in the order given."""
+    groups: dict[int, list[int]] = {}
+    for n, (tr, _) in enumerate(points):
+        groups.setdefault(tr[1], []).append(n)
+
+    def one(i):
+        w = constraint_wave(corner, [points[n] for n in groups[i]])
+        m = transient(w, corner, load, netlist, d, f"{name}_i{i}")
+        return {n: sample_ok(m, w, f"c{k}") for k, n in enumerate(groups[i])}
+    out: dict[int, bool] = {}
+    with ThreadPoolExecutor(len(groups)) as ex:
+        for r in ex.map(one, sorted(groups)):
+            out.update(r)
+    return [out[n] for n in range(len(points))]
+
+
 def constraints(corner: str, netlist: Path, d: Path, load: float) -> dict:
     """{(kind, input, edge): ns}: setup and hold bisected to lib_bisect_ps, the passing end kept."""
     s = le.settings()
@@ -360,20 +379,15 @@ def constraints(corner: str, netlist: Path, d: Path, load: float) -> dict:
     lo = {tr: br[tr[0]][0] for tr in TRIALS}
     hi = {tr: br[tr[0]][1] for tr in TRIALS}
     pts = [(tr, lo[tr]) for tr in TRIALS] + [(tr, hi[tr]) for tr in TRIALS]
-    w = constraint_wave(corner, pts)
-    m = transient(w, corner, load, netlist, d, f"constraint_{corner}_ends")
-    for n, (tr, t) in enumerate(pts):
-        if sample_ok(m, w, f"c{n}") != (t == hi[tr]):
-            raise LatchshiftError(f"{TOP}: {corner}: {tr} at {t} ns: the bracket does not hold "
-                                  f"({d / f'constraint_{corner}_ends.log'})")
+    for (tr, t), ok in zip(pts, trial_results(corner, pts, netlist, d, load, f"constraint_{corner}_ends")):
+        if ok != (t == hi[tr]):
+            raise LatchshiftError(f"{TOP}: {corner}: {tr} at {t} ns: the bracket does not hold ({d})")
     step = 0
     while any(hi[tr] - lo[tr] > s["lib_bisect_ps"] / 1000 for tr in TRIALS):
         step += 1
         pts = [(tr, (lo[tr] + hi[tr]) / 2) for tr in TRIALS]
-        w = constraint_wave(corner, pts)
-        m = transient(w, corner, load, netlist, d, f"constraint_{corner}_{step}")
-        for n, (tr, t) in enumerate(pts):
-            if sample_ok(m, w, f"c{n}"):
+        for (tr, t), ok in zip(pts, trial_results(corner, pts, netlist, d, load, f"constraint_{corner}_{step}")):
+            if ok:
                 hi[tr] = t
             else:
                 lo[tr] = t
