@@ -8,9 +8,10 @@
   KLayout deck find no error, and netgen LVS matches it with the netlist composed from the cells' CDL;
 - ngspice on the extracted macro at tt and ss: the 17 bits written through WL / BL / BLB, every input
   code in combinational mode (O within the VDDL swing) and in registered mode (a CLK edge per code, O
-  within the VDDH swing), against the Verilog model on the same steps: AND4, OR4, XOR4, majority and
-  const0 at both corners, const1 and the mux at one each, and a pseudorandom word per corner
-  (different ones at tt and ss);
+  within the VDDH swing), against the Verilog model on the same steps: every committed configuration
+  (AND4, OR4, XOR4, majority, both constants, a mux and the pseudorandom words) at both corners;
+- every gate of the LUT, LE, configuration array and tile sees the swing it is made for (regular NMOS
+  under configuration latches, lvt under VDDL signals); an lvt entry or output mux is caught;
 - a damaged copy (select order reversed: I0 <-> I3, I1 <-> I2) fails for configurations whose function
   the reversal changes and passes for a symmetric one.
 """
@@ -20,16 +21,8 @@ from latchshift import cells, cfgarray, le, lut, tile
 from latchshift.config import BUILD, template
 
 OUT = BUILD / "test_le"
-JOBS = 4        # ngspice runs side by side per corner (two corners may run at once under xdist)
-FIXED = ["and4", "or4", "xor4", "maj4", "const0"]               # at every corner
-SPREAD = ["mux_i3_i1_i0", "const1"]                              # one per corner, in turn
-
-
-def picked(corner: str) -> list[str]:
-    """The configurations simulated at corner (the LE run is long: the others at other corners)."""
-    n = template()["le"]["test_random_configs"]
-    i = list(template()["corners"]).index(corner)
-    return FIXED + [SPREAD[i % len(SPREAD)]] + [f"rand{k}" for k in range(i * n, (i + 1) * n)]
+FIXED = ["and4", "or4", "xor4", "maj4", "const0", "const1", "mux_i3_i1_i0"]
+JOBS = 4        # ngspice runs side by side in the reversed-select test
 
 
 @pytest.fixture(scope="module")
@@ -41,7 +34,7 @@ def test_committed_cases_are_generated_ones(tmp_path):
     fresh = le.write_cases(tmp_path / "le_configs.txt")
     assert le.CASES.read_text() == fresh.read_text(), "run: python -m latchshift.le cases"
     names = [n for n, _ in le.read_cases()]
-    for n in FIXED + SPREAD:
+    for n in FIXED:
         assert n in names
     assert sum(n.startswith("rand") for n in names) >= 12
 
@@ -88,19 +81,19 @@ def test_macro_is_drc_and_lvs_clean(macro):
     assert macro["tap_max_distance_um"] <= template()["tap"]["latchup_max_um"]
 
 
-@pytest.mark.parametrize("corner", list(template()["corners"]))
-def test_extracted_le_follows_the_model(macro, corner):
-    names = picked(corner)
-    results = le.check(corner, OUT, jobs=JOBS, names=names)
-    assert sorted(r["name"] for r in results) == sorted(names)
-    bad = [f"{r['name']} {r['word']:04x}: {r['wrong'][:3]}" for r in results if not r["ok"]]
-    assert not bad, bad
+@pytest.mark.parametrize("corner,name", [(c, n) for c in template()["corners"] for n, _ in le.read_cases()])
+def test_extracted_le_follows_the_model(macro, corner, name):
+    """Every committed configuration at every corner (one test each, so that they spread over the workers)."""
+    [r] = le.check(corner, OUT, jobs=1, names=[name])
+    assert r["ok"], f"{r['name']} {r['word']:04x}: {r['wrong'][:3]}"
     cn, ck = template()["corners"][corner], template()["checks"]
     for mode, rail, sw in (("c", cn["vddl"], ck["vddl_swing"]), ("r", cn["vddh"], ck["vddh_swing"])):
-        assert min(r[f"{mode}_high_min"] for r in results if r[f"{mode}_high_min"] is not None) >= sw * rail
-        assert max(r[f"{mode}_low_max"] for r in results if r[f"{mode}_low_max"] is not None) <= (1 - sw) * rail
-    # registered mode really reaches VDDH (above what a VDDL level could give)
-    assert min(r["r_high_min"] for r in results if r["r_high_min"] is not None) > cn["vddl"]
+        if r[f"{mode}_high_min"] is not None:
+            assert r[f"{mode}_high_min"] >= sw * rail
+        if r[f"{mode}_low_max"] is not None:
+            assert r[f"{mode}_low_max"] <= (1 - sw) * rail
+    if r["r_high_min"] is not None:      # registered mode really reaches VDDH (above what VDDL could give)
+        assert r["r_high_min"] > cn["vddl"]
 
 
 def test_reversed_select_order_is_caught(macro, tmp_path):

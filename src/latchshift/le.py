@@ -273,7 +273,8 @@ def truth_run(name: str, word: int, corner: str, netlist: Path, d: Path, expecte
 def check(corner: str, out: Path | None = None, reverse_selects: bool = False, cases: Path = CASES,
           jobs: int | None = None, names: list[str] | None = None) -> list[dict]:
     """Configurations of cases (those in names, if given) on the extracted macro at corner, both modes,
-    against the Verilog model."""
+    against the Verilog model. The work folder is per corner (and per configuration when names are given,
+    so that checks of different configurations may run side by side)."""
     if corner not in template()["corners"]:
         raise LatchshiftError(f"unknown corner '{corner}' (known: {', '.join(template()['corners'])})")
     for x in ("ngspice", "iverilog", "vvp"):
@@ -285,7 +286,8 @@ def check(corner: str, out: Path | None = None, reverse_selects: bool = False, c
     cfgs = read_cases(cases)
     if names is not None:
         cfgs = [c for c in cfgs if c[0] in names]
-    d = (Path(out) if out else WORK) / (f"check_{corner}" + ("_reversed" if reverse_selects else ""))
+    d = (Path(out) if out else WORK) / (f"check_{corner}" + ("_reversed" if reverse_selects else "")
+                                         + ("_" + "_".join(sorted(names)) if names else ""))
     if d.exists():
         shutil.rmtree(d)
     d.mkdir(parents=True)

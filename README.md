@@ -77,6 +77,8 @@ Cells are drawn by the gdstk generator `src/latchshift/layout.py` from the templ
 - VDDL cells (`lsc_invl_*`, `lsc_bufl_*`) cannot be made by lclayout 0.0.18: it allows one supply and
   one ground net, drops body pins (their PMOS source is VDDL, body VDDH) and draws lvt devices as plain
   nfets (no lvtn layer).
+- `lsc_invlh_1` is a VDDL cell (PMOS source on VDDL, body on VDDH), out of lclayout's reach like the
+  other VDDL inverters; the generator lays no lvtn under it, as its CDL's NMOS is regular.
 - `lsc_tap` and `lsc_fill_*` have no transistors, which is lclayout's only input.
 - `lsc_cfglatch` has lvt pass gates beside regular NMOS (lclayout draws no lvtn) and a met1 word line.
 - `lsc_inv_1/2/4`, `lsc_tiehi`, `lsc_tielo` are made by **lclayout** (`route = "lclayout"` in their
@@ -216,6 +218,52 @@ Bitstream file, version 1 (`bitstream.load` / `Bitstream.save`): text lines `lat
 `geometry <rows> <cols>`, then per tile `tile <x> <y>` and one `frame <address> <bits>` per address. A
 wrong length, an unknown version, an address out of range or a missing frame is refused with one line.
 
+## LUT4 and logic element (`lut4l`, `le`, issue 6)
+
+`src/latchshift/lut.py` builds the 4-input LUT on VDDL (`lut4l`, Y = INIT[{I3, I2, I1, I0}], INIT bit k on
+pin Mk): each VDDH configuration bit enters the VDDL domain through `lsc_invlh_1` (regular NMOS, as its
+gate sees the latch's VDDH level; its VDDL PMOS is only shut harder by a VDDH high), so the tree carries
+VDDL levels only; a tree of 15 `lsc_tgmux2l` with **I0 at the 8 leaves, I1 at level 2, I2 at level 3
+and I3 at the root**; `lsc_invl_2` after level 2 (drive and bit polarity), `lsc_bufl_4` onto Y. **Each
+select is made in both polarities by two VDDL inverters in series: SiN = !Ii, SiT = !SiN** (I0, which
+drives 8 muxes: two `lsc_invl_4`; I1: two `lsc_invl_2`; I2, I3: two `lsc_invl_1`), so Ii itself sees one
+inverter. Routed by OpenROAD, DRC / LVS clean; extracted truth tables of 19 configurations against an
+Icarus model at tt and ss (`tests/test_lut.py`); `reports/lut.md` sets it beside a LUT of five
+`sky130_fd_sc_hd__mux4_1` on the same bench (ours is slower than the kit LUT on VDDH: sizing is open).
+
+`src/latchshift/le.py` builds the logic element as a routed macro: the LUT4 above (its 16 bits from
+lsc_cfglatch Q through lsc_invlh_1), lsc_pgen + lsc_lcff_cpn on the LUT output (a rising-edge flip-flop
+on CLK, Q at VDDH) buffered by lsc_buf_2, and the output mux as two lsc_swpass switches into O (regular
+NMOS: their EN / ENB come from a 17th latch's Q / QN, VDDH levels). Written through WL0..WL16 with
+shared BL / BLB (VDDL levels). Pin supplies: I0..I3, CLK, WL0..WL16, BL, BLB swing to VDDL; **O swings to
+VDDL in combinational mode (bit 16 = 0) and to VDDH in registered mode (bit 16 = 1)** (no buffer after
+the mux). Routed by lut.build with the [le] template section and the committed library LEF; DRC / LVS
+clean; extracted truth tables in both modes against its Verilog model (`python -m latchshift.le cases |
+run | check tt|ss | report`, `tests/test_le.py`, `reports/le.md`).
+
+Every gate in the LUT, LE, configuration array and tile sees the swing it is made for: a net driven only
+by configuration latches (VDDH) enters only regular-NMOS inputs (cell.toml `pin_supply` VDDH), a net
+driven only by VDDL cells only lvt inputs (`cells.swing_violations`; a lvt entry inverter or a lvt TG mux
+under latch 16 is caught).
+
+Views (`macro/le/`, `python -m latchshift.le_views lef | verilog | liberty`, `tests/test_le_views.py`):
+
+- `le.v`: the Verilog model the truth-table tests run (y = INIT[{I3, I2, I1, I0}], rising-edge register,
+  O = bit 16 ? q : y), power pins under `USE_POWER_PINS`, a specify block (I0..I3 -> O, CLK -> O,
+  $setuphold of each input against CLK rising);
+- `le.lef`: CLASS BLOCK of the die's size; signal pins exactly where the router placed them on the die
+  edge (met3 / met4); VDDH / VDDL / VSS on the PDN's met4 straps; li1..met4 obstructed over the whole die
+  except the pins of that layer (met5 is free over the macro). The test checks it equals a fresh one, that
+  each pin lies over the GDS label netgen matched as that port, that every drawn shape lies under the
+  obstruction or in a pin and that no obstruction touches a pin; OpenROAD reads it;
+- `le__<corner>.lib` (tt and ss, both supplies): configuration XOR4; I0..I3 -> O in combinational mode
+  (non_unate), CLK -> O in registered mode, 3 x 3 NLDM tables (`lib_slew_points`, `lib_load_points`);
+  setup / hold of I0..I3 against CLK rising bisected to 10 ps at one slew (scalar); pin capacitances from
+  the charge each source delivers; leakage with every input static. O is related to VDDL (its lower
+  swing). WL / BL / BLB are configuration pins (capacitance only). The test re-simulates the arcs off the
+  grid on the fresh extracted macro (within 10 %), re-simulates each setup / hold value (passes) and 50 ps
+  inside it (fails), and catches a halved table.
+
 ## Fabric model and path tool (2x2 macro, issue 7)
 
 `src/latchshift/fabric.py` models the tile and the 2x2 macro of the tile architecture (tracks W/E/S/N 0..3,
@@ -270,48 +318,8 @@ vertical routes meet each row's met2 VDDL rail); the macro with stand-in switche
 KLayout deck and LVS, the build with the real switch cells and the path simulations have not yet
 completed on this machine, so `make macro` is outside `make` and `make test` for now.
 
-## Logic element (`le`, issue 6)
-
-`src/latchshift/le.py` builds the logic element as a routed macro: the LUT4 above (its 16 bits from
-lsc_cfglatch Q through lsc_invlh_1), lsc_pgen + lsc_lcff_cpn on the LUT output (a rising-edge flip-flop
-on CLK, Q at VDDH) buffered by lsc_buf_2, and the output mux as two lsc_swpass switches into O (regular
-NMOS: their EN / ENB come from a 17th latch's Q / QN, VDDH levels). Written through WL0..WL16 with
-shared BL / BLB (VDDL levels). Pin supplies: I0..I3, CLK, WL0..WL16, BL, BLB swing to VDDL; **O swings to
-VDDL in combinational mode (bit 16 = 0) and to VDDH in registered mode (bit 16 = 1)** (no buffer after
-the mux). Routed by lut.build with the [le] template section and the committed library LEF; DRC / LVS
-clean; extracted truth tables in both modes against its Verilog model (`python -m latchshift.le cases |
-run | check tt|ss | report`, `tests/test_le.py`, `reports/le.md`).
-
-Every gate in the LUT, LE, configuration array and tile sees the swing it is made for: a net driven only
-by configuration latches (VDDH) enters only regular-NMOS inputs (cell.toml `pin_supply` VDDH), a net
-driven only by VDDL cells only lvt inputs (`cells.swing_violations`; a lvt entry inverter or a lvt TG mux
-under latch 16 is caught).
-
-Views (`macro/le/`, `python -m latchshift.le_views lef | verilog | liberty`, `tests/test_le_views.py`):
-
-- `le.v`: the Verilog model the truth-table tests run (y = INIT[{I3, I2, I1, I0}], rising-edge register,
-  O = bit 16 ? q : y), power pins under `USE_POWER_PINS`, a specify block (I0..I3 -> O, CLK -> O,
-  $setuphold of each input against CLK rising);
-- `le.lef`: CLASS BLOCK of the die's size; signal pins exactly where the router placed them on the die
-  edge (met3 / met4); VDDH / VDDL / VSS on the PDN's met4 straps; li1..met4 obstructed over the whole die
-  except the pins of that layer (met5 is free over the macro). The test checks it equals a fresh one, that
-  each pin lies over the GDS label netgen matched as that port, that every drawn shape lies under the
-  obstruction or in a pin and that no obstruction touches a pin; OpenROAD reads it;
-- `le__<corner>.lib` (tt and ss, both supplies): configuration XOR4; I0..I3 -> O in combinational mode
-  (non_unate), CLK -> O in registered mode, 3 x 3 NLDM tables (`lib_slew_points`, `lib_load_points`);
-  setup / hold of I0..I3 against CLK rising bisected to 10 ps at one slew (scalar); pin capacitances from
-  the charge each source delivers; leakage with every input static. O is related to VDDL (its lower
-  swing). WL / BL / BLB are configuration pins (capacitance only). The test re-simulates the arcs off the
-  grid on the fresh extracted macro (within 10 %), re-simulates each setup / hold value (passes) and 50 ps
-  inside it (fails), and catches a halved table.
-
 ## Work in progress
 
-- LUT4 on VDDL (`src/latchshift/lut.py`, `reports/lut.md`): VDDH configuration bits enter VDDL through
-  lsc_invl_1; a tree of 15 lsc_tgmux2l with I0 at the leaves, I3 at the root (Y = INIT[{I3,I2,I1,I0}]);
-  select true/complement from pairs of VDDL inverters; routed by OpenROAD, DRC/LVS clean; its extracted
-  truth tables are checked against an Icarus model in `tests/test_lut.py`. Slower than a LUT of five
-  sky130_fd_sc_hd__mux4_1 on VDDH (measured in the report): sizing is open.
 - Level-converting flip-flops (`src/latchshift/lcff.py`, `reports/lcff.md`): `lsc_pgen`, `lsc_lcff_cpn`
   and `lsc_lcff_dcvs` are library cells (every check above, LEF, Liberty, datasheet). The bench runs each
   design from its CDL and from its extracted layout beside the kit's dfxtp_1 (its netlist, and its own
