@@ -95,46 +95,11 @@ def test_d_and_ckp_swapped_fails(tmp_path):
     assert any(f.startswith("Q ") for f in res.failures), res.failures
 
 
-# ----- laid-out cells still under staging/lcff: the library's own checks, run on a copy of cells/ ----------
-# (lsc_pgen and lsc_lcff_cpn are library cells in cells/ and pass every check there, tests/test_cells.py)
-STAGED = sorted(p.parent.name for p in lcff.STAGING.glob("*/cell.toml") if "generator" in p.read_text())
-
-
-def staged_cells_dir(tmp_path, cell):
-    import shutil
-    from latchshift.config import ROOT
-    d = tmp_path / "cells"
-    shutil.copytree(ROOT / "cells", d)
-    shutil.copytree(lcff.cell_dir(cell), d / cell)
-    return d
-
-
-@pytest.mark.parametrize("check", ["drc_magic_taps", "drc_magic_array", "drc_klayout_taps",
-                                   "drc_klayout_array", "lvs"])
-@pytest.mark.parametrize("cell", STAGED)
-def test_staged_cell_passes_library_check(cell, check, tmp_path):
-    """`python -m latchshift check CELL CHECK`, with the staged cell in a copy of cells/: the physical checks.
-    Its function is checked in its own (pulsed) mode by the extracted bench below; the library's step check
-    holds the clock pulse high for whole steps, a level-sensitive use that the PPR-LCFF (X precharged only
-    by the CKPB pulse) does not support at ss (measured: writes of 0 fail), which is why it is no library cell."""
-    import os
-    import subprocess
-    import sys
-    from latchshift import checks
-    from latchshift.config import ROOT
-    assert check in checks.CHECKS
-    env = dict(os.environ, LATCHSHIFT_CELLS=str(staged_cells_dir(tmp_path, cell)),
-               LATCHSHIFT_BUILD=str(tmp_path / "build"))
-    r = subprocess.run([sys.executable, "-m", "latchshift", "check", cell, check], capture_output=True,
-                       text=True, env=env, cwd=ROOT)
-    assert r.returncode == 0 and ": pass:" in r.stdout, r.stdout + r.stderr
-
-
 def test_cut_met2_links_fail_lvs(tmp_path):
     """Damaged layout: the via1 cuts of the CPN-LCFF's DB and CKP met2 lines removed (VDDL's kept)."""
     import gdstk
-    from latchshift import verify
-    cv = lcff.staging_canvas("lsc_lcff_cpn")
+    from latchshift import cells, layout, verify
+    cv = layout.canvas(cells.get("lsc_lcff_cpn"))
     y = template()["vddl"]["y"]
     before = len(cv.shapes)
     cv.shapes[:] = [s for s in cv.shapes if not (s[0] == "via" and abs((s[2] + s[4]) / 2 - y) > 1e-6)]

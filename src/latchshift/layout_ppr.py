@@ -2,7 +2,7 @@
 
 Left to right: I1 (D -> DB, VDDL) | the precharge N1 (two fingers, CKPB) sharing its VDDH column with the
 keeper PMOS P1 (gate XB) and P8 (gate X, L long) above | the evaluation stack N3 - N2 - X - N2 - N3 |
-the keeper NMOS N8 (four fingers, gate X) | the Q pull-down N5 - N4 (four fingers each) with the four P2
+the keeper NMOS N8 (six fingers, gate X) | the Q pull-down N5 - N4 (four fingers each) with the four P2
 fingers (gate X) above | the output keeper I6 / I7 (Q, QB). X reaches every gate it drives (P8, N8, P2) by
 one poly net: a run below the PMOS row joins P8's gate, N8's gates and P2's gates; two poly contacts tie
 it to the X diffusion (N1 and N2 drains, P1 drain). Long nets: D on met1 (poly-contact row low), CKP on
@@ -10,6 +10,7 @@ met2 (low row, a jog to the high row on the left), DB on met1 over the PMOS row 
 """
 from __future__ import annotations
 
+from .config import LatchshiftError
 from .layout import Builder, snap
 from .layout_seq import SeqBuilder, _contact, _gate, _pad, _via, _m2_h, _m2_v
 
@@ -68,8 +69,12 @@ def lcff_ppr(b0: Builder):
     b3 = snap(gd1 + 0.075 + cgw)
     gk1 = snap(b3 + cg + 0.075)
     b4 = snap(gk1 + 0.075 + cg)
-    gx = [snap(b4 + cg + 0.075 + k * gp) for k in range(4)]     # N8 gates (X)
-    cx = [snap(b4 + (k + 1) * gp) for k in range(4)]            # XB, VSS, XB, VSS
+    fw = min(nmax, W("XMN2") / 2)                              # N8 fingers have the stack's finger width
+    nk = round(W("XMN8") / fw)
+    if nk < 2 or nk % 2 or abs(nk * fw - W("XMN8")) > 1e-6:
+        raise LatchshiftError(f"{b0.cell.cdl_path}: XMN8 W={W('XMN8')} is no even number of {fw} um fingers")
+    gx = [snap(b4 + cg + 0.075 + k * gp) for k in range(nk)]    # N8 gates (X)
+    cx = [snap(b4 + (k + 1) * gp) for k in range(nk)]           # XB, VSS, XB, VSS, ...
     d = [cx[-1]]                                               # Q stack columns
     gq = []
     for k in range(8):
@@ -158,6 +163,10 @@ def lcff_ppr(b0: Builder):
         cv.rect("poly", x - ph, hi, x + ph, yP8)
         _pad(b, x, hi, [])
     cv.rect("poly", b2 - ph, xbar_lo, d[7] + 0.075, xbar_hi)
+    # a long P8 reaches over the run: the X poly between them filled (no poly.2 gap of one net)
+    xa, xb = max(b2 - ph, gP8 - L("XMP8") / 2), min(d[7] + 0.075, gP8 + L("XMP8") / 2)
+    if xb > xa and yP8 > xbar_hi:
+        cv.rect("poly", xa, xbar_hi, xb, yP8)
     # a plain label (no pin) names the X net in the extraction: the bench watches the precharged node
     cv.labels.append(("li1.label", "X", a2, hi))
     # ----- local li: straps through the band
@@ -196,8 +205,9 @@ def lcff_ppr(b0: Builder):
     b.li_h(xP8, cx[0], yxb)
     b.li_v(cx[0], S(cx[0], "n")[0], yxb + hc)
     yjb = snap(S(cx[1], "n")[1] + lis + r["li_width"] / 2)
-    b.li_v(cx[2], S(cx[2], "n")[0], yjb + r["li_width"] / 2)
-    b.li_h(cx[0], cx[2], yjb)
+    for x in cx[2::2]:
+        b.li_v(x, S(x, "n")[0], yjb + r["li_width"] / 2)
+    b.li_h(cx[0], cx[-2], yjb)
     # ----- D: pad over I1's supply column (the pin) with a poly run to I1's gate; the stack's pair of D
     # gates joined by a poly run under X's strap, pad pad_off left of it; met1 on the low row
     pD = _pad(b, i0, lo, [(i0, gI)])

@@ -7,8 +7,8 @@ from one shared lsc_pgen per FANOUT flip-flops; the bench builds that group for 
 of the group are the pulse generator's load), and the pulse generator and its clock buffer are charged to
 each flip-flop as 1/FANOUT of their energy.
 
-The netlists are the hand-written CDL (staging/lcff/<cell>/<cell>.cdl, or cells/<cell>/ once a cell is
-there) or the kit's own netlist of dfxtp_1, included from PDK_ROOT: schematic level, no wiring and no
+The netlists are the library cells' hand-written CDL (cells/<cell>/<cell>.cdl) or the kit's own netlist
+of dfxtp_1, included from PDK_ROOT: schematic level, no wiring and no
 junction parasitics (the CDL and the kit netlist give no AD/AS/PD/PS). Waveforms are written by ngspice
 to a binary raw file and measured here with numpy.
 """
@@ -23,10 +23,8 @@ from pathlib import Path
 import numpy as np
 
 from . import cdl
-from .config import BUILD, CELLS, ROOT, LatchshiftError, model_lib, pdk_root, template
+from .config import BUILD, CELLS, LatchshiftError, model_lib, pdk_root, template
 from .tools import render, run
-
-STAGING = ROOT / "staging" / "lcff"
 
 PERIOD = 4e-9          # 250 MHz
 FIRST_EDGE = 1e-9      # first rising clock edge (CLK source)
@@ -45,11 +43,10 @@ X_TOGGLE_FRAC = 0.10   # node X "toggles" if it dips more than 10 % of VDDH belo
 
 
 def cell_dir(name: str) -> Path:
-    """A cell's folder: cells/<name> once it is a library cell, staging/lcff/<name> before."""
-    for base in (CELLS, STAGING):
-        if (base / name / f"{name}.cdl").is_file():
-            return base / name
-    raise LatchshiftError(f"{name}: no CDL in {CELLS / name} or {STAGING / name}")
+    """A library cell's folder (cells/<name>)."""
+    if not (CELLS / name / f"{name}.cdl").is_file():
+        raise LatchshiftError(f"{name}: no CDL in {CELLS / name}")
+    return CELLS / name
 
 
 def kit_netlist() -> Path:
@@ -532,12 +529,11 @@ def with_pgen(design: Design, pgen: str, base: Path | None) -> Design:
 
 
 def extracted(name: str, base: Path | None = None) -> Path:
-    """A cell's layout (layout_seq) extracted by Magic with parasitic capacitance; the netlist path."""
+    """A library cell's layout extracted by Magic with parasitic capacitance; the netlist path."""
     from . import verify
     d = ((base or BUILD / "lcff") / f"extracted_{name}").resolve()
     d.mkdir(parents=True, exist_ok=True)
-    gds = d / f"{name}.gds"
-    write_staging_gds(name, "cell", gds)
+    gds = verify.cell_gds(name, d)
     _, pex = verify.extract(gds, name, d, f"{name}: extraction for the bench")
     return pex
 
@@ -836,83 +832,3 @@ def device_rule_violations(sub: cdl.Subckt, inputs: list[str]) -> list[str]:
         elif d.b != "VNB":
             bad.append(f"{d.name}: NMOS body {d.b}, not VNB")
     return bad
-
-
-# ----- physical checks of the staging cells (before they become library cells) ---------------------------
-def staging_cell(name: str):
-    """A cells.Cell for a cell under staging/lcff (or cells/, once it is there)."""
-    import tomllib
-    from . import cells
-    folder = cell_dir(name)
-    with open(folder / "cell.toml", "rb") as f:
-        params = tomllib.load(f)
-    return cells.Cell(name, folder, params["kind"], params.get("supply", "VDDH"), params)
-
-
-def staging_canvas(name: str):
-    from . import cells, layout
-    if (CELLS / name / "cell.toml").is_file():
-        return layout.canvas(cells.get(name))
-    return layout.canvas(staging_cell(name))
-
-
-def context_rows(name: str, context: str) -> list[list[tuple[str, bool]]]:
-    """The rows of a test context (assemble.context_rows, the library's own), with the staging cell's canvas."""
-    from . import assemble
-    if context == "cell":
-        return [[(name, False)]]
-    if context not in ("taps", "array"):
-        raise LatchshiftError(f"unknown context '{context}'")
-    return assemble.context_rows(name, context, width=lambda n: staging_canvas(n).width)
-
-
-def write_staging_gds(name: str, context: str, path: Path) -> str:
-    """The cell alone ("cell"), between two taps ("taps") or in the abutment array ("array"), with the
-    staging cell's own canvas; returns the top cell name."""
-    import gdstk
-    from . import assemble
-    rows = context_rows(name, context)
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cvs = {}
-    for n in dict.fromkeys(x for r in rows for x, _ in r):
-        cvs[n] = staging_canvas(n)
-        lib.add(cvs[n].to_gds())
-    if context == "cell":
-        top = name
-    else:
-        topc = gdstk.Cell(f"{name}__{context}")
-        H = template()["row"]["height"]
-        for k, row in enumerate(rows):
-            assemble._place_row(topc, cvs, [n for n, _ in row], (0.0, H, -H)[k], flipped=(k > 0),
-                                mirror_at=tuple(i for i, (_, m) in enumerate(row) if m))
-        lib.add(topc)
-        top = topc.name
-    lib.write_gds(str(path))
-    return top
-
-
-def staging_physical(name: str, checks=("drc_magic_taps", "drc_magic_array", "drc_klayout_taps",
-                                        "drc_klayout_array", "lvs"), base: Path | None = None) -> dict:
-    """DRC (both decks, both contexts) and LVS of a staging cell; returns {check: (ok, summary, dir)}."""
-    from . import verify
-    out = {}
-    root = (base or BUILD / "lcff" / "phys") / name
-    for chk in checks:
-        d = root / chk
-        d.mkdir(parents=True, exist_ok=True)
-        what = f"{name}: {chk}"
-        if chk.startswith("drc_"):
-            _, deck, context = chk.split("_")
-            gds = d / f"{name}__{context}.gds"
-            top = write_staging_gds(name, context, gds)
-            fn = verify.drc_magic_file if deck == "magic" else verify.drc_klayout_file
-            n, rules = fn(gds, top, d, what)
-            out[chk] = (n == 0, f"{n} errors" + ("" if not rules else ": " + ", ".join(
-                f"{r} x{k}" for r, k in rules[:8])), d)
-        elif chk == "lvs":
-            gds = d / f"{name}.gds"
-            write_staging_gds(name, "cell", gds)
-            lvs_net, pex_net = verify.extract(gds, name, d, what)
-            ok, verdict = verify.netgen(lvs_net, cell_dir(name) / f"{name}.cdl", name, d, what)
-            out[chk] = (ok, verdict, d)
-    return out

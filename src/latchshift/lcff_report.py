@@ -14,7 +14,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import cdl, checks, lcff
+from . import cdl, cells, checks, layout, lcff
 from .config import BUILD, ROOT, template
 
 LAID_OUT = ("lsc_pgen", "lsc_lcff_cpn", "lsc_lcff_ppr", "lsc_lcff_dcvs")
@@ -45,15 +45,10 @@ def q_ok(r, corner) -> bool:
 
 
 def library_checks(cell: str) -> dict:
-    """`python -m latchshift check CELL CHECK` for every check (a cell still under staging/ copied into a
-    copy of cells/)."""
+    """`python -m latchshift check CELL CHECK` for every check of a library cell."""
     base = BUILD / "lcff" / "library_checks" / cell
     shutil.rmtree(base, ignore_errors=True)
     env = dict(os.environ, LATCHSHIFT_BUILD=str(base / "build"))
-    if not (ROOT / "cells" / cell).is_dir():
-        shutil.copytree(ROOT / "cells", base / "cells")
-        shutil.copytree(lcff.cell_dir(cell), base / "cells" / cell)
-        env["LATCHSHIFT_CELLS"] = str(base / "cells")
 
     def one(chk):
         r = subprocess.run([sys.executable, "-m", "latchshift", "check", cell, chk], capture_output=True,
@@ -79,9 +74,9 @@ def kit_area(name: str) -> float:
 
 def area_of(designs: dict) -> dict:
     h = template()["row"]["height"]
-    out = {k: (kit_area(d.cell) if d.kit else lcff.staging_canvas(d.cell).width * h)
+    out = {k: (kit_area(d.cell) if d.kit else layout.canvas(cells.get(d.cell)).width * h)
            for k, d in lcff.DESIGNS.items()}
-    out["pgen"] = lcff.staging_canvas(lcff.PGEN).width * h
+    out["pgen"] = layout.canvas(cells.get(lcff.PGEN)).width * h
     return out
 
 
@@ -111,7 +106,7 @@ def measure() -> dict:
         "schematic_pg": {c: {"ok": r.ok, "failures": r.failures, "pulse_width": r.measured.get("pulse_width"),
                              "pulse_peak": r.measured.get("pulse_peak")} for c, r in schem.items()},
         "library_checks": {c: library_checks(c) for c in LAID_OUT},
-        "width": {c: lcff.staging_canvas(c).width for c in LAID_OUT},
+        "width": {c: layout.canvas(cells.get(c)).width for c in LAID_OUT},
         "area": area_of(designs),
         "p1_l": next(x.l for x in cdl.parse(lcff.cell_dir("lsc_lcff_cpn") / "lsc_lcff_cpn.cdl").devices
                      if x.name == "XMP1"),

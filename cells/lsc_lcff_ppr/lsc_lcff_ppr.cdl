@@ -12,8 +12,8 @@ XMP0 DB D VDDL VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XMN1 VDDH CKPB X VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15
 * keeper: XB = !X, skewed (wide lvt NMOS, long PMOS) so that it trips below the precharge level
 * VDDL - Vth of X (X reads a VDDL-derived level, hence lvt); P1 then restores X to VDDH
-XMN8 XB X VSS VNB sky130_fd_pr__nfet_01v8_lvt W=1.92 L=0.15
-XMP8 XB X VDDH VPB sky130_fd_pr__pfet_01v8 W=0.42 L=2.0
+XMN8 XB X VSS VNB sky130_fd_pr__nfet_01v8_lvt W=2.88 L=0.15
+XMP8 XB X VDDH VPB sky130_fd_pr__pfet_01v8 W=0.42 L=4.0
 XMP1 X XB VDDH VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.3
 * evaluation stack: N2 (D), N3 (CKP)
 XMN2 X D S1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.96 L=0.15
