@@ -1,8 +1,10 @@
 `timescale 1ns / 1ps
 `celldefine
-// lsc_lcff_ppr: pulsed level-converting flip-flop. With the clock pulse from lsc_pgen it is a pulsed
-// latch: Q follows D while CKP is high and holds while CKP is low. D and the pulse are VDDL signals,
-// Q is a VDDH signal. A timing-check violation makes Q unknown.
+// lsc_lcff_ppr: pulsed level-converting flip-flop. With the clock pulse from lsc_pgen (CKP, CKPB = !CKP)
+// it is a pulsed latch: Q takes D while CKP is high and holds while CKP is low. X is precharged only
+// while CKPB is high, so while CKP is high D may rise (Q rises) but not fall: a falling D then leaves Q
+// unknown (the cell keeps Q high). D and the pulse are VDDL signals, Q is a VDDH signal. A timing-check
+// violation makes Q unknown.
 module lsc_lcff_ppr (Q, D, CKP, CKPB
 `ifdef USE_POWER_PINS
   , VDDH, VDDL, VSS, VPB, VNB
@@ -15,9 +17,13 @@ module lsc_lcff_ppr (Q, D, CKP, CKPB
 `endif
   reg q;
   reg notifier;
-  always @(CKP or D)
-    if (CKP === 1'b1) q <= D;
+  reg ckp_was;
+  always @(CKP or D) begin
+    if (CKP === 1'b1 && ckp_was !== 1'b1) q <= D;                        // the pulse opens: Q = D
+    else if (CKP === 1'b1) q <= (D === 1'b1) ? 1'b1 : (q === 1'b0 ? 1'b0 : 1'bx);  // D moved in the pulse
     else if (CKP !== 1'b0 && q !== D) q <= 1'bx;
+    ckp_was = CKP;
+  end
   always @(notifier) q <= 1'bx;
   buf (Q, q);
   specify

@@ -64,6 +64,7 @@ to VDDH, P+ tap to VSS); the PMOS of VDDL cells have their source on VDDL and th
 | lsc_cfglatch | configuration latch: WL ? Q = BL, QN = BLB : hold | VDDH state, VDDL WL/BL/BLB | cross-coupled inverters, lvt NMOS pass gates; WL on met1 across the cell |
 | lsc_pgen | shared pulse generator: CKP high for ~3 inverter delays after each rising CLK, CKPB = !CKP | VDDL | five-finger CKP driver; drives up to 8 lsc_lcff_cpn (Liberty loads up to 30 fF) |
 | lsc_lcff_cpn | clocked pseudo-NMOS level-converting pulsed flip-flop (pulsed latch: Q follows D while CKP = 1) | D, CKP on VDDL; Q on VDDH | with lsc_pgen in front: a rising-edge flip-flop on CLK |
+| lsc_lcff_ppr | pulse-precharged level-converting pulsed flip-flop (pulsed latch: X precharged from VDDH while CKPB = 1, evaluated while CKP = 1; CKPB = !CKP) | D, CKP, CKPB on VDDL; Q on VDDH | with lsc_pgen (CKP and CKPB) in front: a rising-edge flip-flop on CLK, 2 per generator; D must not change while CKP is high (no Liberty view yet, see Work in progress) |
 | lsc_lcff_dcvs | master-slave level-converting flip-flop, rising edge, differential (DCVSL) VDDH slave | D, CLK on VDDL; Q on VDDH | no VDDL signal on a VDDH PMOS gate |
 
 Each folder `cells/<cell>/` holds `cell.toml` (kind, supply, pins, route), the hand-written CDL
@@ -101,7 +102,8 @@ Cells are drawn by the gdstk generator `src/latchshift/layout.py` from the templ
   never lands a cut of its own partly over one); `tests/test_route_cells.py` routes both in a small
   OpenROAD block (`tests/cases/route_access.v`): no DRT-0073, zero DRC, LVS match.
 - The sequential cells `lsc_pgen`, `lsc_lcff_cpn` (`src/latchshift/layout_seq.py`, a column placer on
-  the template) and `lsc_lcff_dcvs` (`src/latchshift/layout_dcvs.py`, on the same placer) are gdstk cells:
+  the template), `lsc_lcff_ppr` (`src/latchshift/layout_ppr.py`) and `lsc_lcff_dcvs`
+  (`src/latchshift/layout_dcvs.py`), the last two on the same placer, are gdstk cells:
   they mix VDDL and VDDH devices (two supply nets besides VSS) and lvt with regular NMOS, both outside
   lclayout 0.0.18.
 
@@ -285,14 +287,21 @@ completed on this machine, so `make macro` is outside `make` and `make test` for
   extracted truth tables in both modes against an Icarus model
   (`python -m latchshift.le cases | run | check tt|ss | report`).
 - Level-converting flip-flops (`src/latchshift/lcff.py`, `reports/lcff.md`): `lsc_pgen`, `lsc_lcff_cpn`
-  and `lsc_lcff_dcvs` are library cells (every check above, LEF, Liberty, datasheet). The bench runs each
+  and `lsc_lcff_dcvs` are library cells (every check above, LEF, Liberty, datasheet); `lsc_lcff_ppr` is a
+  library cell with every check above, LEF and Verilog, but no Liberty view or datasheet yet (below). The bench runs each
   design from its CDL and from its extracted layout beside the kit's dfxtp_1 (its netlist, and its own
   GDS extracted the same way). The committed `reports/lcff.md` is still the earlier run (schematic rows
   and the extracted CPN-LCFF only): its regeneration with the extracted PPR, DCVS and dfxtp rows
   (`python -m latchshift.lcff_report`, over 30 minutes on 8 cores) has not been run to completion yet; `tests/test_lcff.py` checks Q within the margin of both rails for every
   design at tt and ss (schematic and extracted), X of the CPN-LCFF quiet under constant D, the damaged
-  copies (Q_fdbk off N5; D and CKP swapped), device rules (no VDDL net on a VDDH PMOS gate). The PPR-LCFF
-  (`staging/lcff/lsc_lcff_ppr`) is the comparison design still under staging.
+  copies (Q_fdbk off N5; D and CKP swapped), device rules (no VDDL net on a VDDH PMOS gate).
+- `lsc_lcff_ppr` (the PPR-LCFF, the comparison design): its keeper was resized so that the library's
+  level-sensitive step check passes extracted at ss (N8 six fingers, 2.88 um; P8 L = 4.0 um; the method and
+  the measured levels are in its CDL). It has no Liberty view yet: the library's latch method needs a
+  transparent latch (D -> Q arcs and setup / hold searches with the enable held high while D moves), and the
+  PPR is not one: X is precharged only while CKPB is high, so with CKP held high a falling D cannot bring
+  Q back to 0 (measured on the extracted cell, in its CDL comment). Its Liberty needs an enable complement
+  (CKPB = !CKP) in the latch decks and constraint searches in which every write follows a precharge phase.
 
 ## Reports
 
