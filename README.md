@@ -296,8 +296,9 @@ completed on this machine, so `make macro` is outside `make` and `make test` for
   design at tt and ss (schematic and extracted), X of the CPN-LCFF quiet under constant D, the damaged
   copies (Q_fdbk off N5; D and CKP swapped), device rules (no VDDL net on a VDDH PMOS gate).
 - `lsc_lcff_ppr` (the PPR-LCFF, the comparison design): its keeper was resized so that the library's
-  level-sensitive step check passes extracted at ss (N8 six fingers, 2.88 um; P8 L = 4.0 um; the method and
-  the measured levels are in its CDL). It has no Liberty view yet: the library's latch method needs a
+  level-sensitive step check passes extracted at ss (N8 six fingers, 2.88 um; P8 L = 4.0 um) while the
+  extracted pulsed bench still writes 1 at ss with 2 flip-flops per generator (P1 L = 0.6 um); the method
+  and the measured levels are in its CDL. It has no Liberty view yet: the library's latch method needs a
   transparent latch (D -> Q arcs and setup / hold searches with the enable held high while D moves), and the
   PPR is not one: X is precharged only while CKPB is high, so with CKP held high a falling D cannot bring
   Q back to 0 (measured on the extracted cell, in its CDL comment). Its Liberty needs an enable complement
