@@ -26,7 +26,9 @@
 * (X lowest 0.193 V), passes, and the step check passes (X 0.543 V, XB 0.687 V after 4 ns of precharge,
 * 1.571 V / 0.000 V after 8 ns; write of 0 Q = 0.000 V); P1 L 1.0: bench 1.617 V (step check not run).
 * Chosen: N8 6 x 0.48 = 2.88, P8 0.42 / 4.0, P1 0.42 / 0.6 (a weaker P1 lets N2 / N3 win the write of
-* 1; P8's long channel puts XB's trip point below the precharge level VDDL - Vth).
+* 1; P8's long channel puts XB's trip point below the precharge level VDDL - Vth). Its extracted layout
+* (15.36 um wide): step check tt low max 0.000 V, high min 1.798 V of 1.8 V; ss 0.000 V, 1.620 V of 1.62 V;
+* the pulsed bench (tests/test_lcff.py, schematic and extracted, 2 per lsc_pgen) passes at tt and ss.
 * With CKP held high (CKPB low) a falling D cannot restore X: extracted at ss (N8 2.88, P8 L 4.0, P1 L 0.3),
 * Q written 1, D falling at 4 ns, Q is still 1.333 V 7.7 ns later (X -0.025 V); the Verilog model makes Q
 * unknown there.
