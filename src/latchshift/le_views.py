@@ -248,7 +248,7 @@ def sample_ok(m: dict, w: Wave, name: str) -> bool:
 
 def grid_wave(corner: str, slews: list[float]) -> Wave:
     """One transient of the grid at one load: XOR4 written (bit 16 = 0); per input and slew a rising and
-    a falling edge (others low: O follows the input); bit 16 = 1; per CLK slew two cycles (I0 raised,
+    a falling edge (others low: O follows the input); bit 16 = 1; per CLK slew two cycles of 2 P (I0 raised,
     CLK rises: O rises; I0 lowered, CLK rises: O falls); then a quiet cycle for the leakage. Input
     capacitance: the charge over each pin's first rising edge (I0..I3 and CLK at the first slew, the
     configuration pins in their write slots)."""
@@ -276,20 +276,20 @@ def grid_wave(corner: str, slews: list[float]) -> Wave:
                     w.charge(f"q_i{i}", pin, t0 - 0.05, t0 + P / 2)
                 w.sample(f"s_c{i}_{j}_{edge[0].lower()}", t0 + P - 0.25, v, "vddl")
                 w.t += P
-    w.write(1 << le.RBIT, [le.RBIT])                        # registered mode
-    w.t += P
+    w.write(1 << le.RBIT, [le.RBIT])                        # registered mode: cycles of 2 P (the LUT
+    w.t += P                                                # settles, then O rises slowly under 60 fF)
     for j, sl in enumerate(slews):
         for edge, v in (("RISE", 1), ("FALL", 0)):
             t0 = w.t
             w.set(t0, "I0", v)
-            w.set(t0 + P / 2, "CLK", 1, sl)
-            w.set(t0 + 3 * P / 4, "CLK", 0, sl)
-            w.delay(f"d_r_{j}_{edge[0].lower()}", "CLK", "RISE", t0 + P / 2 - 0.01, "vddh", edge)
-            w.transition(f"tr_r_{j}_{edge[0].lower()}", t0 + P / 2 - 0.01, "vddh", edge)
+            w.set(t0 + P, "CLK", 1, sl)
+            w.set(t0 + 3 * P / 2, "CLK", 0, sl)
+            w.delay(f"d_r_{j}_{edge[0].lower()}", "CLK", "RISE", t0 + P - 0.01, "vddh", edge)
+            w.transition(f"tr_r_{j}_{edge[0].lower()}", t0 + P - 0.01, "vddh", edge)
             if j == 0 and v:
-                w.charge("q_clk", "CLK", t0 + P / 2 - 0.05, t0 + 5 * P / 8)
-            w.sample(f"s_r_{j}_{edge[0].lower()}", t0 + P - 0.25, v, "vddh")
-            w.t += P
+                w.charge("q_clk", "CLK", t0 + P - 0.05, t0 + 5 * P / 4)
+            w.sample(f"s_r_{j}_{edge[0].lower()}", t0 + 2 * P - 0.25, v, "vddh")
+            w.t += 2 * P
     w.meas.append(f"p_vh AVG i(VH) FROM={(w.t + P / 2) * 1e-9:.6g} TO={(w.t + P) * 1e-9:.6g}")
     w.meas.append(f"p_vl AVG i(VL) FROM={(w.t + P / 2) * 1e-9:.6g} TO={(w.t + P) * 1e-9:.6g}")
     w.t += P

@@ -4,10 +4,11 @@ Written by `python -m latchshift.le report` (it builds the macro first if its in
 number is measured by ngspice on the Magic-extracted routed macro (parasitic capacitance), bench
 templates/le_bench.spice.j2; none is edited.
 
-Structure: the LUT4 of latchshift.lut (its M0..M15 from configuration latches 0..15); lsc_pgen on CLK
-and lsc_lcff_cpn on the LUT output (rising-edge flip-flop, VDDL in, VDDH out), then lsc_buf_2 (VDDH);
-one lsc_tgmux2l with D0 = LUT output, D1 = buffered flip-flop output, SEL / SELN from Q / QN of
-configuration latch 16 (VDDH swing).
+Structure: the LUT4 of latchshift.lut (its M0..M15 from configuration latches 0..15 through
+lsc_invlh_1); lsc_pgen on CLK and lsc_lcff_cpn on the LUT output (rising-edge flip-flop, VDDL in,
+VDDH out), then lsc_buf_2 (VDDH); the output mux as two lsc_swpass into O, one from the LUT output,
+one from the buffered flip-flop output, EN / ENB from Q / QN of configuration latch 16 (VDDH swing,
+regular NMOS).
 No buffer after the mux: **O swings to VDDL in combinational mode (bit 16 = 0) and to VDDH in
 registered mode (bit 16 = 1)**. Configuration written through WL0..WL16 with shared BL / BLB.
 
@@ -15,11 +16,10 @@ Bench: configuration XOR4 (INIT = 6996), written through the word and bit lines.
 
 | corner | I0 rise / fall ps | I1 rise / fall ps | I2 rise / fall ps | I3 rise / fall ps | CLK -> O rise / fall ps | comb. energy per evaluation fJ, I0 / I1 / I2 / I3 | reg. energy per cycle fJ, O toggles / O steady |
 |---|---|---|---|---|---|---|---|
-| tt | 1476 / 1705 | 1416 / 1525 | 1032 / 889 | 714 / 693 | 701 / 476 | 176.8 / 115.4 / 60.2 / 45.1 | 318.8 / 55.4 |
-| ss | 2490 / 2845 | 2349 / 2521 | 1665 / 1491 | 1171 / 1140 | 1240 / 845 | 145.7 / 95.0 / 49.5 / 37.1 | 262.4 / 45.4 |
+| tt | 1645 / 1806 | 1521 / 1572 | 1135 / 911 | 885 / 789 | 682 / 460 | 182.0 / 116.7 / 63.8 / 52.1 | 325.3 / 51.4 |
+| ss | 2748 / 3025 | 2525 / 2615 | 1825 / 1543 | 1435 / 1311 | 1203 / 820 | 150.1 / 96.2 / 52.6 / 43.0 | 268.1 / 42.2 |
 
 Area and build:
 
-- 65 cells (lsc_buf_2 x1, lsc_bufl_4 x1, lsc_cfglatch x17, lsc_invl_1 x20, lsc_invl_2 x6, lsc_invl_4 x2, lsc_lcff_cpn x1, lsc_pgen x1, lsc_tgmux2l x16), 548.3 um2 of cell area; placed by OpenROAD in a core of 831.2 um2 with taps and fill (target utilization 55 %); die 41.17 x 41.17 um (1695.0 um2) with its pin margin;
-- detailed-router violations 0, Magic DRC (full) 0 errors, KLayout sky130A_mr.drc 0 errors, netgen LVS against the cells' CDL: Final result: Circuits match uniquely. (build 260.7 s);
-- the router reads the library LEF with the met1 / met2 pads over lsc_lcff_cpn/CKP and lsc_pgen/CLK moved from OBS into those pins (le.lef_access: their li1 ports are covered by the cells' own wiring of the same net, DRT-0073 otherwise); the GDS is the cells' own.
+- 66 cells (lsc_buf_2 x1, lsc_bufl_4 x1, lsc_cfglatch x17, lsc_invl_1 x4, lsc_invl_2 x6, lsc_invl_4 x2, lsc_invlh_1 x16, lsc_lcff_cpn x1, lsc_pgen x1, lsc_swpass x2, lsc_tgmux2l x15), 556.2 um2 of cell area; placed by OpenROAD in a core of 844.0 um2 with taps and fill (target utilization 55 %); die 41.40 x 41.40 um (1714.0 um2) with its pin margin;
+- detailed-router violations 0, Magic DRC (full) 0 errors, KLayout sky130A_mr.drc 0 errors, netgen LVS against the cells' CDL: Final result: Circuits match uniquely. (build 174.1 s);
