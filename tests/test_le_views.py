@@ -9,7 +9,8 @@
 - the committed Liberty files parse (liberty-parser and OpenSTA), carry both supplies, every pin of the
   LEF and the Verilog model, and arcs that grow with the load; a delay re-simulated off the grid on
   the fresh extracted macro agrees with the table within the library's tolerance; each setup and hold
-  value still passes when re-simulated and fails 50 ps inside; a halved delay table is caught.
+  value lies inside its search bracket, passes when re-simulated one bisection step beyond and fails 50 ps
+  inside; a halved delay table is caught.
 """
 import re
 import shutil
@@ -133,13 +134,15 @@ def test_liberty_parses_with_both_supplies_and_every_pin(corner):
             _, _, v = liberty.table(t, k)
             assert (v > 0).all(), (pin, k)
             assert (np.diff(v, axis=1) > 0).all(), (pin, k)          # grows with the load
+    s = template()["le"]
     for i in range(4):
         gs = {str(g.get("timing_type")): g for g in liberty.pin_group(cell, f"I{i}").get_groups("timing")}
         assert set(gs) == {"setup_rising", "hold_rising"}
-        for e in ("rise", "fall"):
-            s = float(gs["setup_rising"].get_group(f"{e}_constraint").get_array("values").ravel()[0])
-            h = float(gs["hold_rising"].get_group(f"{e}_constraint").get_array("values").ravel()[0])
-            assert s + h > 0, (i, e, s, h)       # a capture window of positive width
+        for kind in ("setup", "hold"):
+            lo, hi = s[f"lib_{kind}_bracket_ns"]
+            for e in ("rise", "fall"):    # strictly inside the bracket whose ends were seen to fail / pass
+                v = float(gs[f"{kind}_rising"].get_group(f"{e}_constraint").get_array("values").ravel()[0])
+                assert lo < v < hi, (i, kind, e, v)
 
 
 def test_opensta_reads_the_liberty(tmp_path):
@@ -173,19 +176,21 @@ def _resim_check(lib, m, sl, ld):
 
 
 @pytest.fixture(scope="module")
-def resim(macro):
+def resim(macro):      # the tests using it share one xdist group: one worker, one work folder
     sl, ld = _resim_point()
     d = OUT / "views_resim"
     shutil.rmtree(d, ignore_errors=True)
     return sl, ld, le_views.grid_point("tt", ld, le.built(OUT)["pex_netlist"], d, slews=[sl])
 
 
+@pytest.mark.xdist_group("le_views_resim")
 def test_delays_resimulated_off_grid_agree(resim):
     sl, ld, m = resim
     lib = liberty.parse(le_views.lib_path("tt"))
     assert _resim_check(lib, m, sl, ld) == []
 
 
+@pytest.mark.xdist_group("le_views_resim")
 def test_halved_delay_table_is_caught(resim, tmp_path):
     sl, ld, m = resim
     text = le_views.lib_path("tt").read_text()
@@ -200,7 +205,9 @@ def test_halved_delay_table_is_caught(resim, tmp_path):
 
 
 def test_setup_and_hold_hold_when_resimulated(macro):
-    """Each committed setup / hold value passes on the fresh extracted macro at tt; 50 ps inside it fails."""
+    """Each committed setup / hold value is the passing end of a bisection to lib_bisect_ps: on the fresh
+    extracted macro at tt the trial passes one resolution beyond it (bisection noise aside) and fails
+    50 ps inside it."""
     lib = liberty.parse(le_views.lib_path("tt"))
     cell = liberty.cell_group(lib, le.TOP)
     pts = []
@@ -208,7 +215,7 @@ def test_setup_and_hold_hold_when_resimulated(macro):
         g = [x for x in liberty.pin_group(cell, f"I{i}").get_groups("timing")
              if str(x.get("timing_type")) == f"{kind}_rising"][0]
         v = float(g.get_group(f"{'rise' if e == 'r' else 'fall'}_constraint").get_array("values").ravel()[0])
-        pts += [((kind, i, e), v), ((kind, i, e), v - 0.05)]
+        pts += [((kind, i, e), v + template()["le"]["lib_bisect_ps"] / 1000), ((kind, i, e), v - 0.05)]
     ls = le_views.lib_settings()
     d = OUT / "views_constraints"
     shutil.rmtree(d, ignore_errors=True)

@@ -21,6 +21,7 @@ BL, BLB are configuration pins (capacitance only: written before operation, stat
 """
 from __future__ import annotations
 
+import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -327,13 +328,15 @@ TRIALS = [(kind, i, edge) for kind in ("setup", "hold") for i in range(4) for ed
 def constraint_wave(corner: str, points: list[tuple[tuple, float]]) -> Wave:
     """Each (trial, t) as two clock cycles in registered mode (XOR4, others low, so O = Ii after a
     capture): cycle 0 captures the start value v0; cycle 1's clock edge at T1. Setup: Ii -> v1 at T1 - t,
-    pass if O = v1 after the edge. Hold: Ii -> v1 at T1 - P / 2, back to v0 at T1 + t, pass if O = v1."""
+    pass if O = v1 after the edge. Hold: Ii -> v1 at T1 - P / 2, back to v0 at T1 + t, pass if O = v1.
+    A trial's edge is the data transition at t, as Liberty names its constraints: setup 'r' captures a
+    rising Ii (v0 = 0), hold 'r' keeps a 0 against Ii rising after the edge (v0 = 1, v1 = 0)."""
     w = Wave(corner)
     P, sl = w.ls["P"], w.ls["slew0"]
     w.write(BENCH_WORD | 1 << le.RBIT, range(le.NCFG))
     w.t += P
     for n, ((kind, i, edge), t) in enumerate(points):
-        v0, v1 = (0, 1) if edge == "r" else (1, 0)
+        v0, v1 = (0, 1) if (edge == "r") == (kind == "setup") else (1, 0)
         pin = f"I{i}"
         T0 = w.t
         w.set(T0, pin, v0, sl)
@@ -414,6 +417,11 @@ def table(pts: list[dict], what: str, key: str) -> list[list[float]]:
     return [[p[what][key.format(j=j)] for p in pts] for j in range(n)]
 
 
+def up(v: float) -> str:
+    """A constraint (ns) written to the ps, rounded towards the passing side (later data, later change)."""
+    return f"{math.ceil(round(v * 1000, 6)) / 1000:.3f}"
+
+
 def liberty_text(r: dict) -> str:
     corner = r["corner"]
     ls, cn = lib_settings(), template()["corners"][corner]
@@ -468,8 +476,8 @@ def liberty_text(r: dict) -> str:
             i = int(pin[1:])
             for kind in ("setup", "hold"):
                 out += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {kind}_rising;",
-                        f'        rise_constraint (scalar) {{ values ("{num(r["constraints"][f"{kind}_{i}_r"])}"); }}',
-                        f'        fall_constraint (scalar) {{ values ("{num(r["constraints"][f"{kind}_{i}_f"])}"); }}',
+                        f'        rise_constraint (scalar) {{ values ("{up(r["constraints"][f"{kind}_{i}_r"])}"); }}',
+                        f'        fall_constraint (scalar) {{ values ("{up(r["constraints"][f"{kind}_{i}_f"])}"); }}',
                         "      }"]
         out.append("    }")
     out += ['    pin ("O") {', "      direction : output;", '      related_power_pin : "VDDL";',
