@@ -22,7 +22,7 @@ import numpy as np
 import pytest
 
 from latchshift import block, le, le_views, liberty
-from latchshift.config import BUILD, ROOT, template
+from latchshift.config import BUILD, template
 
 OUT = BUILD / "test_le"          # the same build as tests/test_le.py (shared, built once)
 

@@ -128,7 +128,7 @@ def lef_text(res: dict | None = None) -> str:
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"# {TOP}: latchshift logic element macro, written by latchshift.le_views from its build; do not edit",
              "", f"MACRO {TOP}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  SIZE {f(x1 - x0)} BY {f(y1 - y0)} ;",
-             f"  SYMMETRY X Y ;"]
+             "  SYMMETRY X Y ;"]
     for name in le.ports():
         if name not in geo["pins"]:
             raise LatchshiftError(f"{TOP}: port {name} has no pin in the DEF")

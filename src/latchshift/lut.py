@@ -149,34 +149,6 @@ def reference_netlist(dest: Path, dz: dict | None = None) -> Path:
 
 
 # ----- place, route, check -------------------------------------------------------------------------
-def def_to_gds(def_path: Path, lefs: list[Path], cell_gds: Path, out: Path, d: Path, top: str = TOP) -> None:
-    """The routed DEF as GDS with the cells' own GDS merged in (never their LEF geometry)."""
-    import klayout.db as db
-    cell_layout = db.Layout()
-    cell_layout.read(str(cell_gds))
-    opt = db.LoadLayoutOptions()
-    cfg = opt.lefdef_config
-    cfg.lef_files = [str(p) for p in lefs]
-    cfg.read_lef_with_def = False
-    mp = d / "def2gds.map"
-    block.layer_map(mp)
-    cfg.map_file = str(mp)
-    cfg.macro_layouts = [cell_layout]
-    cfg.macro_resolution_mode = 2
-    cfg.produce_lef_pins = False
-    cfg.produce_lef_labels = False
-    opt.lefdef_config = cfg
-    ly = db.Layout()
-    ly.read(str(def_path), opt)
-    tops = [c.name for c in ly.top_cells()]
-    if tops != [top]:
-        raise LatchshiftError(f"{def_path}: merged layout has top cells {tops}, expected [{top}]")
-    empty = [c.name for c in ly.each_cell() if c.name.startswith("lsc_") and c.is_empty()]
-    if empty:
-        raise LatchshiftError(f"{def_path}: cells without GDS in the merged layout: {empty}")
-    ly.write(str(out))
-
-
 def check_gds(gds: Path, dz: dict, d: Path, res: dict, times: dict) -> bool:
     """Magic DRC, the kit's KLayout deck, extraction and netgen LVS of a merged macro layout (against the
     reference composed from dz's instances and the cells' CDL) into d; results into res, times into
@@ -262,7 +234,7 @@ def build(out: Path | None = None, dz: dict | None = None) -> dict:
             raise LatchshiftError(f"{top}: openroad wrote no DEF or reported an error ({d / 'openroad.log'})")
         facts = block.def_facts(def_path)
         gds = d / f"{top}.gds"
-        def_to_gds(def_path, [paths["tech_lef"], paths["site_lef"], paths["lib_lef"]], cgds, gds, d, top)
+        block.def_to_gds(def_path, [paths["tech_lef"], paths["site_lef"], paths["lib_lef"]], cgds, gds, d, top)
         res: dict = {"gds": str(gds), "facts": {k: v for k, v in facts.items() if k != "placed"}}
         res["tap_max_distance_um"] = max(block.tap_gaps(facts).values())
         res["router_violations"] = block.router_violations(log, d / "openroad.log")
