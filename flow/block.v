@@ -4,8 +4,8 @@
 //
 // - h chain (VDDH family): inv_1 -> inv_2 -> inv_4 -> buf_1 -> buf_2 -> buf_4
 // - l chain (VDDL family): invl_1 -> invl_2 -> invl_4 -> bufl_1 -> bufl_2 -> bufl_4
-// - a VDDH net feeding the VDDL family (full-swing VDDH input into a VDDL gate is safe; the reverse,
-//   a VDDL output into a VDDH gate, is left out: it needs a level converter)
+// - a VDDH net feeding the VDDL family through lsc_invlh_1 (a VDDL inverter made for a VDDH input:
+//   regular NMOS; the reverse, a VDDL output into a VDDH gate, is left out: it needs a level converter)
 // - tie cells driving inputs of both families
 module block (in_h, in_l, out_h, out_l, out_hl, out_t1, out_t2, out_t3, out_t4);
   input in_h, in_l;
@@ -31,7 +31,7 @@ module block (in_h, in_l, out_h, out_l, out_hl, out_t1, out_t2, out_t3, out_t4);
   lsc_bufl_4  ul6 (.A(l5),   .Y(out_l));
 
   lsc_buf_1   ux1 (.A(h2),   .Y(x1));
-  lsc_invl_1  ux2 (.A(x1),   .Y(x2));
+  lsc_invlh_1 ux2 (.A(x1),   .Y(x2));
   lsc_bufl_1  ux3 (.A(x2),   .Y(out_hl));
 
   lsc_tiehi   ut1 (.HI(hi0));

@@ -13,14 +13,14 @@ flow/pdn.tcl before pdngen, which then drops the VDDL straps onto them with met2
 | die | 35.42 x 35.42 um = 1254.6 um2 |
 | core (rows) | 7 rows x 25.44 um = 593.0 um2; logic and tie cells fill 39 % of it |
 | instances (all) | 95 |
-| logic and tie cells | 33 (lsc_buf_1 x3, lsc_buf_2 x2, lsc_buf_4 x2, lsc_bufl_1 x3, lsc_bufl_2 x2, lsc_bufl_4 x2, lsc_inv_1 x2, lsc_inv_2 x2, lsc_inv_4 x2, lsc_invl_1 x4, lsc_invl_2 x3, lsc_invl_4 x2, lsc_tiehi x2, lsc_tielo x2) |
+| logic and tie cells | 33 (lsc_buf_1 x3, lsc_buf_2 x2, lsc_buf_4 x2, lsc_bufl_1 x3, lsc_bufl_2 x2, lsc_bufl_4 x2, lsc_inv_1 x2, lsc_inv_2 x2, lsc_inv_4 x2, lsc_invl_1 x3, lsc_invl_2 x3, lsc_invl_4 x2, lsc_invlh_1 x1, lsc_tiehi x2, lsc_tielo x2) |
 | tap cells (lsc_tap) | 13; farthest row point from a tap: 13.44 um (limit 15.0 um) |
 | fill cells | 49 (lsc_fill_1 x11, lsc_fill_2 x12, lsc_fill_4 x11, lsc_fill_8 x15) |
 | detailed-router violations | 0 |
 | Magic DRC (full) | 0 errors |
 | KLayout DRC (sky130A_mr.drc, feol beol offgrid) | 0 errors |
 | netgen LVS vs flow/block.v + CDL | Final result: Circuits match uniquely. |
-| run time | 123.6 s (OpenROAD 96.1 s, Magic DRC 5.3 s, KLayout DRC 9.1 s, LVS 12.7 s) |
+| run time | 50.2 s (OpenROAD 20.6 s, Magic DRC 2.1 s, KLayout DRC 13.1 s, LVS 13.6 s) |
 
 Timing (OpenSTA, our Liberty, netlist delays without wire parasitics; inputs 0.06 ns ramps, outputs 0.005 pF, all against a 10.0 ns virtual clock):
 
