@@ -14,8 +14,13 @@ def test_row_cells_present():
         kinds.setdefault((c.kind, c.supply), []).append(n)
     for kind, count in EXPECTED.items():
         assert len(kinds.get((kind, "VDDH"), [])) == count, (kind, kinds)
-    for kind in ("inv", "buf"):
-        assert len(kinds.get((kind, "VDDL"), [])) == 3, kind
+    for kind in ("inv", "buf"):       # three drives on VDDL with VDDL inputs
+        same = [n for n in kinds.get((kind, "VDDL"), []) if cells.get(n).pin_supply("A") == "VDDL"]
+        assert len(same) == 3, (kind, same)
+    # and one VDDL inverter made for a VDDH input (a configuration latch's Q into the LUT)
+    down = [n for n in kinds.get(("inv", "VDDL"), []) if cells.get(n).pin_supply("A") == "VDDH"]
+    assert down == ["lsc_invlh_1"], down
+    assert kinds.get(("buf", "VDDL"), []) and all(cells.get(n).pin_supply("A") == "VDDL" for n in kinds[("buf", "VDDL")])
     sites = sorted(cells.get(n).params["sites"] for n in kinds[("fill", "VDDH")])
     assert sites == [1, 2, 4, 8]
 
