@@ -137,6 +137,13 @@ def read_cases(path: Path = CASES) -> list[tuple[str, int]]:
 
 
 # ----- the step sequence: one list of events for ngspice and for Icarus ------------------------------
+def write_events(k: int, bit: int, t0: float) -> list[tuple[float, str, int]]:
+    """Configuration bit k written in the slot starting at t0 (ns): the bit lines set at t0, WLk pulsed."""
+    s = settings()
+    return [(t0, "BL", bit), (t0, "BLB", 1 - bit), (t0 + s["wl_start_ns"], f"WL{k}", 1),
+            (t0 + s["wl_end_ns"], f"WL{k}", 0)]
+
+
 def steps(word: int) -> tuple[list[tuple[float, str, int]], list[tuple[float, str, str]]]:
     """Events (time ns, signal, 0/1) and samples (time ns, name, mode 'c' or 'r') of one run: write the
     17 bits (bit 16 = 0), every code of lut.codes() in combinational mode (O read before the next code),
@@ -149,8 +156,7 @@ def steps(word: int) -> tuple[list[tuple[float, str, int]], list[tuple[float, st
     t = 1.0
 
     def write(k, bit, t0):
-        ev.extend([(t0, "BL", bit), (t0, "BLB", 1 - bit), (t0 + s["wl_start_ns"], f"WL{k}", 1),
-                   (t0 + s["wl_end_ns"], f"WL{k}", 0)])
+        ev.extend(write_events(k, bit, t0))
     for k in range(NCFG):
         write(k, (word >> k & 1) if k < lut.NBITS else 0, t)
         t += W
@@ -175,11 +181,17 @@ def tstop(word: int = 0) -> float:
     return round(max(e[0] for e in steps(word)[0]) + settings()["period_ns"], 6)
 
 
+def model_verilog(dest: Path) -> Path:
+    """The LE's Verilog model (module le, with its specify block): the committed view macro/le/le.v
+    (latchshift.le_views) is this text."""
+    return render("le_model.v.j2", dest, top=TOP, ncfg=NCFG)
+
+
 def model_table(words: list[int], d: Path) -> list[list[int]]:
     """O of the LE's Verilog model (Icarus) at each sample of steps(word), per configuration word."""
     d = Path(d).resolve()
     d.mkdir(parents=True, exist_ok=True)
-    model = render("le_model.v.j2", d / f"{TOP}.v", top=TOP, ncfg=NCFG)     # the committed view (le_views)
+    model = model_verilog(d / f"{TOP}.v")
     runs = []
     for w in words:
         ev, smp = steps(w)
@@ -219,16 +231,19 @@ def port_nets(netlist: Path, reverse_selects: bool = False) -> list[str]:
     return [swap.get(p, p) for p in got]
 
 
-def pwl(ev: list[tuple[float, str, int]], sig: str, high: float, slew: float) -> str:
+def pwl(ev: list[tuple], sig: str, high: float, slew: float | None = None) -> str:
+    """sig's PWL source from time-ordered events (t ns, signal, 0/1[, ramp ns]): each change ramps over the
+    event's own ramp, else over slew (s)."""
     pts, prev = [], None
-    for t, x, v in ev:
+    for t, x, v, *ramp in ev:
         if x != sig:
             continue
         level = high if v else 0.0
         if prev is None:
             pts.append(f"0 {level}")
         elif level != prev:
-            pts += [f"{t * 1e-9:.6g} {prev}", f"{t * 1e-9 + slew:.6g} {level}"]
+            end = (t + ramp[0]) * 1e-9 if ramp else t * 1e-9 + slew
+            pts += [f"{t * 1e-9:.6g} {prev}", f"{end:.6g} {level}"]
         prev = level
     return " ".join(pts)
 
@@ -314,8 +329,7 @@ def bench_steps() -> tuple[list, list, list, list, float]:
     t = 1.0
 
     def write(k, bit, t0):
-        ev.extend([(t0, "BL", bit), (t0, "BLB", 1 - bit), (t0 + s["wl_start_ns"], f"WL{k}", 1),
-                   (t0 + s["wl_end_ns"], f"WL{k}", 0)])
+        ev.extend(write_events(k, bit, t0))
     for k in range(NCFG):
         write(k, (BENCH_WORD >> k & 1) if k < lut.NBITS else 0, t)
         t += W

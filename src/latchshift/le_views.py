@@ -53,7 +53,7 @@ def verilog_text() -> str:
     """The committed model: le_model.v.j2 as the truth-table tests run it, module named le."""
     import tempfile
     with tempfile.TemporaryDirectory() as d:
-        return render("le_model.v.j2", Path(d) / "le.v", top=TOP, ncfg=le.NCFG).read_text()
+        return le.model_verilog(Path(d) / f"{TOP}.v").read_text()
 
 
 # ----- LEF -----------------------------------------------------------------------------------------
@@ -176,17 +176,14 @@ class Wave:
         return slew / (self.ls["hi"] - self.ls["lo"])
 
     def set(self, t: float, pin: str, v: int, slew: float | None = None):
-        self.ev.append((t, pin, v, le.settings()["slew_ps"] / 1000 if slew is None else slew))
+        """An input change at t (ns) with its lower..upper threshold slew (ns; default: the LE's slew_ps)."""
+        self.ev.append((t, pin, v, self.full(le.settings()["slew_ps"] / 1000 if slew is None else slew)))
 
     def write(self, word: int, bits):
-        s = le.settings()
         for k in bits:
-            bit = word >> k & 1
-            self.set(self.t, "BL", bit)
-            self.set(self.t, "BLB", 1 - bit)
-            self.set(self.t + s["wl_start_ns"], f"WL{k}", 1)
-            self.set(self.t + s["wl_end_ns"], f"WL{k}", 0)
-            self.t += s["write_ns"]
+            for t, x, v in le.write_events(k, word >> k & 1, self.t):
+                self.set(t, x, v)
+            self.t += le.settings()["write_ns"]
 
     def delay(self, name, pin, edge, t0, out_rail, out_edge):
         vl, vo, dp = self.cn["vddl"], self.cn[out_rail], self.ls["dp"]
@@ -207,18 +204,8 @@ class Wave:
         self.samples[name] = (want, rail)
 
     def sources(self) -> list[tuple[str, str]]:
-        out = []
-        for pin in le.INPUTS:
-            pts, prev = [], None
-            for t, x, v, slew in sorted((e for e in self.ev if e[1] == pin), key=lambda e: e[0]):
-                level = self.cn["vddl"] if v else 0.0
-                if prev is None:
-                    pts.append(f"0 {level}")
-                elif level != prev:
-                    pts += [f"{t * 1e-9:.6g} {prev}", f"{(t + self.full(slew)) * 1e-9:.6g} {level}"]
-                prev = level
-            out.append((pin, " ".join(pts) if pts else "0 0"))
-        return out
+        ev = sorted(self.ev, key=lambda e: e[0])
+        return [(pin, le.pwl(ev, pin, self.cn["vddl"])) for pin in le.INPUTS]
 
 
 def transient(w: Wave, corner: str, load_pf: float, netlist: Path, d: Path, name: str) -> dict:
