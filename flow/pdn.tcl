@@ -1,12 +1,14 @@
-# PDN of the latchshift block, sourced by block.tcl (ls() holds the template settings).
+# PDN of the latchshift block, sourced by the flow (templates/flow.tcl.j2; ls() holds the template
+# settings, flow/rows.tcl the VDDL rows).
 #
 # VDDH / VSS: pdngen followpins on met1 over the cells' rails. VDDL: pdngen's followpins sit on the
 # row edges only (its rows carry one power and one ground rail), so it cannot place a followpin at
 # the template's VDDL height inside the row. vddl_rails therefore adds the met2 VDDL rail of every
-# row to the VDDL special net (exactly over the cells' abutting met2 VDDL track, at the template's
-# y and width, mirrored in flipped rows) before pdngen runs; pdngen then drops its met4 VDDL straps
-# onto those rails with met2-met3-met4 via stacks (add_pdn_connect met2 met4), as it does for the
-# met1 followpins of VDDH and VSS.
+# VDDL row (and of no other row) to the VDDL special net (exactly over the abutting met2 VDDL track of
+# the row's cells, taps and fillers, at the template's y and width, mirrored in flipped rows) before
+# pdngen runs; pdngen then drops its met4 VDDL straps onto those rails with met2-met3-met4 via stacks
+# (add_pdn_connect met2 met4), as it does for the met1 followpins of VDDH and VSS. A block without
+# VDDL cells has no VDDL net: no rail, no strap.
 
 proc vddl_rails {} {
     global ls
@@ -21,6 +23,7 @@ proc vddl_rails {} {
     set n 0
     set die [$block getDieArea]
     foreach row [$block getRows] {
+        if {[$row getName] ni $ls(vddl_rows)} { continue }
         set box [$row getBBox]
         set y0 [$box yMin]
         set h [expr {[$box yMax] - $y0}]
@@ -36,7 +39,7 @@ proc vddl_rails {} {
         odb::dbSBox_create $wire $layer $x0 [expr {$yc - $hw}] $x1 [expr {$yc + $hw}] FOLLOWPIN
         incr n
     }
-    puts "\[block\] VDDL met2 rails on $n rows"
+    puts "\[flow\] VDDL met2 rails on $n rows"
 }
 
 # a block pin for each supply on its first met4 strap, so the GDS carries the supply labels (straps run
@@ -70,12 +73,13 @@ proc supply_pins {nets} {
 # that abutted tiles join their supplies rail to rail and strap to strap.
 if {![info exists ls(boundary_pdn)]} { set ls(boundary_pdn) 0 }
 set to_edge [expr {$ls(boundary_pdn) ? "-extend_to_boundary" : ""}]
-vddl_rails
+set supplies [expr {$ls(has_vddl) ? {VDDH VSS VDDL} : {VDDH VSS}}]
+if {$ls(has_vddl)} { vddl_rails }
 define_pdn_grid -name core -voltage_domains CORE
 add_pdn_stripe -grid core -layer met1 -width $ls(rail_width) -followpins {*}$to_edge
 add_pdn_stripe -grid core -layer met4 -width $strap_width -spacing $strap_spacing \
-    -pitch $ls(tap_pitch) -offset [expr {$ls(tap_pitch) / 4.0}] -nets {VDDH VSS VDDL} {*}$to_edge
+    -pitch $ls(tap_pitch) -offset [expr {$ls(tap_pitch) / 4.0}] -nets $supplies {*}$to_edge
 add_pdn_connect -grid core -layers {met1 met4}
-add_pdn_connect -grid core -layers {met2 met4}
+if {$ls(has_vddl)} { add_pdn_connect -grid core -layers {met2 met4} }
 pdngen
-supply_pins {VDDH VSS VDDL}
+supply_pins $supplies

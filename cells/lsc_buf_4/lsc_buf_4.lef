@@ -37,15 +37,6 @@ MACRO lsc_buf_4
         RECT 0.000 3.090 3.360 3.570 ;
     END
   END VDDH
-  PIN VDDL
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met2 ;
-        RECT 0.000 2.570 3.360 2.870 ;
-    END
-  END VDDL
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;

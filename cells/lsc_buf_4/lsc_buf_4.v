@@ -2,13 +2,13 @@
 `celldefine
 module lsc_buf_4 (Y, A
 `ifdef USE_POWER_PINS
-  , VDDH, VDDL, VSS, VPB, VNB
+  , VDDH, VSS, VPB, VNB
 `endif
 );
   output Y;
   input A;
 `ifdef USE_POWER_PINS
-  inout VDDH, VDDL, VSS, VPB, VNB;
+  inout VDDH, VSS, VPB, VNB;
 `endif
   buf (Y, A);
   specify

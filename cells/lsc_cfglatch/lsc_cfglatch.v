@@ -2,13 +2,13 @@
 `celldefine
 module lsc_cfglatch (Q, QN, WL, BL, BLB
 `ifdef USE_POWER_PINS
-  , VDDH, VDDL, VSS, VPB, VNB
+  , VDDH, VSS, VPB, VNB
 `endif
 );
   output Q, QN;
   input WL, BL, BLB;
 `ifdef USE_POWER_PINS
-  inout VDDH, VDDL, VSS, VPB, VNB;
+  inout VDDH, VSS, VPB, VNB;
 `endif
   reg q;
   // a write needs complementary bit lines; equal bit lines under WL leave the state unknown

@@ -1,3 +1,3 @@
-* lsc_fill_1: filler, 1 site(s): rails, nwell and the VDDL track only
-.SUBCKT lsc_fill_1 VDDH VDDL VSS VPB VNB
+* lsc_fill_1: filler, 1 site(s): rails and nwell (no VDDL track: a VDDH row; lsc_filll_1 carries it)
+.SUBCKT lsc_fill_1 VDDH VSS VPB VNB
 .ENDS

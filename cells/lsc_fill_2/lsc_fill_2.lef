@@ -19,15 +19,6 @@ MACRO lsc_fill_2
         RECT 0.000 3.090 0.960 3.570 ;
     END
   END VDDH
-  PIN VDDL
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met2 ;
-        RECT 0.000 2.570 0.960 2.870 ;
-    END
-  END VDDL
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;

@@ -2,11 +2,11 @@
 `celldefine
 module lsc_fill_2 (
 `ifdef USE_POWER_PINS
-  VDDH, VDDL, VSS, VPB, VNB
+  VDDH, VSS, VPB, VNB
 `endif
 );
 `ifdef USE_POWER_PINS
-  inout VDDH, VDDL, VSS, VPB, VNB;
+  inout VDDH, VSS, VPB, VNB;
 `endif
 endmodule
 `endcelldefine

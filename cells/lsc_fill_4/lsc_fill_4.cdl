@@ -1,3 +1,3 @@
-* lsc_fill_4: filler, 4 site(s): rails, nwell and the VDDL track only
-.SUBCKT lsc_fill_4 VDDH VDDL VSS VPB VNB
+* lsc_fill_4: filler, 4 site(s): rails and nwell (no VDDL track: a VDDH row; lsc_filll_4 carries it)
+.SUBCKT lsc_fill_4 VDDH VSS VPB VNB
 .ENDS

@@ -1,3 +1,3 @@
-* lsc_fill_8: filler, 8 site(s): rails, nwell and the VDDL track only
-.SUBCKT lsc_fill_8 VDDH VDDL VSS VPB VNB
+* lsc_fill_8: filler, 8 site(s): rails and nwell (no VDDL track: a VDDH row; lsc_filll_8 carries it)
+.SUBCKT lsc_fill_8 VDDH VSS VPB VNB
 .ENDS

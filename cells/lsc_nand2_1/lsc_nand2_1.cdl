@@ -1,5 +1,5 @@
 * lsc_nand2_1: 2-input NAND, supply VDDH: series NMOS (A at VSS), parallel PMOS
-.SUBCKT lsc_nand2_1 A B Y VDDH VDDL VSS VPB VNB
+.SUBCKT lsc_nand2_1 A B Y VDDH VSS VPB VNB
 XMNA n1 A VSS VNB sky130_fd_pr__nfet_01v8 W=0.48 L=0.15
 XMNB Y B n1 VNB sky130_fd_pr__nfet_01v8 W=0.48 L=0.15
 XMPA Y A VDDH VPB sky130_fd_pr__pfet_01v8 W=0.83 L=0.15

@@ -45,15 +45,6 @@ MACRO lsc_nor2_1
         RECT 0.000 3.090 1.920 3.570 ;
     END
   END VDDH
-  PIN VDDL
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met2 ;
-        RECT 0.000 2.570 1.920 2.870 ;
-    END
-  END VDDL
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;

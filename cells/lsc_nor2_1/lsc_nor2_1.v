@@ -2,13 +2,13 @@
 `celldefine
 module lsc_nor2_1 (Y, A, B
 `ifdef USE_POWER_PINS
-  , VDDH, VDDL, VSS, VPB, VNB
+  , VDDH, VSS, VPB, VNB
 `endif
 );
   output Y;
   input A, B;
 `ifdef USE_POWER_PINS
-  inout VDDH, VDDL, VSS, VPB, VNB;
+  inout VDDH, VSS, VPB, VNB;
 `endif
   nor (Y, A, B);
   specify

@@ -2,11 +2,11 @@
 `celldefine
 module lsc_tap (
 `ifdef USE_POWER_PINS
-  VDDH, VDDL, VSS
+  VDDH, VSS
 `endif
 );
 `ifdef USE_POWER_PINS
-  inout VDDH, VDDL, VSS;
+  inout VDDH, VSS;
 `endif
 endmodule
 `endcelldefine

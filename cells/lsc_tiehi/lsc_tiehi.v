@@ -2,12 +2,12 @@
 `celldefine
 module lsc_tiehi (HI
 `ifdef USE_POWER_PINS
-  , VDDH, VDDL, VSS, VPB, VNB
+  , VDDH, VSS, VPB, VNB
 `endif
 );
   output HI;
 `ifdef USE_POWER_PINS
-  inout VDDH, VDDL, VSS, VPB, VNB;
+  inout VDDH, VSS, VPB, VNB;
 `endif
   assign HI = 1'b1;
 endmodule

@@ -2,12 +2,12 @@
 `celldefine
 module lsc_tielo (LO
 `ifdef USE_POWER_PINS
-  , VDDH, VDDL, VSS, VPB, VNB
+  , VDDH, VSS, VPB, VNB
 `endif
 );
   output LO;
 `ifdef USE_POWER_PINS
-  inout VDDH, VDDL, VSS, VPB, VNB;
+  inout VDDH, VSS, VPB, VNB;
 `endif
   assign LO = 1'b0;
 endmodule

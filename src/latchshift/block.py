@@ -81,6 +81,45 @@ def tech_setup(d: Path) -> dict:
     return paths
 
 
+def row_variants() -> tuple[list[str], list[str]]:
+    """The tap and fill cells of VDDH rows and their variants with the VDDL track (same width), as flat
+    {master variant ...} lists for flow/rows.tcl: [tap, tapl], [fill_1, filll_1, ...]."""
+    taps, fills = [], []
+    plain = [n for n in cells.names() if cells.get(n).kind in ("tap", "fill") and not cells.get(n).vddl_track]
+    for n in plain:
+        c = cells.get(n)
+        twin = [m for m in cells.names() if cells.get(m).kind == c.kind and cells.get(m).vddl_track
+                and cells.get(m).params.get("sites") == c.params.get("sites")]
+        if len(twin) != 1:
+            raise LatchshiftError(f"{n}: needs exactly one {c.kind} variant with the VDDL track, found {twin}")
+        (taps if c.kind == "tap" else fills).extend([n, twin[0]])
+    return taps, fills
+
+
+def render_flow(d: Path, top: str, verilog: Path, s: dict, paths: dict, floorplan=None, pins=None,
+                boundary_pdn=False) -> Path:
+    """d/flow.tcl: the OpenROAD flow (templates/flow.tcl.j2) of the netlist with the settings s (a block's
+    template section: utilization, core_margin, placement_density, strap_width, strap_spacing, threads,
+    vddl_band; optional droute_end_iter, grt_adjust, signal_layers)."""
+    t = template()
+    prefix = t["library"]["prefix"]
+    taps, fills = row_variants()
+    plain_fill = [n for n in fills[0::2]]
+    return render("flow.tcl.j2", d / "flow.tcl", top=top, out=d, verilog=verilog, site=t["row"]["site_name"],
+                  row_height=t["row"]["height"], rail_width=t["rails"]["met1_width"],
+                  vddl_y=t["vddl"]["y"], vddl_width=t["vddl"]["width"], tap_cell=f"{prefix}tap",
+                  tap_pitch=round(t["tap"]["pitch_sites"] * t["row"]["site_width"], 4),
+                  strap_width=s["strap_width"], strap_spacing=s["strap_spacing"],
+                  utilization=s["utilization"], core_margin=s["core_margin"], density=s["placement_density"],
+                  threads=s["threads"], vddl_band=s["vddl_band"],
+                  fill_cells=sorted(plain_fill, key=lambda n: -int(cells.get(n).params["sites"])),
+                  tap_variants=taps, fill_variants=fills,
+                  tracks=t["tracks"], pdn_script=FLOW / "pdn.tcl", rows_script=FLOW / "rows.tcl",
+                  end_iter=s.get("droute_end_iter"), grt_adjust=s.get("grt_adjust", {}),
+                  signal_layers=s.get("signal_layers", "met1-met4"),
+                  floorplan=floorplan, pins=pins, boundary_pdn=boundary_pdn, **paths)
+
+
 def cells_gds(path: Path) -> None:
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     for n in cells.names():
@@ -122,15 +161,18 @@ def read_verilog(path: Path, top: str = TOP) -> tuple[list[str], list[tuple[str,
     return ports, insts
 
 
-def reference_netlist(verilog: Path, dest: Path, top: str = TOP) -> dict:
-    """Top-level SPICE from the Verilog with the cells' CDL subcircuits; bodies on the rails."""
-    ports, insts = read_verilog(verilog, top)
+def compose_reference(top: str, ports: list[str], insts: list[tuple[str, str, dict]], dest: Path,
+                      source: str) -> None:
+    """An LVS reference: the cells' hand-written CDL and a top subcircuit of the instances, bodies on the
+    rails; VDDL is a supply port only where some instance has a VDDL pin (a block of VDDH cells has none)."""
     body = {"VPB": "VDDH", "VNB": "VSS"}
     used = sorted({c for c, _, _ in insts})
-    lines = [f"* {top}: reference netlist from {verilog.name} and the cells' CDL (written by latchshift.block)"]
+    supplies = ["VDDH", "VDDL", "VSS"] if any("VDDL" in cells.get(c).netlist().ports for c in used) \
+        else ["VDDH", "VSS"]
+    lines = [f"* {top}: LVS reference composed from {source} and the cells' CDL"]
     for c in used:
-        lines += [l for l in cells.get(c).cdl_path.read_text().splitlines()]
-    lines.append(f".SUBCKT {top} {' '.join(ports)} VDDH VDDL VSS")
+        lines += cells.get(c).cdl_path.read_text().splitlines()
+    lines.append(f".SUBCKT {top} {' '.join(ports + supplies)}")
     for c, name, conns in insts:
         sub = cells.get(c).netlist()
         nets = []
@@ -142,11 +184,17 @@ def reference_netlist(verilog: Path, dest: Path, top: str = TOP) -> dict:
             elif p in body:
                 nets.append(body[p])
             else:
-                raise LatchshiftError(f"{verilog}: instance {name} leaves pin {p} of {c} open")
+                raise LatchshiftError(f"{top}: instance {name} leaves pin {p} of {c} open")
         lines.append(f"X{name} {' '.join(nets)} {c}")
     lines += [".ENDS", ""]
     dest.write_text("\n".join(lines))
-    return {"ports": ports, "instances": len(insts), "cells_used": used}
+
+
+def reference_netlist(verilog: Path, dest: Path, top: str = TOP) -> dict:
+    """Top-level SPICE from the Verilog with the cells' CDL subcircuits; bodies on the rails."""
+    ports, insts = read_verilog(verilog, top)
+    compose_reference(top, ports, insts, dest, verilog.name)
+    return {"ports": ports, "instances": len(insts), "cells_used": sorted({c for c, _, _ in insts})}
 
 
 # ----- DEF -> GDS ---------------------------------------------------------------------------------
@@ -215,12 +263,12 @@ def def_facts(def_path: Path) -> dict:
 def tap_gaps(facts: dict) -> dict:
     """Per row: the largest distance (um) from any point of the row to the nearest tap cell."""
     t = template()
-    tap = f"{t['library']['prefix']}tap"
     tap_w = t["tap"]["width_sites"] * t["row"]["site_width"]
     worst = {}
     for x0, y, _, n, step in facts["rows"]:
         x1 = x0 + n * step
-        taps = sorted(px for _, m, px, py, _ in facts["placed"] if m == tap and abs(py - y) < 1e-6)
+        taps = sorted(px for _, m, px, py, _ in facts["placed"]
+                      if cells.get(m).kind == "tap" and abs(py - y) < 1e-6)
         if not taps:
             worst[y] = float("inf")
             continue
@@ -252,8 +300,10 @@ def locked(d: Path):
 
 
 # ----- the whole run ------------------------------------------------------------------------------
-def run_block(out: Path | None = None, verilog: Path | None = None, top: str = TOP) -> dict:
-    """Place, route and check the netlist verilog (module top) into out."""
+def run_block(out: Path | None = None, verilog: Path | None = None, top: str = TOP,
+              settings: dict | None = None) -> dict:
+    """Place, route and check the netlist verilog (module top) into out, with the flow settings of its
+    template section (default [block])."""
     d = Path(out) if out else BUILD / "block"
     verilog = Path(verilog) if verilog else FLOW / "block.v"
     pdk_root()
@@ -272,23 +322,14 @@ def run_block(out: Path | None = None, verilog: Path | None = None, top: str = T
         say("cell GDS")
         cgds = d / "cells.gds"
         cells_gds(cgds)
-        t = template()
-        cfg = render("block_config.tcl.j2", d / "config.tcl", out=d, top=top, verilog=verilog,
-                     site=t["row"]["site_name"], site_width=t["row"]["site_width"],
-                     row_height=t["row"]["height"], rail_width=t["rails"]["met1_width"],
-                     vddl_y=t["vddl"]["y"], vddl_width=t["vddl"]["width"],
-                     tap_cell=f"{t['library']['prefix']}tap",
-                     tap_pitch=round(t["tap"]["pitch_sites"] * t["row"]["site_width"], 4),
-                     fill_cells=sorted((n for n in cells.names() if cells.get(n).kind == "fill"),
-                                       key=lambda n: -int(cells.get(n).params["sites"])),
-                     tracks=t["tracks"], flow_script=FLOW / "block.tcl", **paths)
-        say("OpenROAD: floorplan, taps, placement, PDN, fill, routing (flow/block.tcl)")
+        cfg = render_flow(d, top, verilog, settings or template()["block"], paths)
+        say("OpenROAD: floorplan, VDDL rows, taps, placement, PDN, fill, routing (templates/flow.tcl.j2)")
         s = time.time()
         log = run(["openroad", "-exit", "-no_init", str(cfg)], d, d / "openroad.log",
                   "block: openroad", timeout=1200)
         times["openroad"] = round(time.time() - s, 1)
         for line in log.splitlines():
-            if line.startswith("[block]"):
+            if line.startswith("[flow]"):
                 print("  " + line, flush=True)
         def_path = d / f"{top}.def"
         if not def_path.is_file() or "[ERROR" in log:

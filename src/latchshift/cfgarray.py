@@ -92,7 +92,7 @@ def flow(out: Path | None = None) -> dict:
     from . import block
     if VERILOG.read_text() != verilog():
         raise LatchshiftError(f"{VERILOG}: stale; run python -m latchshift.cfgarray verilog")
-    return block.run_block(out or BUILD / TOP, VERILOG, top=TOP)
+    return block.run_block(out or BUILD / TOP, VERILOG, top=TOP, settings=template()["cfgarray"])
 
 
 # ----- simulation on the extracted array ----------------------------------------------------------

@@ -105,8 +105,9 @@ class Builder:
                 cv.rect("mcon", x - self.r["mcon"] / 2, y - self.r["mcon"] / 2,
                         x + self.r["mcon"] / 2, y + self.r["mcon"] / 2)
                 x += rails["mcon_pitch"]
-        v = t["vddl"]
-        cv.pin("VDDL", "met2", 0, v["y"] - v["width"] / 2, W, v["y"] + v["width"] / 2)
+        if self.cell.vddl_track:   # only cells that draw from VDDL, and the VDDL-row fill and tap
+            v = t["vddl"]
+            cv.pin("VDDL", "met2", 0, v["y"] - v["width"] / 2, W, v["y"] + v["width"] / 2)
         split = wells["implant_split"]
         inset = wells["implant_inset"]
         if implants == "logic":

@@ -387,11 +387,11 @@ def write_gds(cell: str, path: Path, raw: dict | None = None) -> layout.Canvas:
 # ----- checks on a context ------------------------------------------------------------------------
 def context_gds(cell: str, context: str, path: Path, raw: dict | None = None) -> str:
     """assemble.write's layouts with the cell under test taken from the lclayout route."""
-    tap = "lsc_tap"
+    tap = assemble.ROW_KINDS[assemble.row_kind(cell)]["tap"]
     if context == "taps":
         rows, mirrors = [[tap, cell, tap]], [()]
     elif context == "array":
-        a, b_, c_ = assemble.NEIGHBOURS
+        a, b_, c_ = assemble.neighbours(cell)
         rows = [[tap, a, cell, cell, cell, b_, tap], [tap, cell, c_, a, cell, cell, tap]]
         mirrors = [(4,), (5,)]
     else:

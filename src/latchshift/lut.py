@@ -21,7 +21,7 @@ Structure (Y = lut_init[{I3, I2, I1, I0}], lut_init bit k on pin Mk):
 - each select Ii is made in both polarities by two VDDL inverters (SEL_DRIVER): SiN = !Ii, SiT = !SiN;
   Ii itself drives one inverter only, SiN and SiT drive the SELN / SEL pins of the level's muxes.
 
-The macro is placed and routed by OpenROAD on our site (templates/lut_flow.tcl.j2, the block's PDN)
+The macro is placed and routed by OpenROAD on our site (templates/flow.tcl.j2, the block's VDDL rows and PDN)
 and the DEF is merged with the cells' GDS by KLayout into build/lut/lut4l.gds; its LVS reference is
 composed from the cells' hand-written CDL.
 """
@@ -124,27 +124,8 @@ def verilog(dest: Path, dz: dict | None = None) -> Path:
 def reference_netlist(dest: Path, dz: dict | None = None) -> Path:
     """LVS reference: the cells' hand-written CDL and the macro's instances; bodies on the rails."""
     dz = dz or design()
-    top, insts = dz["top"], dz["instances"]
-    body = {"VPB": "VDDH", "VNB": "VSS"}
-    lines = [f"* {top}: LVS reference composed from the cells' CDL (written by latchshift.lut)"]
-    for c in sorted({c for c, _, _ in insts}):
-        lines += cells.get(c).cdl_path.read_text().splitlines()
-    lines.append(f".SUBCKT {top} {' '.join(dz['inputs'] + dz['outputs'] + dz.get('inouts', []))} VDDH VDDL VSS")
-    for c, name, conns in insts:
-        sub = cells.get(c).netlist()
-        nets = []
-        for p in sub.ports:
-            if p in conns:
-                nets.append(conns[p])
-            elif p in ("VDDH", "VDDL", "VSS"):
-                nets.append(p)
-            elif p in body:
-                nets.append(body[p])
-            else:
-                raise LatchshiftError(f"{top}: instance {name} leaves pin {p} of {c} open")
-        lines.append(f"X{name} {' '.join(nets)} {c}")
-    lines += [".ENDS", ""]
-    dest.write_text("\n".join(lines))
+    block.compose_reference(dz["top"], dz["inputs"] + dz["outputs"] + dz.get("inouts", []), dz["instances"],
+                            dest, "latchshift.lut")
     return dest
 
 
@@ -209,21 +190,8 @@ def build(out: Path | None = None, dz: dict | None = None) -> dict:
         paths = block.tech_setup(d)
         cgds = d / "cells.gds"
         block.cells_gds(cgds)
-        t, s = template(), dz["settings"]
-        flow = render("lut_flow.tcl.j2", d / "flow.tcl", top=top, out=d, verilog=v, site=t["row"]["site_name"],
-                      row_height=t["row"]["height"], rail_width=t["rails"]["met1_width"],
-                      vddl_y=t["vddl"]["y"], vddl_width=t["vddl"]["width"],
-                      tap_cell=f"{t['library']['prefix']}tap",
-                      tap_pitch=round(t["tap"]["pitch_sites"] * t["row"]["site_width"], 4),
-                      strap_width=s["strap_width"], strap_spacing=s["strap_spacing"],
-                      utilization=s["utilization"], core_margin=s["core_margin"], density=s["placement_density"],
-                      fill_cells=sorted((n for n in cells.names() if cells.get(n).kind == "fill"),
-                                        key=lambda n: -int(cells.get(n).params["sites"])),
-                      tracks=t["tracks"], pdn_script=block.FLOW / "pdn.tcl", threads=s.get("threads"),
-                      end_iter=s.get("droute_end_iter"), grt_adjust=s.get("grt_adjust", {}),
-                      signal_layers=s.get("signal_layers", "met1-met4"),
-                      floorplan=dz.get("floorplan"), pins=dz.get("pins"), boundary_pdn=dz.get("boundary_pdn"),
-                      **paths)
+        flow = block.render_flow(d, top, v, dz["settings"], paths, floorplan=dz.get("floorplan"),
+                                 pins=dz.get("pins"), boundary_pdn=dz.get("boundary_pdn"))
         say("OpenROAD: floorplan, taps, placement, PDN, fill, routing")
         st = time.time()
         log = run(["openroad", "-exit", "-no_init", str(flow)], d, d / "openroad.log", f"{top}: openroad",
@@ -272,7 +240,7 @@ def _key(d: Path, dz: dict | None = None) -> str:
     for c in sorted({c for c, _, _ in dz["instances"]}):
         h.update(cells.get(c).cdl_path.read_bytes())
     src = Path(__file__).parent
-    for p in (TEMPLATES / "lut_flow.tcl.j2", TEMPLATES / "magic_drc.tcl.j2", TEMPLATES / "magic_extract.tcl.j2",
+    for p in (TEMPLATES / "flow.tcl.j2", block.FLOW / "rows.tcl", TEMPLATES / "magic_drc.tcl.j2", TEMPLATES / "magic_extract.tcl.j2",
               block.FLOW / "pdn.tcl", ROOT / "tech" / "template.toml", src / "lut.py", src / "verify.py",
               src / "block.py", *dz["sources"]):
         h.update(p.read_bytes())

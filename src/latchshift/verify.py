@@ -142,8 +142,12 @@ def lvs(cell: str, ref: Path | None = None) -> Result:
 
 
 def tap_context_lvs(cell: str, d: Path) -> tuple[bool, str]:
-    """The tap's purpose: an inverter between two taps must match with VPB = VDDH and VNB = VSS."""
-    inv = "lsc_inv_1"
+    """The tap's purpose: an inverter between two taps must match with VPB = VDDH and VNB = VSS (the
+    inverter of the tap's row kind, whose taps context is made of this tap)."""
+    kind = assemble.row_kind(cell)
+    inv = assemble.ROW_KINDS[kind]["neighbours"][0]
+    if assemble.ROW_KINDS[kind]["tap"] != cell or assemble.row_kind(inv) != kind:
+        raise LatchshiftError(f"{cell}: not the tap of the {kind} row kind (assemble.ROW_KINDS)")
     gds, top = context_gds(inv, "taps", d)
     flat = f"{top}_flat"
     lvs_net, _ = extract(gds, top, d, f"{cell}: lvs (taps context)", flat=flat)

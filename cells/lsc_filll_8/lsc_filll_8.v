@@ -1,0 +1,12 @@
+`timescale 1ns / 1ps
+`celldefine
+module lsc_filll_8 (
+`ifdef USE_POWER_PINS
+  VDDH, VDDL, VSS, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDDH, VDDL, VSS, VPB, VNB;
+`endif
+endmodule
+`endcelldefine
