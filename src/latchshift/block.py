@@ -260,6 +260,23 @@ def def_facts(def_path: Path) -> dict:
             "rows": [(int(x) / dbu, int(y) / dbu, o, int(n), int(s) / dbu) for x, y, o, n, s in rows]}
 
 
+def area_facts(facts: dict) -> dict:
+    """Areas from def_facts: the core (its rows), the logic cells (all but taps and fillers), the taps, and
+    the utilization (logic and taps over the core, %)."""
+    H = template()["row"]["height"]
+    core = sum(n * step * H for _, _, _, n, step in facts["rows"])
+    area = {"logic": 0.0, "tap": 0.0, "fill": 0.0}
+    count = {"logic": 0, "tap": 0, "fill": 0}
+    for m, n in facts["by_master"].items():
+        c = cells.get(m)
+        k = c.kind if c.kind in ("tap", "fill") else "logic"
+        area[k] += layout.canvas(c).width * H * n
+        count[k] += n
+    return {"core_area_um2": round(core, 1), "cell_area_um2": round(area["logic"], 1),
+            "tap_area_um2": round(area["tap"], 1), "cells": count["logic"], "taps": count["tap"],
+            "fillers": count["fill"], "utilization_pct": round(100 * (area["logic"] + area["tap"]) / core, 1)}
+
+
 def tap_gaps(facts: dict) -> dict:
     """Per row: the largest distance (um) from any point of the row to the nearest tap cell."""
     t = template()
@@ -284,6 +301,23 @@ def router_violations(log: str, where: Path) -> int:
     if "DRT-0198] Complete detail routing" not in log or not counts:
         raise LatchshiftError(f"block: the detailed router did not finish ({where})")
     return int(counts[-1])
+
+
+def vddl_rows(log: str) -> list[int]:
+    """[VDDL rows, all rows] as flow/rows.tcl reported them ([0, 0] when no cell draws from VDDL)."""
+    m = re.search(r"^\[flow\] VDDL rows: (\d+) of (\d+)", log, re.M)
+    return [int(m.group(1)), int(m.group(2))] if m else [0, 0]
+
+
+def router_stats(log: str, where: Path) -> dict:
+    """The detailed router's iterations (DRT-0199 lines), its violations after the last one and the total
+    routed wire length (um)."""
+    n = router_violations(log, where)
+    its = len(re.findall(r"DRT-0199\]\s+Number of violations = \d+", log))
+    wl = re.findall(r"^Total wire length = (\d+) um", log, re.M)
+    if not wl:
+        raise LatchshiftError(f"block: the detailed router gave no total wire length ({where})")
+    return {"violations": n, "iterations": its, "wirelength_um": int(wl[-1])}
 
 
 @contextmanager
@@ -325,9 +359,11 @@ def run_block(out: Path | None = None, verilog: Path | None = None, top: str = T
         cfg = render_flow(d, top, verilog, settings or template()["block"], paths)
         say("OpenROAD: floorplan, VDDL rows, taps, placement, PDN, fill, routing (templates/flow.tcl.j2)")
         s = time.time()
+        cpu: dict = {}
         log = run(["openroad", "-exit", "-no_init", str(cfg)], d, d / "openroad.log",
-                  "block: openroad", timeout=1200)
+                  "block: openroad", timeout=1200, cpu=cpu)
         times["openroad"] = round(time.time() - s, 1)
+        times["openroad_cpu"] = round(cpu["user_s"] + cpu["sys_s"], 1)
         for line in log.splitlines():
             if line.startswith("[flow]"):
                 print("  " + line, flush=True)
@@ -340,7 +376,9 @@ def run_block(out: Path | None = None, verilog: Path | None = None, top: str = T
         def_to_gds(def_path, [paths["tech_lef"], paths["site_lef"], paths["lib_lef"]], cgds, gds, d, top)
         res: dict = {"facts": {k: v for k, v in facts.items() if k != "placed"}}
         res["tap_max_distance_um"] = max(tap_gaps(facts).values())
-        res["router_violations"] = router_violations(log, d / "openroad.log")
+        res["router"] = router_stats(log, d / "openroad.log")
+        res["router_violations"] = res["router"]["violations"]
+        res["vddl_rows"] = vddl_rows(log)
         say("Magic DRC (full)")
         s = time.time()
         md = d / "drc_magic"
@@ -396,7 +434,7 @@ def sta(verilog: Path, top: str, d: Path) -> dict:
     for lib in libs:
         tag = lib.stem.split("__")[-1]
         script = render("block_sta.tcl.j2", d / f"sta_{tag}.tcl", lib=lib, verilog=verilog, top=top,
-                        period=STA_PERIOD_NS, slew=STA_SLEW_NS, load=STA_LOAD_PF)
+                        period=STA_PERIOD_NS, slew=STA_SLEW_NS, load=STA_LOAD_PF, spef=None)
         log = run(["sta", "-no_init", "-exit", str(script)], d, d / f"sta_{tag}.log", f"block: sta {tag}")
         bad = [l for l in log.splitlines() if re.match(r"\s*(Error|Warning)\b", l)]
         arr = [float(x) for x in re.findall(r"^\s*([0-9][0-9.]*)\s+data arrival time", log, re.M)]

@@ -4,6 +4,7 @@ from __future__ import annotations
 import os
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 import jinja2
@@ -27,16 +28,31 @@ def workdir(base: Path, step: str) -> Path:
     return d
 
 
-def run(cmd: list[str], cwd: Path, log: Path, what: str, timeout: int = 1800, err_log: Path | None = None) -> str:
+def run(cmd: list[str], cwd: Path, log: Path, what: str, timeout: int = 1800, err_log: Path | None = None,
+        cpu: dict | None = None) -> str:
     """Run cmd; its output and its error stream go to log. With err_log, the error stream is collected
     there during the run and appended to log at its end (ngspice writes its notes to the error stream,
-    unbuffered, and they would cut into the measurements it prints; appended, they stay readable)."""
+    unbuffered, and they would cut into the measurements it prints; appended, they stay readable). With
+    cpu, the child's own CPU time (all its threads) goes into cpu["user_s"] and cpu["sys_s"]."""
     tool(cmd[0])
     with open(log, "w") as f, open(err_log or os.devnull, "w") as e:
+        p = subprocess.Popen(cmd, cwd=cwd, stdout=f, stderr=e if err_log else subprocess.STDOUT)
+        expired = threading.Event()
+
+        def kill():
+            expired.set()
+            p.kill()
+        timer = threading.Timer(timeout, kill)
+        timer.start()
         try:
-            p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=e if err_log else subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired:
+            _, status, usage = os.wait4(p.pid, 0)
+        finally:
+            timer.cancel()
+        p.returncode = os.waitstatus_to_exitcode(status)
+        if expired.is_set():
             raise LatchshiftError(f"{what}: {cmd[0]} timed out after {timeout} s (log {log})")
+        if cpu is not None:
+            cpu["user_s"], cpu["sys_s"] = round(usage.ru_utime, 1), round(usage.ru_stime, 1)
     if err_log:
         with open(log, "a") as f:
             f.write("\n* error stream:\n" + Path(err_log).read_text(errors="replace"))

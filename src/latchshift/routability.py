@@ -1,0 +1,367 @@
+"""Routability of the library in real blocks, and reports/routability.md.
+
+    python -m latchshift.routability gcd       # gcd's logic: synthesis, place and route, DRC, LVS, STA
+    python -m latchshift.routability run       # gcd, the test block, the configuration array, the LUT, the LE
+                                               # (each reused while its inputs are unchanged) and ORFS's gcd on
+                                               # the kit's hs cells; facts into build/routability/result.json
+    python -m latchshift.routability report    # reports/routability.md from that result
+
+gcd's logic is the design ORFS ships ($FLOW_HOME/designs/src/gcd/gcd.v, read where it lies, never copied),
+synthesized by yosys (templates/gcd_synth.ys.j2) onto our VDDH logic cells with its flip-flops cut into ports
+(Q an input, D an output: the library has no VDDH flip-flop yet), then placed and routed on our site and
+tracks by the one flow every block uses (lut.build: templates/flow.tcl.j2 with the [gcd] section), checked by
+Magic DRC (full), the kit's KLayout deck and netgen LVS against the netlist composed from the cells' CDL, and
+timed by OpenSTA with parasitics extracted by OpenRCX from the routed layout (the kit platform's rules).
+
+The report's build facts (utilization, areas, router iterations and violations, DRC, LVS, wire length) are
+compared in make test with each block's fresh build (`compare`); run times are reported, never compared.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+from . import block, cells, lut
+from .config import BUILD, ROOT, TEMPLATES, LatchshiftError, pdk_root, template, tool
+from .tools import render, run
+
+TOP = "gcd"
+WORK = BUILD / TOP
+RESULT = BUILD / "routability" / "result.json"
+REPORT = ROOT / "reports" / "routability.md"
+LOGIC_KINDS = ("inv", "buf", "nand2", "nor2")
+
+
+def say(msg: str) -> None:
+    print(f"[routability] {msg}", flush=True)
+
+
+def settings() -> dict:
+    return template()["gcd"]
+
+
+def source() -> Path:
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise LatchshiftError("FLOW_HOME is not set: point it at the flow folder holding designs/src/gcd")
+    p = Path(home) / "designs" / "src" / TOP / f"{TOP}.v"
+    if not p.is_file():
+        raise LatchshiftError(f"{p}: ORFS's gcd design is missing")
+    return p
+
+
+def liberty(corner: str = "tt") -> Path:
+    libs = sorted((ROOT / "lib").glob(f"*__{corner}_*.lib"))
+    if len(libs) != 1:
+        raise LatchshiftError(f"lib/: expected one Liberty file of corner {corner}, found {[p.name for p in libs]}")
+    return libs[0]
+
+
+def allowed_cells() -> list[str]:
+    """The cells synthesis may use: VDDH logic cells (no VDDL track)."""
+    return [n for n in cells.names() if cells.get(n).kind in LOGIC_KINDS and not cells.get(n).vddl_track]
+
+
+# ----- synthesis -----------------------------------------------------------------------------------
+def synthesize(d: Path) -> Path:
+    """d/gcd.v: gcd's logic on our VDDH cells, one plain identifier per net, no assign."""
+    tool("yosys")
+    lib = liberty("tt")
+    allowed = allowed_cells()
+    in_lib = re.findall(r'^\s*cell \("(\w+)"\)', lib.read_text(), re.M)
+    prefix = template()["library"]["prefix"]
+    raw = d / f"{TOP}_yosys.v"
+    script = render("gcd_synth.ys.j2", d / "synth.ys", source=source(), top=TOP, liberty=lib,
+                    allowed=allowed, dont_use=[c for c in in_lib if c not in allowed],
+                    tiehi=f"{prefix}tiehi", tielo=f"{prefix}tielo", buffer=f"{prefix}buf_1", out=raw)
+    # abc hangs where TERM is unset and TMPDIR is long
+    env_tmp = {"TMPDIR": "/tmp"}
+    old = {k: os.environ.get(k) for k in env_tmp}
+    os.environ.update(env_tmp)
+    try:
+        run(["yosys", "-q", "-l", str(d / "yosys.log"), "-s", str(script)], d, d / "yosys.out", f"{TOP}: yosys")
+    finally:
+        for k, v in old.items():
+            if v is None:
+                os.environ.pop(k, None)
+            else:
+                os.environ[k] = v
+    out = d / f"{TOP}.v"
+    out.write_text(clean_netlist(raw.read_text(), str(raw)))
+    return out
+
+
+def clean_netlist(text: str, where: str) -> str:
+    """Escaped names (\\dpath.a_reg$out.q_3_ ) become plain identifiers (netgen merges escaped names); input
+    ports that reach no instance (the clock of the cut flip-flops) are dropped; no assign may remain."""
+    text = re.sub(r"^\s*/\*.*?\*/\s*$", "", text, flags=re.M)
+    text = re.sub(r"\\(\S+)\s", lambda m: re.sub(r"[^A-Za-z0-9_]", "_", m.group(1)) + " ", text)
+    if re.search(r"^\s*assign\b", text, re.M):
+        raise LatchshiftError(f"{where}: the synthesized netlist still has assign statements")
+    body = re.search(r"\)\s*;(.*)endmodule", text, re.S).group(1)
+    used = set(re.findall(r"\.\w+\((\w+)\)", body))
+    unused = [p for p in re.findall(r"^\s*input (\w+);", text, re.M) if p not in used]
+    for p in unused:
+        text = re.sub(rf"^\s*(input|wire) {p};\n", "", text, flags=re.M)
+        text = re.sub(rf"(?<=[(,\s]){p}\s*,\s*", "", text, count=1)
+    return text
+
+
+def ports(v: Path) -> tuple[list[str], list[str]]:
+    text = v.read_text()
+    return re.findall(r"^\s*input (\w+);", text, re.M), re.findall(r"^\s*output (\w+);", text, re.M)
+
+
+def design(v: Path) -> dict:
+    """gcd as lut.build takes it."""
+    _, insts = block.read_verilog(v, TOP)
+    ins, outs = ports(v)
+    return {"top": TOP, "instances": insts, "inputs": ins, "outputs": outs, "settings": settings(),
+            "title": "gcd's logic (ORFS's design) on latchshift's VDDH cells, flip-flops cut into ports, "
+                     "written by latchshift.routability",
+            "sources": [TEMPLATES / "gcd_synth.ys.j2", Path(__file__)]}
+
+
+# ----- parasitics and timing ------------------------------------------------------------------------
+def rcx_rules() -> Path:
+    p = block.kit_tech_lef().parents[1] / "rcx_patterns.rules"
+    if not p.is_file():
+        raise LatchshiftError(f"{p}: the kit platform's OpenRCX rules are missing")
+    return p
+
+
+def sta(d: Path, v: Path) -> dict:
+    """OpenRCX on the routed database, then OpenSTA with each of our Liberty files, with and without the
+    extracted parasitics: the worst arrival (max, min) of each."""
+    s = settings()
+    sd = d / "sta"
+    sd.mkdir(exist_ok=True)
+    spef = sd / f"{TOP}.spef"
+    paths = {k: d / "tech" / n for k, n in (("tech_lef", "sky130hs_wells.tlef"), ("site_lef", "site.lef"),
+                                             ("lib_lef", "library.lef"))}
+    script = render("block_rcx.tcl.j2", sd / "rcx.tcl", odb=d / f"{TOP}.odb", rules=rcx_rules(), spef=spef, **paths)
+    run(["openroad", "-exit", "-no_init", str(script)], sd, sd / "rcx.log", f"{TOP}: openrcx")
+    if not spef.is_file() or spef.stat().st_size == 0:
+        raise LatchshiftError(f"{TOP}: OpenRCX wrote no SPEF ({sd / 'rcx.log'})")
+    out = {}
+    for lib in sorted((ROOT / "lib").glob("*.lib")):
+        tag = lib.stem.split("__")[-1]
+        r = {}
+        for kind, sp in (("wires", spef), ("no_wires", None)):
+            sc = render("block_sta.tcl.j2", sd / f"sta_{tag}_{kind}.tcl", lib=lib, verilog=v, top=TOP,
+                        period=s["sta_period_ns"], slew=s["sta_slew_ns"], load=s["sta_load_pf"], spef=sp)
+            log = run(["sta", "-no_init", "-exit", str(sc)], sd, sd / f"sta_{tag}_{kind}.log", f"{TOP}: sta {tag}")
+            bad = [ln for ln in log.splitlines() if re.match(r"\s*(Error|Warning)\b", ln)]
+            arr = [float(x) for x in re.findall(r"^\s*([0-9][0-9.]*)\s+data arrival time", log, re.M)]
+            if bad or len(arr) != 2:
+                raise LatchshiftError(f"{TOP}: sta {tag}: {bad[0] if bad else 'no path reported'} "
+                                      f"({sd / f'sta_{tag}_{kind}.log'})")
+            r[kind] = {"max_arrival_ns": arr[0], "min_arrival_ns": arr[1]}
+        out[tag] = r
+    return out
+
+
+def gcd(out: Path | None = None) -> dict:
+    """Synthesis, the block's build (reused while unchanged) and its timing; the result with "sta"."""
+    d = Path(out) if out else WORK
+    pdk_root()
+    source()
+    syn = BUILD / "gcd_synth" if out is None else d.parent / f"{d.name}_synth"
+    syn.mkdir(parents=True, exist_ok=True)
+    say("gcd: synthesis (yosys) onto the VDDH logic cells")
+    v = synthesize(syn)
+    dz = design(v)
+    say(f"gcd: {len(dz['instances'])} cells; place, route, DRC, LVS")
+    res = lut.ensure_built(d, dz)          # holds the run folder's lock while it builds
+    with block.locked(d):
+        if "sta" not in res:
+            say("gcd: OpenRCX and OpenSTA")
+            res["sta"] = sta(d, d / f"{TOP}.v")
+            (d / "result.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+# ----- the report -----------------------------------------------------------------------------------
+def facts(name: str, res: dict) -> dict:
+    """A block's build facts from its result.json (block.run_block's or lut.build's)."""
+    a = block.area_facts(res["facts"])
+    return {"block": name, "utilization_setting_pct": None, **a,
+            "die_um": res["facts"]["die_um"], "vddl_rows": res["vddl_rows"],
+            "router_iterations": res["router"]["iterations"], "router_violations": res["router"]["violations"],
+            "wirelength_um": res["router"]["wirelength_um"], "drc_magic": res["drc_magic"]["count"],
+            "drc_klayout": res["drc_klayout"]["count"], "lvs": res["lvs"]["verdict"],
+            "openroad_cpu_s": res["times_s"].get("openroad_cpu"), "openroad_wall_s": res["times_s"]["openroad"]}
+
+
+BLOCKS = (("gcd", "gcd"), ("block", "block"), ("cfgarray", "cfgarray"), ("lut", "lut"), ("le", "le"))
+
+
+def fact_row(f: dict) -> str:
+    """The compared columns of one block's row."""
+    lvs = "match" if "match uniquely" in f["lvs"] else f["lvs"]
+    vr = f"{f['vddl_rows'][0]} of {f['vddl_rows'][1]}" if f["vddl_rows"][0] else f"0 of {f['vddl_rows'][1] or '-'}"
+    return (f"| {f['block']} | {f['utilization_setting_pct']} | {f['utilization_pct']} | {f['cells']} | {f['taps']} | "
+            f"{f['cell_area_um2']} | {f['core_area_um2']} | {f['die_um'][0]:.2f} x {f['die_um'][1]:.2f} | {vr} | "
+            f"{f['router_iterations']} | {f['router_violations']} | {f['wirelength_um']} | {f['drc_magic']} | "
+            f"{f['drc_klayout']} | {lvs} |")
+
+
+HEADER = ("| block | utilization setting (%) | cells + taps / core (%) | cells | taps | cell area (um2) | "
+          "core (um2) | die (um) | VDDL rows | router iterations | router violations | wire length (um) | "
+          "Magic DRC | KLayout DRC | LVS |")
+
+
+def compare(name: str, res: dict, report: Path = REPORT) -> list[str]:
+    """The committed report's row of block name against a fresh build's facts: [] when equal."""
+    if not report.is_file():
+        return [f"{report}: missing (make routability)"]
+    f = facts(name, res)
+    f["utilization_setting_pct"] = template()[name]["utilization"]
+    want = fact_row(f)
+    rows = [ln for ln in report.read_text().splitlines() if ln.startswith(f"| {name} |")]
+    if rows != [want]:
+        return [f"{report.name}: row of {name} is {rows}, a fresh build gives {want!r}"]
+    return []
+
+
+def collect(kit: dict | None = None) -> dict:
+    """Every block's facts (their builds reused while unchanged) and the kit's gcd."""
+    from . import cfgarray, kitflow, le
+    out = {"blocks": []}
+    builds = {
+        "gcd": lambda: gcd(),
+        "block": lambda: _block(),
+        "cfgarray": lambda: _cfgarray(cfgarray),
+        "lut": lambda: lut.ensure_built(),
+        "le": lambda: le.ensure_built(),
+    }
+    for name, _ in BLOCKS:
+        say(f"{name}: build (reused if unchanged)")
+        res = builds[name]()
+        f = facts(name, res)
+        f["utilization_setting_pct"] = template()[name]["utilization"]
+        if name == "gcd":
+            f["sta"] = res["sta"]
+        out["blocks"].append(f)
+    if kit is None:
+        say("ORFS's gcd on the kit's sky130hs cells")
+        kit = kitflow.run(BUILD / "routability" / "kit_gcd", settings()["threads"])
+    out["kit"] = kit
+    return out
+
+
+def _block() -> dict:
+    d = BUILD / "block"
+    with block.locked(d):
+        p = d / "result.json"
+        return json.loads(p.read_text()) if p.is_file() else block.run_block(d)
+
+
+def _cfgarray(cfgarray) -> dict:
+    d = BUILD / cfgarray.TOP
+    with block.locked(d):
+        p = d / "result.json"
+        return json.loads(p.read_text()) if p.is_file() else cfgarray.flow(d)
+
+
+def write_report(r: dict, dest: Path = REPORT) -> str:
+    t = template()
+    g = t["gcd"]
+    k = r["kit"]
+    lines = [
+        "# Routability: the library in real blocks",
+        "",
+        "Written by `make routability` (`python -m latchshift.routability run` and `report`); numbers measured,",
+        "not edited. Each block is placed and routed by OpenROAD on our site and tracks with the one flow",
+        "(templates/flow.tcl.j2): the cells that draw from VDDL are fenced into a band of VDDL rows, the only",
+        "rows with the met2 VDDL rail; every other row leaves met2 to the router. gcd's logic is ORFS's gcd",
+        "synthesized by yosys onto our VDDH logic cells with its flip-flops cut into ports (no VDDL cell: no",
+        "VDDL row). Utilization = logic and tap cells over the core rows. make test rebuilds every block and",
+        "compares its row below with this report (run times are not compared).",
+        "",
+        HEADER,
+        "|" + "---|" * (HEADER.count("|") - 1),
+    ]
+    for f in r["blocks"]:
+        lines.append(fact_row(f))
+    lines += [
+        "",
+        "Run time (OpenROAD from floorplan to detailed route; this machine, shared with the other builds):",
+        "",
+        "| block | OpenROAD CPU (s) | OpenROAD wall (s) | threads |",
+        "|---|---|---|---|",
+    ]
+    for f in r["blocks"]:
+        lines.append(f"| {f['block']} | {f['openroad_cpu_s']} | {f['openroad_wall_s']} | {t[f['block']]['threads']} |")
+    lines += [
+        "",
+        "## Beside ORFS's gcd on the kit's cells",
+        "",
+        "| design | cells | taps | cell area (um2) | core (um2) | cells + taps / core (%) | router iterations | "
+        "router violations | wire length (um) | OpenROAD CPU (s) | OpenROAD wall (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+        f"| gcd, ours ({g['utilization']} % setting) | " + _ours_kit_cols(r["blocks"][0]) + " |",
+        f"| gcd, ORFS on {k['platform']} (CORE_UTILIZATION {k['core_utilization_setting']}) | {k['cells']} | "
+        f"{k['taps']} | {k['cell_area_um2']} | {k['core_area_um2']} | {k['utilization_pct']} | "
+        f"{k['router_iterations']} | {k['router_violations']} | {k['wirelength_um']} | {k['openroad_cpu_s']} | "
+        f"{k['openroad_wall_s']} |",
+        "",
+        "ORFS's row is its own flow as shipped (its synthesis keeps the 35 flip-flops, which ours cuts into ports),",
+        "so cell counts and areas differ in kind; the router's effort is the comparison.",
+        "",
+        f"gcd's timing (OpenSTA, inputs {g['sta_slew_ns']} ns ramps, outputs {g['sta_load_pf']} pF, a "
+        f"{g['sta_period_ns']} ns virtual clock; wires: parasitics extracted by OpenRCX from the routed layout):",
+        "",
+        "| corner | longest arrival, wires (ns) | without wires (ns) | shortest arrival, wires (ns) |",
+        "|---|---|---|---|",
+    ]
+    for tag, v in r["blocks"][0]["sta"].items():
+        lines.append(f"| {tag} | {v['wires']['max_arrival_ns']} | {v['no_wires']['max_arrival_ns']} | "
+                     f"{v['wires']['min_arrival_ns']} |")
+    lines.append("")
+    text = "\n".join(lines)
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    tmp = dest.with_name(dest.name + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, dest)
+    return text
+
+
+def _ours_kit_cols(f: dict) -> str:
+    return (f"{f['cells']} | {f['taps']} | {f['cell_area_um2']} | {f['core_area_um2']} | {f['utilization_pct']} | "
+            f"{f['router_iterations']} | {f['router_violations']} | {f['wirelength_um']} | {f['openroad_cpu_s']} | "
+            f"{f['openroad_wall_s']}")
+
+
+def main(argv: list[str]) -> int:
+    usage = "usage: python -m latchshift.routability gcd | run | report"
+    if argv not in (["gcd"], ["run"], ["report"]):
+        print(usage, file=sys.stderr)
+        return 2
+    try:
+        if argv == ["gcd"]:
+            r = gcd()
+            say(f"gcd: router violations {r['router_violations']}, Magic DRC {r['drc_magic']['count']}, KLayout "
+                f"DRC {r['drc_klayout']['count']}, LVS: {r['lvs']['verdict']}")
+        elif argv == ["run"]:
+            t0 = time.time()
+            r = collect()
+            RESULT.parent.mkdir(parents=True, exist_ok=True)
+            RESULT.write_text(json.dumps(r, indent=1))
+            say(f"facts of {len(r['blocks'])} blocks and the kit's gcd in {RESULT} ({time.time() - t0:.0f} s)")
+        else:
+            if not RESULT.is_file():
+                raise LatchshiftError(f"{RESULT}: no result (run: python -m latchshift.routability run)")
+            print(write_report(json.loads(RESULT.read_text())))
+    except LatchshiftError as e:
+        print(f"latchshift: error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
