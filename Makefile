@@ -9,7 +9,7 @@ SRC    := $(wildcard src/latchshift/*.py) tech/template.toml
 GDS    := $(CELLS:%=build/gds/%.gds)
 
 .SECONDEXPANSION:
-.PHONY: all venv gds char liberty lef lef-check block cfgarray macro lclayout test summary clean
+.PHONY: all venv gds char liberty lef lef-check block cfgarray routability macro lclayout test summary clean
 all: gds char
 
 venv: $(STAMP)
@@ -50,6 +50,10 @@ macro-views: $(STAMP)
 	$(PY) -m latchshift.macro report
 cfgarray: $(STAMP)
 	$(PY) -m latchshift.cfgarray run && $(PY) -m latchshift.cfgarray report
+# reports/routability.md: gcd's logic, the block, the configuration array, the LUT and the LE (each built, or
+# reused while unchanged) and ORFS's gcd on the kit's hs cells
+routability: $(STAMP)
+	$(PY) -m latchshift.routability run && $(PY) -m latchshift.routability report
 
 # regenerate the committed lclayout results (slow, not deterministic; not part of make or make test)
 lclayout: $(STAMP)
@@ -61,6 +65,7 @@ test: all
 	@start=$$(date +%s); \
 	$(PY) -m pytest -n $(JOBS) --dist loadgroup -p no:cacheprovider -v --no-header tests; rc=$$?; \
 	$(PY) -m latchshift summary; \
+	$(PY) -m latchshift.unmet; \
 	echo "make test: $$(( $$(date +%s) - start )) s"; exit $$rc
 
 summary:

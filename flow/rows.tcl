@@ -1,9 +1,9 @@
 # VDDL rows of a latchshift block (sourced by the flow, templates/flow.tcl.j2): clustered voltage scaling
-# in the layout. A cell carries the VDDL met2 track exactly when it draws from VDDL (its LEF has PIN VDDL);
-# those cells are fenced into a band of whole rows, the VDDL rows, and only those rows carry the met2 VDDL
-# rail (flow/pdn.tcl) and the tap / fill variants with the track. Every other cell (VDDH logic, the
-# configuration latch, the transmission-gate cells, which draw nothing from VDDL) is placed outside the band,
-# where met2 is free for the router.
+# in the layout. A cell carries the VDDL met2 track exactly when it is a VDDL cell (its LEF has PIN VDDL: it
+# draws from VDDL, or it is a transmission-gate cell of the VDDL logic and routing); those cells are fenced
+# into a band of whole rows, the VDDL rows, and only those rows carry the met2 VDDL rail (flow/pdn.tcl) and
+# the tap / fill variants with the track. Every other cell (VDDH logic, ties, the configuration latch, which
+# draw nothing from VDDL) is placed outside the band, where met2 is free for the router.
 
 # the instances whose master has a VDDL pin
 proc vddl_cells {} {
@@ -20,9 +20,9 @@ proc rows_by_y {} {
                 [[ord::get_db_block] getRows]]
 }
 
-# Fence the VDDL cells into a band of rows (band: bottom, middle or top of the core) whose share of the
-# rows is their share of the cells' area (rounded up to a whole row); ls(vddl_rows) names those rows (empty
-# when no cell draws from VDDL: then the block has no VDDL net at all).
+# Fence the VDDL cells into a band of rows (band: bottom, middle or top of the core): k of the n rows, k chosen
+# so that the fuller of the two regions is as empty as it can be (their cell areas over their row counts);
+# ls(vddl_rows) names those rows (empty when no cell draws from VDDL: then the block has no VDDL net at all).
 proc vddl_region {band} {
     global ls
     set block [ord::get_db_block]
@@ -42,14 +42,23 @@ proc vddl_region {band} {
     }
     set rows [rows_by_y]
     set n [llength $rows]
-    set k [expr {min($n, max(1, int(ceil($n * $va / $ta - 1e-9))))}]
+    if {$va >= $ta} {
+        set k $n          ;# every cell is a VDDL cell: every row is a VDDL row
+    } else {
+        if {$n < 2} { error "rows.tcl: the core has $n row; VDDL and VDDH rows need two at least" }
+        set k 1
+        set best inf
+        for {set j 1} {$j < $n} {incr j} {
+            set worst [expr {max($va / $j, ($ta - $va) / ($n - $j))}]
+            if {$worst < $best} { set best $worst; set k $j }
+        }
+    }
     switch -- $band {
         bottom { set first 0 }
         top    { set first [expr {$n - $k}] }
         middle { set first [expr {($n - $k) / 2}] }
         default { error "rows.tcl: VDDL band '$band' is not bottom, middle or top" }
     }
-    if {$k == $n} { error "rows.tcl: the VDDL cells need all $n rows; no row is left for the other cells" }
     set lo [[lindex $rows $first] getBBox]
     set hi [[lindex $rows [expr {$first + $k - 1}]] getBBox]
     for {set i $first} {$i < $first + $k} {incr i} { lappend ls(vddl_rows) [[lindex $rows $i] getName] }
@@ -70,19 +79,30 @@ proc in_vddl_row {inst} {
     return [expr {$y >= $y0 && $y < $y1}]
 }
 
-# map: {master master_with_track ...}: every instance of a master in a VDDL row becomes its variant with the
-# VDDL track (taps, fillers), so that the row's track is continuous from cell to cell
+# map: {master master_with_track ...}: every instance of a master in a VDDL row is replaced, in place, by its
+# variant with the VDDL track (taps, fillers), so that the row's track is continuous from cell to cell (the
+# variant has one pin more, VDDL, so odb's swapMaster refuses it: a new instance of the same name and place)
 proc row_variants {map} {
     set db [ord::get_db]
+    set block [ord::get_db_block]
     set n 0
-    foreach inst [[ord::get_db_block] getInsts] {
+    foreach inst [$block getInsts] {
         set name [[$inst getMaster] getName]
         if {![dict exists $map $name] || ![in_vddl_row $inst]} { continue }
         set m [$db findMaster [dict get $map $name]]
         if {$m eq "NULL"} { error "rows.tcl: no master [dict get $map $name]" }
-        $inst swapMaster $m
+        set iname [$inst getName]
+        set loc [$inst getLocation]
+        set orient [$inst getOrient]
+        set status [$inst getPlacementStatus]
+        odb::dbInst_destroy $inst
+        set new [odb::dbInst_create $block $m $iname]
+        $new setOrient $orient
+        $new setLocation {*}$loc
+        $new setPlacementStatus $status
         incr n
     }
+    global_connect
     puts "\[flow\] $n tap / fill instances in VDDL rows take the VDDL track variant"
 }
 

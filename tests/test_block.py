@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from latchshift import block, cells, verify
+from latchshift import block, cells, routability, verify
 from latchshift.config import BUILD, LatchshiftError, template
 
 CASES = Path(__file__).parent / "cases"
@@ -34,6 +34,12 @@ def check_block(d):
     tt = next(v for k, v in r["sta"].items() if k.startswith("tt"))
     ss = next(v for k, v in r["sta"].items() if k.startswith("ss"))
     assert ss["max_arrival_ns"] > tt["max_arrival_ns"]
+    # the VDDL cells in VDDL rows only, with the track variants of taps and fillers there (from the DEF)
+    facts = block.def_facts(d / "block.def")
+    assert facts["vddl_band_um"] and block.row_kind_violations(facts) == []
+    assert r["vddl_rows"][0] >= 1 and r["vddl_rows"][0] < r["vddl_rows"][1]
+    # its build facts are the committed report's (reports/routability.md)
+    assert routability.compare("block", r) == []
     used = set(r["facts"]["by_master"])
     for n in cells.names():
         if cells.get(n).kind in ROW_KINDS + ("tap",):
@@ -60,13 +66,14 @@ def check_block(d):
     assert verify.drc_magic_file(bad, block.TOP, dd / "magic", "damaged block")[0] > 0
     assert verify.drc_klayout_file(bad, block.TOP, dd / "klayout", "damaged block")[0] > 0
 
-    # damage 2: the via stacks from the VDDL straps down to the rows' met2 VDDL rails removed
+    # damage 2: the via stacks from the VDDL straps down to the VDDL rows' met2 rails removed
     dl = d / "damaged_lvs"
     dl.mkdir()
     lib = gdstk.read_gds(str(gds))
     top = next(c for c in lib.cells if c.name == block.TOP)
     H, vy = t["row"]["height"], t["vddl"]["y"]
-    ys = [y + (H - vy if o == "FS" else vy) for _, y, o, _, _ in r["facts"]["rows"]]
+    y0, y1 = facts["vddl_band_um"]
+    ys = [y + (H - vy if o == "FS" else vy) for _, y, o, _, _ in r["facts"]["rows"] if y0 - 1e-6 <= y < y1 - 1e-6]
     cut = [ref for ref in top.references if any(abs(ref.origin[1] - y) < 1e-4 for y in ys)]
     assert len(cut) >= len(ys)
     top.remove(*cut)
@@ -86,6 +93,23 @@ def test_bad_netlist_is_refused(tmp_path, case, why):
         block.run_block(out, CASES / case)
     assert case in str(e.value) and why in str(e.value) and "\n" not in str(e.value)
     assert not out.exists()
+
+
+def test_row_kind_check_catches_a_cell_in_the_wrong_row():
+    """row_kind_violations reads the DEF's facts: a VDDL cell just above the VDDL band, a VDDH cell at its
+    last row, a plain tap inside it and a track tap outside it are each caught; the same cells one row over
+    pass."""
+    H = template()["row"]["height"]
+    band = [10 * H, 14 * H]
+    good = {"vddl_band_um": band, "placed": [("a", "lsc_invl_1", 0.0, 13 * H, "N"), ("b", "lsc_inv_1", 0.0, 14 * H, "N"),
+                                             ("c", "lsc_tapl", 0.0, 10 * H, "N"), ("d", "lsc_tap", 0.0, 9 * H, "N")]}
+    assert block.row_kind_violations(good) == []
+    for i, y in ((0, 14 * H), (1, 13 * H), (2, 9 * H), (3, 10 * H)):
+        bad = dict(good, placed=list(good["placed"]))
+        n, m, x, _, o = bad["placed"][i]
+        bad["placed"][i] = (n, m, x, y, o)
+        assert len(block.row_kind_violations(bad)) == 1, (i, y)
+    assert block.row_kind_violations({"vddl_band_um": None, "placed": [("a", "lsc_invl_1", 0.0, 0.0, "N")]})
 
 
 def test_tap_gaps_measure_row_ends_and_between_taps():

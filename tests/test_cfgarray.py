@@ -5,7 +5,7 @@ every bit and every address after every write (no disturb). A copy with one word
 neighbour must fail."""
 import pytest
 
-from latchshift import cfgarray
+from latchshift import cfgarray, routability
 from latchshift.config import BUILD
 
 pytestmark = pytest.mark.xdist_group("cfgarray")
@@ -26,6 +26,8 @@ def test_array_drc_lvs(routed):
     assert routed["drc_klayout"]["count"] == 0, routed["drc_klayout"]
     assert routed["lvs"]["match"], routed["lvs"]["verdict"]
     assert routed["router_violations"] == 0
+    # VDDL cells in the VDDL rows only; the build facts are the committed reports/routability.md's
+    assert routability.check_block("cfgarray", routed, BUILD / "cfgarray" / "cfgarray.def") == []
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])

@@ -17,7 +17,7 @@
 """
 import pytest
 
-from latchshift import cells, cfgarray, le, lut, tile
+from latchshift import cells, cfgarray, le, lut, routability, tile
 from latchshift.config import BUILD, template
 
 OUT = BUILD / "test_le"
@@ -79,6 +79,8 @@ def test_macro_is_drc_and_lvs_clean(macro):
     assert macro["drc_klayout"]["count"] == 0, macro["drc_klayout"]["rules"]
     assert macro["lvs"]["match"], macro["lvs"]["verdict"]
     assert macro["tap_max_distance_um"] <= template()["tap"]["latchup_max_um"]
+    # VDDL cells in the VDDL rows only; the build facts are the committed reports/routability.md's
+    assert routability.check_block("le", macro, OUT / f"{le.TOP}.def") == []
 
 
 @pytest.mark.parametrize("corner,name", [(c, n) for c in template()["corners"] for n, _ in le.read_cases()])

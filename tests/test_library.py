@@ -4,7 +4,7 @@ import re
 from latchshift import lcff, cells, layout
 from latchshift.config import template
 
-EXPECTED = {"inv": 3, "buf": 3, "tiehi": 1, "tielo": 1, "tap": 1, "fill": 4}
+EXPECTED = {"inv": 3, "buf": 3, "tiehi": 1, "tielo": 1, "tap": 2, "fill": 8}
 
 
 def test_row_cells_present():
@@ -21,8 +21,12 @@ def test_row_cells_present():
     down = [n for n in kinds.get(("inv", "VDDL"), []) if cells.get(n).pin_supply("A") == "VDDH"]
     assert down == ["lsc_invlh_1"], down
     assert kinds.get(("buf", "VDDL"), []) and all(cells.get(n).pin_supply("A") == "VDDL" for n in kinds[("buf", "VDDL")])
-    sites = sorted(cells.get(n).params["sites"] for n in kinds[("fill", "VDDH")])
-    assert sites == [1, 2, 4, 8]
+    # fillers and taps in both row kinds: without the VDDL track (VDDH rows) and with it (VDDL rows)
+    for track in (False, True):
+        sites = sorted(cells.get(n).params["sites"] for n in kinds[("fill", "VDDH")]
+                       if cells.get(n).vddl_track == track)
+        assert sites == [1, 2, 4, 8], (track, sites)
+        assert len([n for n in kinds[("tap", "VDDH")] if cells.get(n).vddl_track == track]) == 1
 
 
 def test_every_cell_has_its_views():
@@ -65,13 +69,49 @@ def test_cell_widths_are_whole_sites_and_rails_match_template():
     t = template()
     site, H = t["row"]["site_width"], t["row"]["height"]
     for n in cells.names():
-        cv = layout.canvas(cells.get(n))
+        c = cells.get(n)
+        cv = layout.canvas(c)
         assert abs(cv.width / site - round(cv.width / site)) < 1e-6, n
         boundary = [s for s in cv.shapes if s[0] == "prBoundary"]
         assert boundary == [("prBoundary", 0.0, 0.0, cv.width, H)], n
+        assert ("VDDL" in cv.pins) == c.vddl_track, n
+        if not c.vddl_track:     # met2 is the router's: at most a cell's own short internal wires
+            continue
         vddl = cv.pins["VDDL"][0]
         assert vddl[0] == "met2" and abs((vddl[2] + vddl[4]) / 2 - t["vddl"]["y"]) < 1e-9, n
         assert abs(vddl[4] - vddl[2] - t["vddl"]["width"]) < 1e-9 and vddl[1] == 0 and vddl[3] == cv.width
+
+
+def test_vddl_track_exactly_where_vddl_is_drawn_from():
+    """The VDDL met2 track (the CDL's VDDL port) in every VDDL cell (drawing from VDDL, or a transmission-gate
+    cell of the VDDL logic) and in no other but the VDDL-row fillers and tap; no VDDH cell carries it."""
+    track = {n for n in cells.names() if cells.get(n).vddl_track}
+    for n in cells.names():
+        assert cells.vddl_rule(cells.get(n)) is None, n
+    drawn = {n for n in cells.names() if any("VDDL" in (d.d, d.s) for d in cells.get(n).netlist().devices)}
+    assert drawn and drawn <= track
+    # besides: the VDDL-row fillers and tap, and the transmission-gate cells of the VDDL logic and routing
+    assert {cells.get(n).kind for n in track - drawn if cells.get(n).supply == "VDDH"} == {"fill", "tap"}
+    assert {n for n in track - drawn if cells.get(n).supply == "VDDL"} == {"lsc_tgmux2l", "lsc_swpass", "lsc_cbmux4l"}
+    for kind in ("inv", "buf", "nand2", "nor2", "tiehi", "tielo", "cfglatch"):
+        assert not [n for n in track if cells.get(n).kind == kind and cells.get(n).supply == "VDDH"], kind
+
+
+def test_vddl_rule_catches_a_wrong_port(tmp_path):
+    """A logic cell with an unused VDDL port (it would block met2), and one whose devices draw from VDDL
+    without the port, are both refused."""
+    import shutil
+    for cell, edit, why in (("lsc_inv_1", lambda s: s.replace(" VDDH VSS ", " VDDH VDDL VSS "), "no device draws"),
+                            ("lsc_invl_1", lambda s: s.replace(" VDDH VDDL VSS ", " VDDH VSS "), "not a port")):
+        src = cells.get(cell)
+        folder = tmp_path / cell
+        shutil.copytree(src.folder, folder)
+        cdl = folder / f"{cell}.cdl"
+        cdl.write_text(edit(cdl.read_text()))
+        bad = cells.Cell(cell, folder, src.kind, src.supply, src.params)
+        why_got = cells.vddl_rule(bad)
+        assert why_got and why in why_got, why_got
+        assert cells.vddl_rule(src) is None
 
 
 def test_tap_pitch_meets_latchup_rule():

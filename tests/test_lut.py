@@ -13,7 +13,7 @@
 """
 import pytest
 
-from latchshift import lut
+from latchshift import lut, routability
 from latchshift.config import BUILD, LatchshiftError, template
 
 OUT = BUILD / "test_lut"
@@ -48,6 +48,8 @@ def test_macro_is_drc_and_lvs_clean(macro):
     assert macro["drc_klayout"]["count"] == 0, macro["drc_klayout"]["rules"]
     assert macro["lvs"]["match"], macro["lvs"]["verdict"]
     assert macro["tap_max_distance_um"] <= template()["tap"]["latchup_max_um"]
+    # VDDL cells in the VDDL rows only; the build facts are the committed reports/routability.md's
+    assert routability.check_block("lut", macro, OUT / f"{lut.TOP}.def") == []
 
 
 @pytest.mark.parametrize("corner", list(template()["corners"]))

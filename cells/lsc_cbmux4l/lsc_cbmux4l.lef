@@ -130,6 +130,15 @@ MACRO lsc_cbmux4l
         RECT 0.000 3.090 6.720 3.570 ;
     END
   END VDDH
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 2.570 6.720 2.870 ;
+    END
+  END VDDL
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;

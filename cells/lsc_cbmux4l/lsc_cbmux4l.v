@@ -2,13 +2,13 @@
 `celldefine
 module lsc_cbmux4l (Z, D0, D1, D2, D3, S0, S0N, S1, S1N
 `ifdef USE_POWER_PINS
-  , VDDH, VSS, VPB, VNB
+  , VDDH, VDDL, VSS, VPB, VNB
 `endif
 );
   output Z;
   input D0, D1, D2, D3, S0, S0N, S1, S1N;
 `ifdef USE_POWER_PINS
-  inout VDDH, VSS, VPB, VNB;
+  inout VDDH, VDDL, VSS, VPB, VNB;
 `endif
   // legal only with S0N = !S0 and S1N = !S1; equal selects turn both (or neither) gates of a level on: unknown
   wire m0 = (S0 === 1'b1 && S0N === 1'b0) ? D1 : (S0 === 1'b0 && S0N === 1'b1) ? D0 : 1'bx;

@@ -11,7 +11,7 @@
 * 1 -> 2 saves up to 49 %, 2 -> 3 at most 28 %, so two. Measured on the extracted cell (closed): DC
 * on-resistance 1.0 k (0 V) .. 13.1 k (0.94 V, mid-rail) .. 4.8 k (VDDL) / 2.2 k (VDDH) ohm at tt;
 * effective switching resistance 3.2 k (B rising) / 2.2 k (falling) ohm at tt, 5.6 k / 3.5 k at ss.
-.SUBCKT lsc_swpass A B EN ENB VDDH VSS VPB VNB
+.SUBCKT lsc_swpass A B EN ENB VDDH VDDL VSS VPB VNB
 XMN0 A EN B VNB sky130_fd_pr__nfet_01v8 W=0.48 L=0.15
 XMN1 A EN B VNB sky130_fd_pr__nfet_01v8 W=0.48 L=0.15
 XMP0 A ENB B VPB sky130_fd_pr__pfet_01v8 W=0.83 L=0.15

@@ -2,13 +2,13 @@
 `celldefine
 module lsc_swpass (A, B, EN, ENB
 `ifdef USE_POWER_PINS
-  , VDDH, VSS, VPB, VNB
+  , VDDH, VDDL, VSS, VPB, VNB
 `endif
 );
   inout A, B;
   input EN, ENB;
 `ifdef USE_POWER_PINS
-  inout VDDH, VSS, VPB, VNB;
+  inout VDDH, VDDL, VSS, VPB, VNB;
 `endif
   // the transistors as switches: the NMOS conducts while EN = 1, the PMOS while ENB = 0 (legal: ENB = !EN);
   // bidirectional, no drive of its own: open, neither side drives the other (z)

@@ -63,6 +63,15 @@ MACRO lsc_tgmux2l
         RECT 0.000 3.090 2.400 3.570 ;
     END
   END VDDH
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 2.570 2.400 2.870 ;
+    END
+  END VDDL
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;

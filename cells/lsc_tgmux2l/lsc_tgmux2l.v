@@ -2,13 +2,13 @@
 `celldefine
 module lsc_tgmux2l (Z, D0, D1, SEL, SELN
 `ifdef USE_POWER_PINS
-  , VDDH, VSS, VPB, VNB
+  , VDDH, VDDL, VSS, VPB, VNB
 `endif
 );
   output Z;
   input D0, D1, SEL, SELN;
 `ifdef USE_POWER_PINS
-  inout VDDH, VSS, VPB, VNB;
+  inout VDDH, VDDL, VSS, VPB, VNB;
 `endif
   // legal only with SELN = !SEL; equal selects turn both (or neither) pass gates on: unknown
   assign Z = (SEL === 1'b1 && SELN === 1'b0) ? D1 : (SEL === 1'b0 && SELN === 1'b1) ? D0 : 1'bx;

@@ -14,6 +14,7 @@ from __future__ import annotations
 
 import fcntl
 import json
+import math
 import os
 import re
 import shutil
@@ -96,14 +97,34 @@ def row_variants() -> tuple[list[str], list[str]]:
     return taps, fills
 
 
+def floorplan_for(insts: list[tuple[str, str, dict]], s: dict) -> dict:
+    """Die and core (um) for the instances at the section's utilization (their area over the core's, taps
+    and fillers not counted): a whole number of rows and sites, about square, the core's corner at
+    core_margin rounded up to a row height and a site. (OpenROAD's -utilization floorplan rounds a small
+    core down by up to a row and a half, which turned 65 % into 83 % on the LUT.)"""
+    t = template()
+    H, site = t["row"]["height"], t["row"]["site_width"]
+    area = sum(layout.canvas(cells.get(c)).width * H for c, _, _ in insts)
+    core = area / (s["utilization"] / 100.0)
+    rows = max(2, round(core ** 0.5 / H))
+    width = math.ceil(round(core / (rows * H) / site, 6)) * site
+    x0 = math.ceil(round(s["core_margin"] / site, 6)) * site
+    y0 = math.ceil(round(s["core_margin"] / H, 6)) * H
+    r = lambda v: round(v, 3)   # noqa: E731
+    return {"die": [0, 0, r(2 * x0 + width), r(2 * y0 + rows * H)],
+            "core": [r(x0), r(y0), r(x0 + width), r(y0 + rows * H)]}
+
+
 def render_flow(d: Path, top: str, verilog: Path, s: dict, paths: dict, floorplan=None, pins=None,
-                boundary_pdn=False) -> Path:
+                boundary_pdn=False, insts=None) -> Path:
     """d/flow.tcl: the OpenROAD flow (templates/flow.tcl.j2) of the netlist with the settings s (a block's
     template section: utilization, core_margin, placement_density, strap_width, strap_spacing, threads,
     vddl_band; optional droute_end_iter, grt_adjust, signal_layers)."""
     t = template()
     prefix = t["library"]["prefix"]
     taps, fills = row_variants()
+    if floorplan is None:
+        floorplan = floorplan_for(insts if insts is not None else read_verilog(verilog, top)[1], s)
     plain_fill = [n for n in fills[0::2]]
     return render("flow.tcl.j2", d / "flow.tcl", top=top, out=d, verilog=verilog, site=t["row"]["site_name"],
                   row_height=t["row"]["height"], rail_width=t["rails"]["met1_width"],
@@ -227,6 +248,7 @@ def def_to_gds(def_path: Path, lefs: list[Path], cell_gds: Path, out: Path, d: P
     cfg.macro_resolution_mode = 2          # always the cells' GDS, never LEF geometry
     cfg.produce_lef_pins = False
     cfg.produce_lef_labels = False
+    cfg.produce_regions = False            # the VDDL fence region is a placement constraint, not a shape
     opt.lefdef_config = cfg
     ly = db.Layout()
     ly.read(str(def_path), opt)
@@ -253,11 +275,27 @@ def def_facts(def_path: Path) -> dict:
     for _, master, *_ in placed:
         by_master[master] = by_master.get(master, 0) + 1
     rows = re.findall(r"^ROW \S+ \S+ (-?\d+) (-?\d+) (\S+) DO (\d+) BY 1 STEP (\d+)", text, re.M)
+    reg = re.search(r"^\s*- VDDL \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;", text, re.M)
+    band = [int(reg.group(2)) / dbu, int(reg.group(4)) / dbu] if reg else None
     return {"dbu": dbu, "die_um": [(x1 - x0) / dbu, (y1 - y0) / dbu],
             "die_area_um2": round((x1 - x0) * (y1 - y0) / dbu ** 2, 3),
             "instances": len(placed), "by_master": dict(sorted(by_master.items())),
             "placed": [(n, m, int(x) / dbu, int(y) / dbu, o) for n, m, x, y, o in placed],
-            "rows": [(int(x) / dbu, int(y) / dbu, o, int(n), int(s) / dbu) for x, y, o, n, s in rows]}
+            "rows": [(int(x) / dbu, int(y) / dbu, o, int(n), int(s) / dbu) for x, y, o, n, s in rows],
+            "vddl_band_um": band}
+
+
+def row_kind_violations(facts: dict) -> list[str]:
+    """Instances in the wrong kind of row, from the DEF alone: a cell with the VDDL track outside the VDDL
+    rows (its track would float), or a cell without it inside them (a VDDH row's cell under the VDDL rail:
+    the fence is broken); taps and fillers must be the variant of their row."""
+    band = facts.get("vddl_band_um")
+    bad = []
+    for name, m, _, y, _ in facts["placed"]:
+        inside = band is not None and band[0] - 1e-6 <= y < band[1] - 1e-6
+        if cells.get(m).vddl_track != inside:
+            bad.append(f"{name} ({m}) at y = {y} um {'inside' if inside else 'outside'} the VDDL rows {band}")
+    return bad
 
 
 def area_facts(facts: dict) -> dict:
@@ -412,7 +450,8 @@ def run_block(out: Path | None = None, verilog: Path | None = None, top: str = T
         res["sta"] = sta(verilog, top, d)
         times["sta"] = round(time.time() - s, 1)
     except LatchshiftError:
-        shutil.rmtree(d, ignore_errors=True)
+        if not os.environ.get("LATCHSHIFT_KEEP"):      # keep a failed run's files to look at
+            shutil.rmtree(d, ignore_errors=True)
         raise
     times["total"] = round(time.time() - t0, 1)
     res["times_s"] = times

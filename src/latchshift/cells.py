@@ -36,8 +36,9 @@ class Cell:
     @property
     def vddl_track(self) -> bool:
         """The cell carries the VDDL met2 track (and a VDDL pin) exactly when its CDL has a VDDL port: the
-        cells that draw from VDDL, and the fill / tap variants made for VDDL rows (lsc_filll_*, lsc_tapl).
-        A cell that draws nothing from VDDL leaves met2 free, so that rows of VDDH cells carry no VDDL
+        VDDL cells (those that draw from VDDL, and the transmission-gate cells of the VDDL logic and routing,
+        whose signals are VDDL) and the fill / tap variants made for VDDL rows (lsc_filll_*, lsc_tapl). A
+        VDDH cell that draws nothing from VDDL leaves met2 free, so that rows of VDDH cells carry no VDDL
         rail (`vddl_rule` checks the CDL)."""
         return "VDDL" in self.netlist().ports
 
@@ -126,14 +127,16 @@ def get(name: str) -> Cell:
 
 
 def vddl_rule(cell: Cell) -> str | None:
-    """The library's VDDL rule on a cell's CDL: a device that draws from VDDL needs the VDDL port (and so
-    the track); a VDDL port that no device uses is allowed only in fill and tap cells (the VDDL row
-    variants), so that no logic cell blocks met2 with a track it does not need. None if kept, else why."""
+    """The library's VDDL rule on a cell's CDL: a cell that draws from VDDL, or whose supply is VDDL (a
+    transmission-gate cell of the VDDL logic), has the VDDL port (and so the track and a place in a VDDL row);
+    a VDDH cell that draws nothing from VDDL has none (it would block met2 in every row it sits in), except
+    the fill and tap variants made for VDDL rows. None if kept, else why."""
     sub = cell.netlist()
     uses = any("VDDL" in (d.d, d.g, d.s, d.b) for d in sub.devices)
-    if uses and "VDDL" not in sub.ports:
-        return f"{cell.cdl_path}: devices draw from VDDL, but VDDL is not a port"
-    if "VDDL" in sub.ports and not uses and cell.kind not in ("fill", "tap"):
+    if (uses or cell.supply == "VDDL") and "VDDL" not in sub.ports:
+        return (f"{cell.cdl_path}: a VDDL cell ({'draws from VDDL' if uses else 'supply VDDL'}), but VDDL is not "
+                "a port")
+    if "VDDL" in sub.ports and not uses and cell.supply != "VDDL" and cell.kind not in ("fill", "tap"):
         return f"{cell.cdl_path}: VDDL is a port, but no device draws from it (a {cell.kind} cell would block met2)"
     return None
 

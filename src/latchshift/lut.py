@@ -191,7 +191,7 @@ def build(out: Path | None = None, dz: dict | None = None) -> dict:
         cgds = d / "cells.gds"
         block.cells_gds(cgds)
         flow = block.render_flow(d, top, v, dz["settings"], paths, floorplan=dz.get("floorplan"),
-                                 pins=dz.get("pins"), boundary_pdn=dz.get("boundary_pdn"))
+                                 pins=dz.get("pins"), boundary_pdn=dz.get("boundary_pdn"), insts=dz["instances"])
         say("OpenROAD: floorplan, taps, placement, PDN, fill, routing")
         st = time.time()
         cpu: dict = {}

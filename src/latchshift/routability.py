@@ -99,21 +99,21 @@ def clean_netlist(text: str, where: str) -> str:
     """Escaped names (\\dpath.a_reg$out.q_3_ ) become plain identifiers (netgen merges escaped names); input
     ports that reach no instance (the clock of the cut flip-flops) are dropped; no assign may remain."""
     text = re.sub(r"^\s*/\*.*?\*/\s*$", "", text, flags=re.M)
-    text = re.sub(r"\\(\S+)\s", lambda m: re.sub(r"[^A-Za-z0-9_]", "_", m.group(1)) + " ", text)
+    text = re.sub(r"\\(\S+) ", lambda m: re.sub(r"[^A-Za-z0-9_]", "_", m.group(1)), text)
     if re.search(r"^\s*assign\b", text, re.M):
         raise LatchshiftError(f"{where}: the synthesized netlist still has assign statements")
     body = re.search(r"\)\s*;(.*)endmodule", text, re.S).group(1)
     used = set(re.findall(r"\.\w+\((\w+)\)", body))
-    unused = [p for p in re.findall(r"^\s*input (\w+);", text, re.M) if p not in used]
+    unused = [p for p in re.findall(r"^\s*input (\w+)\s*;", text, re.M) if p not in used]
     for p in unused:
-        text = re.sub(rf"^\s*(input|wire) {p};\n", "", text, flags=re.M)
+        text = re.sub(rf"^\s*(input|wire) {p}\s*;\n", "", text, flags=re.M)
         text = re.sub(rf"(?<=[(,\s]){p}\s*,\s*", "", text, count=1)
     return text
 
 
 def ports(v: Path) -> tuple[list[str], list[str]]:
     text = v.read_text()
-    return re.findall(r"^\s*input (\w+);", text, re.M), re.findall(r"^\s*output (\w+);", text, re.M)
+    return re.findall(r"^\s*input (\w+)\s*;", text, re.M), re.findall(r"^\s*output (\w+)\s*;", text, re.M)
 
 
 def design(v: Path) -> dict:
@@ -228,6 +228,29 @@ def compare(name: str, res: dict, report: Path = REPORT) -> list[str]:
     return []
 
 
+def gates(f: dict) -> list[str]:
+    """A block's facts against the limits of [routability]: [] when every gate passes, else one line each."""
+    lim = template()["routability"]
+    bad = []
+    if f["utilization_pct"] < lim["min_utilization_pct"]:
+        bad.append(f"{f['block']}: utilization {f['utilization_pct']} % below {lim['min_utilization_pct']} %")
+    if f["router_violations"] > lim["max_router_violations"]:
+        bad.append(f"{f['block']}: router {f['router_violations']} violations (limit {lim['max_router_violations']})")
+    for deck in ("drc_magic", "drc_klayout"):
+        if f[deck] > lim["max_drc_errors"]:
+            bad.append(f"{f['block']}: {deck} {f[deck]} errors (limit {lim['max_drc_errors']})")
+    if "Circuits match uniquely" not in f["lvs"]:
+        bad.append(f"{f['block']}: lvs: {f['lvs']}")
+    return bad
+
+
+def check_block(name: str, res: dict, def_path: Path) -> list[str]:
+    """A fresh build of block name: every cell in its kind of row (from the DEF) and its row of the
+    committed report equal to its facts. [] when both hold."""
+    bad = block.row_kind_violations(block.def_facts(def_path))[:5]
+    return bad + compare(name, res)
+
+
 def collect(kit: dict | None = None) -> dict:
     """Every block's facts (their builds reused while unchanged) and the kit's gcd."""
     from . import cfgarray, kitflow, le
@@ -322,6 +345,11 @@ def write_report(r: dict, dest: Path = REPORT) -> str:
     for tag, v in r["blocks"][0]["sta"].items():
         lines.append(f"| {tag} | {v['wires']['max_arrival_ns']} | {v['no_wires']['max_arrival_ns']} | "
                      f"{v['wires']['min_arrival_ns']} |")
+    lines += ["", "## Goals", "", "Targets from tech/template.toml [routability]; an unmet goal is listed by make test "
+              "at its end (`python -m latchshift.unmet`).", "",
+              "| goal | target | measured | status |", "|---|---|---|---|"]
+    for goal, target, got, met in goals(r):
+        lines.append(f"| {goal} | {target} | {got} | {'met' if met else 'unmet'} |")
     lines.append("")
     text = "\n".join(lines)
     dest.parent.mkdir(parents=True, exist_ok=True)
@@ -329,6 +357,25 @@ def write_report(r: dict, dest: Path = REPORT) -> str:
     tmp.write_text(text)
     os.replace(tmp, dest)
     return text
+
+
+def goals(r: dict) -> list[tuple[str, str, str, bool]]:
+    """(goal, target, measured, met) of [routability]'s goals from a collected result."""
+    lim = template()["routability"]
+    by = {f["block"]: f for f in r["blocks"]}
+    g = by["gcd"]
+    out = [("gcd's logic routes clean at a utilization of at least", f"{lim['goal_gcd_utilization_pct']} %",
+            f"{g['utilization_pct']} % ({g['router_violations']} violations)",
+            g["utilization_pct"] >= lim["goal_gcd_utilization_pct"] and not gates(g)),
+           ("gcd's OpenROAD run (floorplan to detailed route) takes at most", f"{lim['goal_gcd_openroad_wall_s']} s",
+            f"{g['openroad_wall_s']} s wall ({template()['gcd']['threads']} threads, {g['openroad_cpu_s']} s CPU)",
+            g["openroad_wall_s"] <= lim["goal_gcd_openroad_wall_s"])]
+    for name in ("lut", "le", "cfgarray"):
+        f = by[name]
+        out.append((f"{name} routes clean at a utilization of at least", f"{lim['goal_block_utilization_pct']} %",
+                    f"{f['utilization_pct']} % ({f['router_violations']} violations)",
+                    f["utilization_pct"] >= lim["goal_block_utilization_pct"] and not gates(dict(f, utilization_pct=100))))
+    return out
 
 
 def _ours_kit_cols(f: dict) -> str:
