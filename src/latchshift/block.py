@@ -490,7 +490,6 @@ def report(result: Path | None = None, dest: Path = REPORT) -> str:
     r = json.loads(src.read_text())
     f = r["facts"]
     t = template()
-    tap = f"{t['library']['prefix']}tap"
     logic = {m: n for m, n in f["by_master"].items() if cells.get(m).kind not in ("tap", "fill")}
     fill = {m: n for m, n in f["by_master"].items() if cells.get(m).kind == "fill"}
     H = t["row"]["height"]
@@ -502,21 +501,25 @@ def report(result: Path | None = None, dest: Path = REPORT) -> str:
         "# Routed block of the row cells",
         "",
         "Written by `python -m latchshift.block report` from the last `python -m latchshift.block run`",
-        "(flow/block.v placed and routed by flow/block.tcl on our site, tracks and tap pitch; DRC and",
-        "LVS of the merged GDS). Numbers measured, not edited.",
+        "(flow/block.v placed and routed by the one flow, templates/flow.tcl.j2, on our site, tracks and tap",
+        "pitch; DRC and LVS of the merged GDS). Numbers measured, not edited.",
         "",
-        "PDN: VDDH / VSS followpins on met1 (pdngen); met4 straps for VDDH, VSS and VDDL (pdngen); the",
-        "rows' met2 VDDL rails (over the cells' abutting VDDL track) are added to the VDDL special net by",
-        "flow/pdn.tcl before pdngen, which then drops the VDDL straps onto them with met2-met4 via stacks.",
+        "Rows: the VDDL cells are fenced into a band of VDDL rows (flow/rows.tcl), whose taps and fillers are",
+        "the VDDL-track variants; the other rows hold the VDDH cells and leave met2 free. PDN: VDDH / VSS",
+        "followpins on met1 (pdngen); met4 straps for VDDH, VSS and VDDL (pdngen); the VDDL rows' met2 rails",
+        "(over the cells' abutting VDDL track) are added to the VDDL special net by flow/pdn.tcl before",
+        "pdngen, which then drops the VDDL straps onto them with met2-met4 via stacks.",
         "",
         "| item | value |",
         "|---|---|",
         f"| die | {f['die_um'][0]:.2f} x {f['die_um'][1]:.2f} um = {f['die_area_um2']:.1f} um2 |",
         f"| core (rows) | {len(f['rows'])} rows x {core_w:.2f} um = {core_area:.1f} um2; logic and tie cells "
         f"fill {100 * logic_area / core_area:.0f} % of it |",
+        f"| VDDL rows | {r['vddl_rows'][0]} of {r['vddl_rows'][1]} |",
         f"| instances (all) | {f['instances']} |",
         f"| logic and tie cells | {sum(logic.values())} ({', '.join(f'{m} x{n}' for m, n in logic.items())}) |",
-        f"| tap cells ({tap}) | {f['by_master'].get(tap, 0)}; farthest row point from a tap: "
+        f"| tap cells | {', '.join(f'{m} x{n}' for m, n in f['by_master'].items() if cells.get(m).kind == 'tap')}; "
+        f"farthest row point from a tap: "
         f"{r['tap_max_distance_um']} um (limit {t['tap']['latchup_max_um']} um) |",
         f"| fill cells | {sum(fill.values())} ({', '.join(f'{m} x{n}' for m, n in fill.items())}) |",
         f"| detailed-router violations | {r['router_violations']} |",

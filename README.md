@@ -19,7 +19,8 @@ folder (the block reads the kit's sky130hs technology LEF from its platform at r
 
 `tech/template.toml` is the one table: row height 3.33 um, our site `lsc_core3v33` (0.48 um), track
 definitions, the VDDH/VSS met1 rails (0.48 um) over li1 rails, the VDDL met2 track (centre y = 2.72 um,
-0.30 um wide, crossing every cell so abutted cells form a continuous VDDL rail), the diffusion rows, poly
+0.30 um wide, crossing every VDDL cell so that abutted cells of a VDDL row form a continuous VDDL rail; VDDH
+cells leave met2 free, see "VDDL rows" below), the diffusion rows, poly
 contact rows, nwell, implant split, npc band, lvtn extent, the tap cell's geometry and pitch, the design
 rules the generators build to, the simulation corners and the pass limits. The generators and the checks
 read it; nothing repeats its numbers.
@@ -57,8 +58,10 @@ to VDDH, P+ tap to VSS); the PMOS of VDDL cells have their source on VDDL and th
 | lsc_nand2_1, lsc_nor2_1 | Y = !(A & B), Y = !(A \| B) | VDDH | one finger per input |
 | lsc_nand2l_1, lsc_nor2l_1 | as above | VDDL | as above |
 | lsc_tiehi, lsc_tielo | HI = 1, LO = 0 | VDDH | diode-connected device holds the driver's gate |
-| lsc_tap | nwell to VDDH, substrate to VSS | VDDH | 2 sites; every 28 sites (13.44 um) meets LU.2/LU.3 (15 um) |
-| lsc_fill_1/2/4/8 | filler | - | rails, nwell, VDDL track |
+| lsc_tap | nwell to VDDH, substrate to VSS | VDDH | 2 sites; every 28 sites (13.44 um) meets LU.2/LU.3 (15 um); VDDH rows (no VDDL track) |
+| lsc_tapl | as lsc_tap, with the VDDL track | VDDH | the tap of VDDL rows |
+| lsc_fill_1/2/4/8 | filler | - | rails, nwell; VDDH rows (no VDDL track) |
+| lsc_filll_1/2/4/8 | filler with the VDDL track | - | the fillers of VDDL rows |
 | lsc_tgmux2l | Z = SEL ? D1 : D0 (SELN = !SEL), transmission gates | VDDL | LUT tree element, no drive of its own |
 | lsc_swpass | routing switch: a transmission gate between tracks A and B (bidirectional), closed while EN = 1 (ENB = !EN) | A, B on VDDL (passes VDDH levels too); EN, ENB from a configuration latch (VDDH) | two fingers per device (Wn 2 x 0.48, Wp 2 x 0.83), sized on a track-load chain (`reports/route_cells.md`); no drive of its own |
 | lsc_cbmux4l | connection box: Z = D[{S1,S0}] (S0N = !S0, S1N = !S1), two levels of transmission gates | D0..D3, Z on VDDL; selects from configuration latches (VDDH) | one finger per device, no drive of its own; the tile's 8:1 box is two of these and two lsc_swpass |
@@ -80,7 +83,7 @@ Cells are drawn by the gdstk generator `src/latchshift/layout.py` from the templ
   nfets (no lvtn layer).
 - `lsc_invlh_1` is a VDDL cell (PMOS source on VDDL, body on VDDH), out of lclayout's reach like the
   other VDDL inverters; the generator lays no lvtn under it, as its CDL's NMOS is regular.
-- `lsc_tap` and `lsc_fill_*` have no transistors, which is lclayout's only input.
+- `lsc_tap`, `lsc_tapl`, `lsc_fill_*` and `lsc_filll_*` have no transistors, which is lclayout's only input.
 - `lsc_cfglatch` has lvt pass gates beside regular NMOS (lclayout draws no lvtn) and a met1 word line.
 - `lsc_inv_1/2/4`, `lsc_tiehi`, `lsc_tielo` are made by **lclayout** (`route = "lclayout"` in their
   cell.toml). `src/latchshift/lclayout_tech.py` generates lclayout's tech file from the template;
@@ -115,14 +118,19 @@ Cells are drawn by the gdstk generator `src/latchshift/layout.py` from the templ
 Per cell, each a pytest test and a column of the summary:
 
 - `drc_magic_taps`, `drc_magic_array`: Magic `drc(full)` with the cell between two tap cells, and in an
-  abutment array (three rows: one upright, one flipped above sharing VDDH, one flipped below sharing VSS
-  and shifted by fillers so that cells meet corner to corner; the cell abutted to itself, to an
-  x-mirrored copy, to taps, fillers and `lsc_invl_1`, `lsc_tiehi`, `lsc_inv_1`): zero errors.
+  abutment array (five rows: three of the cell's own row kind, one upright, one flipped above sharing
+  VDDH, one flipped below sharing VSS and shifted by fillers so that cells meet corner to corner, the cell
+  abutted to itself, to an x-mirrored copy, to the taps, fillers and three neighbours of its kind
+  (VDDL rows: `lsc_tapl`, `lsc_filll_*`, `lsc_invl_1`, `lsc_bufl_1`, `lsc_nor2l_1`; VDDH rows: `lsc_tap`,
+  `lsc_fill_*`, `lsc_inv_1`, `lsc_tiehi`, `lsc_nand2_1`); then a row of the other kind above the flipped
+  upper row, sharing its VSS, and one below the flipped lower row, sharing its VDDH, so that a VDDL row's
+  track lies beside a VDDH row's rail): zero errors.
 - `drc_klayout_taps`, `drc_klayout_array`: the kit's `sky130A_mr.drc` with feol, beol and offgrid on, on
   the same layouts: zero errors.
 - `lvs`: Magic extraction, netgen with the kit's setup against the hand-written CDL. Cells without
-  devices (fill, tap) must show exactly the CDL's ports; the tap also passes LVS of an inverter placed
-  between two taps, flattened, with the bodies on the rails (the tap's purpose).
+  devices (fill, tap) must show exactly the CDL's ports; each tap also passes LVS of an inverter of its
+  row kind (`lsc_inv_1` between `lsc_tap`, `lsc_invl_1` between `lsc_tapl`) placed between two copies,
+  flattened, with the bodies on the rails (the tap's purpose).
 - `sim_tt`, `sim_ss`: Magic extraction with parasitic capacitance, ngspice at the corner. Logic cells:
   every input combination (and back) from the Verilog model's truth table (Icarus Verilog runs the
   model), 5 fF load; outputs within 5 % of their rail (VDDL cells: of VDDL). Sequential cells give
@@ -189,14 +197,64 @@ sky130_fd_sc_hd and sky130_fd_sc_hs cell at both abutting alignments; hdll has n
   `tranif1` / `tranif0`, the two transistors as bidirectional switches).
 - Datasheets: `cells/<cell>/<cell>_datasheet.md` (layout pictures rendered into build/).
 
-## Routed block
+## VDDL rows: where VDDL reaches the cells
 
-`flow/`: a block of 33 logic and tie cells placed on our site and tracks, taps at the template pitch,
-filled, VDDH/VSS followpins, the VDDL met2 track of every row joined to met4 VDDL straps, routed by
-OpenROAD; the merged GDS passes Magic DRC and the KLayout deck with zero errors and netgen LVS against
-the block netlist built from the cells' CDL (`make block`, `reports/block.md`, `tests/test_block.py`).
-pdngen puts followpins only on row edges, so `flow/pdn.tcl` first declares each row's met2 VDDL track
-as a VDDL rail over the cells' abutting track; pdngen then connects its met4 straps down to it.
+VDDL enters every VDDL cell on a dedicated met2 track (y = 2.72 um, 0.30 um), but only where VDDL is used:
+
+- A cell carries the track (a VDDL pin in its CDL, LEF, Liberty and Verilog) exactly when it is a VDDL cell:
+  it draws from VDDL (`lsc_invl_*`, `lsc_bufl_*`, `lsc_invlh_1`, `lsc_nand2l_1`, `lsc_nor2l_1`, `lsc_pgen`,
+  the three level-converting flip-flops), or it is a transmission-gate cell of the VDDL logic and routing
+  (`lsc_tgmux2l`, `lsc_swpass`, `lsc_cbmux4l`: VDDL signals, no supply of their own). VDDH logic, the ties and
+  the configuration latch draw nothing from VDDL and leave met2 free. Fillers and taps come in both variants
+  (`lsc_fill_*` / `lsc_filll_*`, `lsc_tap` / `lsc_tapl`). `cells.vddl_rule` checks every CDL
+  (`tests/test_library.py`).
+- A block is built of VDDH rows and VDDL rows (clustered voltage scaling in the layout). The one flow of every
+  block (`templates/flow.tcl.j2`, `flow/rows.tcl`) fences the VDDL cells into a band of whole rows (an
+  OpenROAD region and group, honoured by global and detailed placement), sized so that the fuller of the two
+  regions is as empty as it can be, at the bottom, middle or top of the core (`vddl_band` of the block's
+  template section); when every cell is a VDDL cell, every row is a VDDL row. After placement the taps and
+  fillers of the VDDL rows are replaced in place by their track variants, so that each VDDL row's track is
+  continuous from cell to cell.
+- The PDN (`flow/pdn.tcl`): VDDH / VSS followpins on met1 in every row; a met2 VDDL rail over the track of
+  every VDDL row and of no other; met4 straps for VDDH, VSS and VDDL (VDDL only where the block has VDDL
+  rows), the VDDL straps dropped onto the VDDL rails with met2-met4 via stacks. A block of VDDH cells only
+  (gcd below) has no VDDL net at all.
+- A flow user with a mixed netlist: put the VDDL cells (those whose LEF has PIN VDDL) in an OpenROAD region
+  over whole rows (`flow/rows.tcl` `vddl_region` does it for any netlist), give those rows a met2 VDDL rail
+  at the track's height (mirrored in flipped rows) and the `lsc_tapl` / `lsc_filll_*` variants, the other
+  rows `lsc_tap` / `lsc_fill_*`. A VDDH net that enters a VDDL gate goes through `lsc_invlh_1`; a VDDL net
+  may not enter a VDDH gate except through a level-converting flip-flop (`cells.swing_violations`).
+- Checks: the DEF of every routed block is read back and every cell must lie in its kind of row, the taps and
+  fillers being the variant of their row (`block.row_kind_violations`; a cell moved one row over is caught);
+  the abutment arrays above put a VDDL row beside a VDDH row sharing a rail.
+
+Why not one VDDL rail in every row (as before): abutted cells then formed a met2 rail in every row, taking
+most of met2's (the vertical layer's) capacity and, with the flipped row's rail near each VDDH rail, closing
+met1 and met2 at row boundaries; ORFS's gcd on our cells routed clean only at 25 % utilization. With met2 free
+in the VDDH rows it routes at the table's utilization (`reports/routability.md`).
+
+## Routed blocks and routability
+
+Every block is placed and routed by OpenROAD with the one flow above and checked by Magic DRC (full), the
+kit's KLayout deck and netgen LVS against the netlist composed from the cells' CDL; its floorplan is a whole
+number of rows and sites at its template section's utilization (`block.floorplan_for`).
+
+- `flow/block.v`: every logic and tie row cell, VDDH and VDDL, in VDDH and VDDL rows (`make block`,
+  `reports/block.md`, `tests/test_block.py`; OpenSTA with our Liberty).
+- gcd's logic (`src/latchshift/routability.py`, `tests/test_routability.py`): ORFS's gcd
+  (`$FLOW_HOME/designs/src/gcd/gcd.v`, read at run time, never copied) synthesized by yosys
+  (`templates/gcd_synth.ys.j2`) onto our VDDH logic cells (inv, buf, nand2, nor2, ties) with its 35 flip-flops
+  cut into ports (Q an input, D an output: the library has no VDDH flip-flop yet); placed and routed at the
+  `[gcd]` utilization; gates from `[routability]`: utilization (logic and taps over the core) at least
+  `min_utilization_pct`, router violations, Magic and KLayout DRC counts, LVS; OpenSTA with the parasitics
+  OpenRCX extracts from the routed layout (the kit platform's rules) at both corners.
+- `make routability` writes `reports/routability.md`: per block (gcd, block, configuration array, LUT, LE)
+  utilization, areas, VDDL rows, router iterations and violations, wire length, DRC, LVS and OpenROAD CPU /
+  wall time, beside ORFS's own gcd on the kit's hs cells (`src/latchshift/kitflow.py`, ORFS's flow as
+  shipped, run in build/), and the goals of `[routability]` met or unmet. `make test` rebuilds every block
+  and compares its row of build facts with the report (run times are not compared).
+- Unmet goals: `python -m latchshift.unmet` lists every `unmet` row of a report's Goals table; `make test`
+  prints the list at its end.
 
 ## Configuration array (the tile's configuration memory)
 
