@@ -7,14 +7,14 @@ DIVIDERCHAR "/" ;
 MACRO le
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 41.4 BY 41.4 ;
+  SIZE 40.32 BY 46.62 ;
   SYMMETRY X Y ;
   PIN I0
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 10.58 0.8 10.88 ;
+        RECT 39.52 20.94 40.32 21.24 ;
     END
   END I0
   PIN I1
@@ -22,7 +22,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 3.18 0.8 3.48 ;
+        RECT 39.52 19.46 40.32 19.76 ;
     END
   END I1
   PIN I2
@@ -30,7 +30,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 25.38 0.8 25.68 ;
+        RECT 39.52 40.18 40.32 40.48 ;
     END
   END I2
   PIN I3
@@ -38,7 +38,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 26.86 0.8 27.16 ;
+        RECT 39.52 34.26 40.32 34.56 ;
     END
   END I3
   PIN CLK
@@ -46,7 +46,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 6.14 0.8 6.44 ;
+        RECT 39.52 22.42 40.32 22.72 ;
     END
   END CLK
   PIN WL0
@@ -54,7 +54,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 9.1 0.8 9.4 ;
+        RECT 39.52 38.7 40.32 39 ;
     END
   END WL0
   PIN WL1
@@ -62,7 +62,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 29.82 0.8 30.12 ;
+        RECT 39.52 15.02 40.32 15.32 ;
     END
   END WL1
   PIN WL2
@@ -70,7 +70,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 31.3 0.8 31.6 ;
+        RECT 39.52 6.14 40.32 6.44 ;
     END
   END WL2
   PIN WL3
@@ -78,7 +78,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 32.78 0.8 33.08 ;
+        RECT 39.52 29.82 40.32 30.12 ;
     END
   END WL3
   PIN WL4
@@ -86,7 +86,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 13.54 0.8 13.84 ;
+        RECT 39.52 23.9 40.32 24.2 ;
     END
   END WL4
   PIN WL5
@@ -94,7 +94,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 19.46 0.8 19.76 ;
+        RECT 39.52 9.1 40.32 9.4 ;
     END
   END WL5
   PIN WL6
@@ -102,7 +102,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 4.66 0.8 4.96 ;
+        RECT 39.52 37.22 40.32 37.52 ;
     END
   END WL6
   PIN WL7
@@ -110,7 +110,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 35.74 0.8 36.04 ;
+        RECT 39.52 31.3 40.32 31.6 ;
     END
   END WL7
   PIN WL8
@@ -118,7 +118,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 12.06 0.8 12.36 ;
+        RECT 39.52 16.5 40.32 16.8 ;
     END
   END WL8
   PIN WL9
@@ -126,7 +126,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 37.22 0.8 37.52 ;
+        RECT 39.52 25.38 40.32 25.68 ;
     END
   END WL9
   PIN WL10
@@ -134,7 +134,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 22.42 0.8 22.72 ;
+        RECT 39.52 26.86 40.32 27.16 ;
     END
   END WL10
   PIN WL11
@@ -142,7 +142,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 16.5 0.8 16.8 ;
+        RECT 39.52 35.74 40.32 36.04 ;
     END
   END WL11
   PIN WL12
@@ -150,7 +150,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 23.9 0.8 24.2 ;
+        RECT 39.52 12.06 40.32 12.36 ;
     END
   END WL12
   PIN WL13
@@ -158,7 +158,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 34.26 0.8 34.56 ;
+        RECT 39.52 13.54 40.32 13.84 ;
     END
   END WL13
   PIN WL14
@@ -166,7 +166,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 28.34 0.8 28.64 ;
+        RECT 39.52 28.34 40.32 28.64 ;
     END
   END WL14
   PIN WL15
@@ -174,7 +174,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 15.02 0.8 15.32 ;
+        RECT 39.52 10.58 40.32 10.88 ;
     END
   END WL15
   PIN WL16
@@ -182,7 +182,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 7.62 0.8 7.92 ;
+        RECT 39.52 7.62 40.32 7.92 ;
     END
   END WL16
   PIN BL
@@ -190,7 +190,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 38.7 0.8 39 ;
+        RECT 39.52 4.66 40.32 4.96 ;
     END
   END BL
   PIN BLB
@@ -198,7 +198,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 20.94 0.8 21.24 ;
+        RECT 39.52 32.78 40.32 33.08 ;
     END
   END BLB
   PIN O
@@ -206,7 +206,7 @@ MACRO le
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0 17.98 0.8 18.28 ;
+        RECT 39.52 17.98 40.32 18.28 ;
     END
   END O
   PIN VDDH
@@ -214,9 +214,9 @@ MACRO le
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 7.68 9.75 8.64 30.21 ;
-        RECT 21.12 9.75 22.08 30.21 ;
-        RECT 34.56 9.75 35.52 30.21 ;
+        RECT 7.68 9.75 8.64 36.87 ;
+        RECT 21.12 9.75 22.08 36.87 ;
+        RECT 34.56 9.75 35.52 36.87 ;
     END
   END VDDH
   PIN VDDL
@@ -224,8 +224,8 @@ MACRO le
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 12.48 9.215 13.44 30.745 ;
-        RECT 25.92 9.215 26.88 30.745 ;
+        RECT 12.48 9.215 13.44 24.085 ;
+        RECT 25.92 9.215 26.88 24.085 ;
     END
   END VDDL
   PIN VSS
@@ -233,90 +233,90 @@ MACRO le
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 10.08 6.42 11.04 33.54 ;
-        RECT 23.52 6.42 24.48 33.54 ;
+        RECT 10.08 6.42 11.04 40.2 ;
+        RECT 23.52 6.42 24.48 40.2 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0 0 41.4 41.4 ;
+      RECT 0 0 40.32 46.62 ;
     LAYER met1 ;
-      RECT 0 0 41.4 41.4 ;
+      RECT 0 0 40.32 46.62 ;
     LAYER met2 ;
-      RECT 0 0 41.4 41.4 ;
+      RECT 0 0 40.32 46.62 ;
     LAYER met3 ;
-      RECT 0 0 41.4 3.18 ;
-      RECT 0 3.48 41.4 4.66 ;
-      RECT 0 4.96 41.4 6.14 ;
-      RECT 0 6.44 41.4 7.62 ;
-      RECT 0 7.92 41.4 9.1 ;
-      RECT 0 9.4 41.4 10.58 ;
-      RECT 0 10.88 41.4 12.06 ;
-      RECT 0 12.36 41.4 13.54 ;
-      RECT 0 13.84 41.4 15.02 ;
-      RECT 0 15.32 41.4 16.5 ;
-      RECT 0 16.8 41.4 17.98 ;
-      RECT 0 18.28 41.4 19.46 ;
-      RECT 0 19.76 41.4 20.94 ;
-      RECT 0 21.24 41.4 22.42 ;
-      RECT 0 22.72 41.4 23.9 ;
-      RECT 0 24.2 41.4 25.38 ;
-      RECT 0 25.68 41.4 26.86 ;
-      RECT 0 27.16 41.4 28.34 ;
-      RECT 0 28.64 41.4 29.82 ;
-      RECT 0 30.12 41.4 31.3 ;
-      RECT 0 31.6 41.4 32.78 ;
-      RECT 0 33.08 41.4 34.26 ;
-      RECT 0 34.56 41.4 35.74 ;
-      RECT 0 36.04 41.4 37.22 ;
-      RECT 0 37.52 41.4 38.7 ;
-      RECT 0 39 41.4 41.4 ;
-      RECT 0.8 3.18 41.4 3.48 ;
-      RECT 0.8 4.66 41.4 4.96 ;
-      RECT 0.8 6.14 41.4 6.44 ;
-      RECT 0.8 7.62 41.4 7.92 ;
-      RECT 0.8 9.1 41.4 9.4 ;
-      RECT 0.8 10.58 41.4 10.88 ;
-      RECT 0.8 12.06 41.4 12.36 ;
-      RECT 0.8 13.54 41.4 13.84 ;
-      RECT 0.8 15.02 41.4 15.32 ;
-      RECT 0.8 16.5 41.4 16.8 ;
-      RECT 0.8 17.98 41.4 18.28 ;
-      RECT 0.8 19.46 41.4 19.76 ;
-      RECT 0.8 20.94 41.4 21.24 ;
-      RECT 0.8 22.42 41.4 22.72 ;
-      RECT 0.8 23.9 41.4 24.2 ;
-      RECT 0.8 25.38 41.4 25.68 ;
-      RECT 0.8 26.86 41.4 27.16 ;
-      RECT 0.8 28.34 41.4 28.64 ;
-      RECT 0.8 29.82 41.4 30.12 ;
-      RECT 0.8 31.3 41.4 31.6 ;
-      RECT 0.8 32.78 41.4 33.08 ;
-      RECT 0.8 34.26 41.4 34.56 ;
-      RECT 0.8 35.74 41.4 36.04 ;
-      RECT 0.8 37.22 41.4 37.52 ;
-      RECT 0.8 38.7 41.4 39 ;
+      RECT 0 0 40.32 4.66 ;
+      RECT 0 4.66 39.52 4.96 ;
+      RECT 0 4.96 40.32 6.14 ;
+      RECT 0 6.14 39.52 6.44 ;
+      RECT 0 6.44 40.32 7.62 ;
+      RECT 0 7.62 39.52 7.92 ;
+      RECT 0 7.92 40.32 9.1 ;
+      RECT 0 9.1 39.52 9.4 ;
+      RECT 0 9.4 40.32 10.58 ;
+      RECT 0 10.58 39.52 10.88 ;
+      RECT 0 10.88 40.32 12.06 ;
+      RECT 0 12.06 39.52 12.36 ;
+      RECT 0 12.36 40.32 13.54 ;
+      RECT 0 13.54 39.52 13.84 ;
+      RECT 0 13.84 40.32 15.02 ;
+      RECT 0 15.02 39.52 15.32 ;
+      RECT 0 15.32 40.32 16.5 ;
+      RECT 0 16.5 39.52 16.8 ;
+      RECT 0 16.8 40.32 17.98 ;
+      RECT 0 17.98 39.52 18.28 ;
+      RECT 0 18.28 40.32 19.46 ;
+      RECT 0 19.46 39.52 19.76 ;
+      RECT 0 19.76 40.32 20.94 ;
+      RECT 0 20.94 39.52 21.24 ;
+      RECT 0 21.24 40.32 22.42 ;
+      RECT 0 22.42 39.52 22.72 ;
+      RECT 0 22.72 40.32 23.9 ;
+      RECT 0 23.9 39.52 24.2 ;
+      RECT 0 24.2 40.32 25.38 ;
+      RECT 0 25.38 39.52 25.68 ;
+      RECT 0 25.68 40.32 26.86 ;
+      RECT 0 26.86 39.52 27.16 ;
+      RECT 0 27.16 40.32 28.34 ;
+      RECT 0 28.34 39.52 28.64 ;
+      RECT 0 28.64 40.32 29.82 ;
+      RECT 0 29.82 39.52 30.12 ;
+      RECT 0 30.12 40.32 31.3 ;
+      RECT 0 31.3 39.52 31.6 ;
+      RECT 0 31.6 40.32 32.78 ;
+      RECT 0 32.78 39.52 33.08 ;
+      RECT 0 33.08 40.32 34.26 ;
+      RECT 0 34.26 39.52 34.56 ;
+      RECT 0 34.56 40.32 35.74 ;
+      RECT 0 35.74 39.52 36.04 ;
+      RECT 0 36.04 40.32 37.22 ;
+      RECT 0 37.22 39.52 37.52 ;
+      RECT 0 37.52 40.32 38.7 ;
+      RECT 0 38.7 39.52 39 ;
+      RECT 0 39 40.32 40.18 ;
+      RECT 0 40.18 39.52 40.48 ;
+      RECT 0 40.48 40.32 46.62 ;
     LAYER met4 ;
-      RECT 0 0 41.4 6.42 ;
+      RECT 0 0 40.32 6.42 ;
       RECT 0 6.42 10.08 9.75 ;
-      RECT 0 9.75 7.68 30.21 ;
-      RECT 0 30.21 10.08 33.54 ;
-      RECT 0 33.54 41.4 41.4 ;
-      RECT 8.64 9.75 10.08 30.21 ;
+      RECT 0 9.75 7.68 36.87 ;
+      RECT 0 36.87 10.08 40.2 ;
+      RECT 0 40.2 40.32 46.62 ;
+      RECT 8.64 9.75 10.08 36.87 ;
       RECT 11.04 6.42 23.52 9.215 ;
-      RECT 11.04 9.215 12.48 30.745 ;
-      RECT 11.04 30.745 23.52 33.54 ;
+      RECT 11.04 9.215 12.48 24.085 ;
+      RECT 11.04 24.085 21.12 36.87 ;
+      RECT 11.04 36.87 23.52 40.2 ;
       RECT 13.44 9.215 23.52 9.75 ;
-      RECT 13.44 9.75 21.12 30.21 ;
-      RECT 13.44 30.21 23.52 30.745 ;
-      RECT 22.08 9.75 23.52 30.21 ;
-      RECT 24.48 6.42 41.4 9.215 ;
-      RECT 24.48 9.215 25.92 30.745 ;
-      RECT 24.48 30.745 41.4 33.54 ;
-      RECT 26.88 9.215 41.4 9.75 ;
-      RECT 26.88 9.75 34.56 30.21 ;
-      RECT 26.88 30.21 41.4 30.745 ;
-      RECT 35.52 9.75 41.4 30.21 ;
+      RECT 13.44 9.75 21.12 24.085 ;
+      RECT 22.08 9.75 23.52 36.87 ;
+      RECT 24.48 6.42 40.32 9.215 ;
+      RECT 24.48 9.215 25.92 24.085 ;
+      RECT 24.48 24.085 34.56 36.87 ;
+      RECT 24.48 36.87 40.32 40.2 ;
+      RECT 26.88 9.215 40.32 9.75 ;
+      RECT 26.88 9.75 34.56 24.085 ;
+      RECT 35.52 9.75 40.32 36.87 ;
   END
 END le
 

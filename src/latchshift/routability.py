@@ -252,13 +252,15 @@ def check_block(name: str, res: dict, def_path: Path) -> list[str]:
 
 
 def collect(kit: dict | None = None) -> dict:
-    """Every block's facts (their builds reused while unchanged) and the kit's gcd."""
+    """Every block's facts and the kit's gcd: gcd, the LUT and the LE reused while their inputs are unchanged
+    (their build keys), the test block and the configuration array built afresh in build/routability/."""
     from . import cfgarray, kitflow, le
     out = {"blocks": []}
+    here = BUILD / "routability"
     builds = {
         "gcd": lambda: gcd(),
-        "block": lambda: _block(),
-        "cfgarray": lambda: _cfgarray(cfgarray),
+        "block": lambda: block.run_block(here / "block"),
+        "cfgarray": lambda: cfgarray.flow(here / "cfgarray"),
         "lut": lambda: lut.ensure_built(),
         "le": lambda: le.ensure_built(),
     }
@@ -275,20 +277,6 @@ def collect(kit: dict | None = None) -> dict:
         kit = kitflow.run(BUILD / "routability" / "kit_gcd", settings()["threads"])
     out["kit"] = kit
     return out
-
-
-def _block() -> dict:
-    d = BUILD / "block"
-    with block.locked(d):
-        p = d / "result.json"
-        return json.loads(p.read_text()) if p.is_file() else block.run_block(d)
-
-
-def _cfgarray(cfgarray) -> dict:
-    d = BUILD / cfgarray.TOP
-    with block.locked(d):
-        p = d / "result.json"
-        return json.loads(p.read_text()) if p.is_file() else cfgarray.flow(d)
 
 
 def write_report(r: dict, dest: Path = REPORT) -> str:

@@ -16,10 +16,10 @@ Bench: configuration XOR4 (INIT = 6996), written through the word and bit lines.
 
 | corner | I0 rise / fall ps | I1 rise / fall ps | I2 rise / fall ps | I3 rise / fall ps | CLK -> O rise / fall ps | comb. energy per evaluation fJ, I0 / I1 / I2 / I3 | reg. energy per cycle fJ, O toggles / O steady |
 |---|---|---|---|---|---|---|---|
-| tt | 1645 / 1806 | 1521 / 1572 | 1135 / 911 | 885 / 789 | 682 / 460 | 182.0 / 116.7 / 63.8 / 52.1 | 325.3 / 51.4 |
-| ss | 2748 / 3025 | 2525 / 2615 | 1825 / 1543 | 1435 / 1311 | 1203 / 820 | 150.1 / 96.2 / 52.6 / 43.0 | 268.1 / 42.2 |
+| tt | 1650 / 1963 | 1552 / 1793 | 1063 / 866 | 802 / 761 | 686 / 464 | 173.1 / 114.8 / 58.1 / 45.6 | 319.1 / 51.7 |
+| ss | 2777 / 3280 | 2587 / 2953 | 1718 / 1467 | 1313 / 1259 | 1210 / 833 | 142.9 / 94.7 / 48.0 / 37.7 | 263.2 / 42.5 |
 
 Area and build:
 
-- 66 cells (lsc_buf_2 x1, lsc_bufl_4 x1, lsc_cfglatch x17, lsc_invl_1 x4, lsc_invl_2 x6, lsc_invl_4 x2, lsc_invlh_1 x16, lsc_lcff_cpn x1, lsc_pgen x1, lsc_swpass x2, lsc_tgmux2l x15), 556.2 um2 of cell area; placed by OpenROAD in a core of 844.0 um2 with taps and fill (target utilization 55 %); die 41.40 x 41.40 um (1714.0 um2) with its pin margin;
-- detailed-router violations 0, Magic DRC (full) 0 errors, KLayout sky130A_mr.drc 0 errors, netgen LVS against the cells' CDL: Final result: Circuits match uniquely. (build 174.1 s);
+- 66 cells (lsc_buf_2 x1, lsc_bufl_4 x1, lsc_cfglatch x17, lsc_invl_1 x4, lsc_invl_2 x6, lsc_invl_4 x2, lsc_invlh_1 x16, lsc_lcff_cpn x1, lsc_pgen x1, lsc_swpass x2, lsc_tgmux2l x15), 556.2 um2 of cell area; placed by OpenROAD in a core of 1023.0 um2 with taps and fill (target utilization 55 %); die 40.32 x 46.62 um (1879.7 um2) with its pin margin;
+- detailed-router violations 0, Magic DRC (full) 0 errors, KLayout sky130A_mr.drc 0 errors, netgen LVS against the cells' CDL: Final result: Circuits match uniquely. (build 488.5 s);

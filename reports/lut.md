@@ -18,11 +18,11 @@ Bench: configuration XOR4 (lut_init = 6996), so that every select edge flips Y; 
 
 | corner | design | I0 rise / fall ps | I1 rise / fall ps | I2 rise / fall ps | I3 rise / fall ps | energy per evaluation fJ, I0 / I1 / I2 / I3 (select source) | leakage nW |
 |---|---|---|---|---|---|---|---|
-| tt | ours | 1333 / 1616 | 1236 / 1415 | 868 / 814 | 616 / 636 | 154.7 / 93.6 / 44.4 / 30.5 (1.0 / 0.5 / 0.5 / 0.7) | 0.44 |
+| tt | ours | 1319 / 1593 | 1268 / 1411 | 836 / 746 | 590 / 608 | 152.4 / 97.1 / 41.1 / 29.3 (1.2 / 0.9 / 0.3 / 0.4) | 0.44 |
 | tt | ours_sch | 634 / 825 | 605 / 772 | 429 / 421 | 356 / 369 | 64.4 / 43.3 / 21.0 / 16.3 (0.7 / 0.3 / 0.2 / 0.2) | 0.44 |
 | tt | kit_vddl | 634 / 1841 | 577 / 1623 | 344 / 881 | 288 / 654 | 37.7 / 27.2 / 10.6 / 7.4 (0.8 / 0.8 / 0.2 / 0.3) | 0.11 |
 | tt | kit_vddh | 253 / 540 | 229 / 471 | 139 / 265 | 116 / 192 | 83.2 / 60.0 / 22.6 / 15.6 (1.2 / 1.5 / 0.3 / 0.7) | 0.28 |
-| ss | ours | 2257 / 2694 | 2065 / 2336 | 1419 / 1354 | 1012 / 1041 | 127.6 / 77.0 / 36.4 / 25.1 (0.8 / 0.4 / 0.4 / 0.6) | 2.95 |
+| ss | ours | 2243 / 2652 | 2107 / 2328 | 1363 / 1249 | 973 / 998 | 125.7 / 79.9 / 33.8 / 24.1 (1.0 / 0.7 / 0.3 / 0.3) | 2.95 |
 | ss | ours_sch | 1059 / 1344 | 1002 / 1237 | 688 / 679 | 573 / 587 | 52.5 / 35.1 / 17.1 / 13.2 (0.6 / 0.3 / 0.1 / 0.1) | 2.74 |
 | ss | kit_vddl | 1272 / 3796 | 1144 / 3347 | 667 / 1815 | 541 / 1355 | 30.4 / 21.8 / 8.5 / 6.0 (0.7 / 0.6 / 0.1 / 0.3) | 0.10 |
 | ss | kit_vddh | 418 / 928 | 376 / 812 | 224 / 451 | 181 / 331 | 67.4 / 48.1 / 18.4 / 12.7 (1.2 / 1.3 / 0.3 / 0.6) | 0.21 |
@@ -33,17 +33,17 @@ Ratios (delay: mean over the 8 select edges; energy: mean over the 4 selects, so
 |---|---|---|---|---|
 | tt | ours_sch / kit_vddl | 0.64 | 1.72 | 4.04 |
 | tt | ours_sch / kit_vddh | 2.00 | 0.79 | 1.58 |
-| tt | ours / kit_vddl | 1.25 | 3.83 | 4.02 |
-| tt | ours / kit_vddh | 3.87 | 1.76 | 1.58 |
-| tt | ours / ours_sch | 1.94 | 2.23 | 1.00 |
+| tt | ours / kit_vddl | 1.22 | 3.80 | 4.02 |
+| tt | ours / kit_vddh | 3.80 | 1.74 | 1.58 |
+| tt | ours / ours_sch | 1.90 | 2.21 | 1.00 |
 | ss | ours_sch / kit_vddl | 0.51 | 1.74 | 28.61 |
 | ss | ours_sch / kit_vddh | 1.93 | 0.79 | 12.79 |
-| ss | ours / kit_vddl | 1.02 | 3.92 | 30.73 |
-| ss | ours / kit_vddh | 3.81 | 1.79 | 13.74 |
-| ss | ours / ours_sch | 1.98 | 2.25 | 1.07 |
+| ss | ours / kit_vddl | 1.00 | 3.88 | 30.73 |
+| ss | ours / kit_vddh | 3.74 | 1.77 | 13.74 |
+| ss | ours / ours_sch | 1.94 | 2.23 | 1.07 |
 
 Area and build:
 
-- ours: 44 cells (lsc_bufl_4 x1, lsc_invl_1 x4, lsc_invl_2 x6, lsc_invl_4 x2, lsc_invlh_1 x16, lsc_tgmux2l x15), 284.5 um2 of cell area; placed by OpenROAD in a core of 450.7 um2 with taps and fill (target utilization 55 %); die 32.34 x 32.34 um with its pin margin;
+- ours: 44 cells (lsc_bufl_4 x1, lsc_invl_1 x4, lsc_invl_2 x6, lsc_invl_4 x2, lsc_invlh_1 x16, lsc_tgmux2l x15), 284.5 um2 of cell area; placed by OpenROAD in a core of 441.2 um2 with taps and fill (target utilization 65 %); die 31.68 x 33.30 um with its pin margin;
 - kit: 5 x sky130_fd_sc_hd__mux4_1 = 131.4 um2 of cell area (nothing converts the VDDH bits, no taps, no routing);
-- the macro: detailed-router violations 0, Magic DRC (full) 0 errors, KLayout sky130A_mr.drc 0 errors, netgen LVS against the cells' CDL: Final result: Circuits match uniquely. (build 256.4 s).
+- the macro: detailed-router violations 0, Magic DRC (full) 0 errors, KLayout sky130A_mr.drc 0 errors, netgen LVS against the cells' CDL: Final result: Circuits match uniquely. (build 310.6 s).
