@@ -4,7 +4,7 @@ Placed and routed by OpenROAD from `flow/cfgarray.v` (`python -m latchshift.cfga
 
 | check | result |
 |---|---|
-| cells (by master) | lsc_bufl_4 x16, lsc_cfglatch x64, lsc_fill_1 x49, lsc_fill_2 x59, lsc_fill_4 x72, lsc_fill_8 x72, lsc_invl_1 x3, lsc_invl_4 x8, lsc_nand2l_1 x16, lsc_nor2l_1 x8, lsc_tap x72 |
+| cells (by master) | lsc_bufl_4 x16, lsc_cfglatch x64, lsc_fill_1 x24, lsc_fill_2 x36, lsc_fill_4 x34, lsc_fill_8 x21, lsc_filll_1 x17, lsc_filll_2 x23, lsc_filll_4 x17, lsc_filll_8 x9, lsc_invl_1 x3, lsc_invl_4 x8, lsc_nand2l_1 x16, lsc_nor2l_1 x8, lsc_tap x35, lsc_tapl x21 |
 | Magic DRC (full) | 0 errors |
 | KLayout deck (feol, beol, offgrid) | 0 errors |
 | netgen LVS | Final result: Circuits match uniquely. |
