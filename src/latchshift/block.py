@@ -541,11 +541,16 @@ def report(result: Path | None = None, dest: Path = REPORT) -> str:
         lines.append(f"- {tag}: longest path arrival {v['max_arrival_ns']} ns, shortest {v['min_arrival_ns']} ns")
     lines.append("")
     text = "\n".join(lines)
+    write_atomic(dest, text)
+    return text
+
+
+def write_atomic(dest: Path, text: str) -> None:
+    """A report written whole or not at all (a temporary file beside it, then renamed)."""
     dest.parent.mkdir(parents=True, exist_ok=True)
     tmp = dest.with_name(dest.name + ".tmp")
     tmp.write_text(text)
     os.replace(tmp, dest)
-    return text
 
 
 def main(argv: list[str]) -> int:

@@ -340,10 +340,7 @@ def write_report(r: dict, dest: Path = REPORT) -> str:
         lines.append(f"| {goal} | {target} | {got} | {'met' if met else 'unmet'} |")
     lines.append("")
     text = "\n".join(lines)
-    dest.parent.mkdir(parents=True, exist_ok=True)
-    tmp = dest.with_name(dest.name + ".tmp")
-    tmp.write_text(text)
-    os.replace(tmp, dest)
+    block.write_atomic(dest, text)
     return text
 
 
