@@ -265,7 +265,7 @@ def collect(kit: dict | None = None) -> dict:
         "le": lambda: le.ensure_built(),
     }
     for name, _ in BLOCKS:
-        say(f"{name}: build (reused if unchanged)")
+        say(f"{name}: build" + (" (reused if unchanged)" if name in ("gcd", "lut", "le") else ""))
         res = builds[name]()
         f = facts(name, res)
         f["utilization_setting_pct"] = template()[name]["utilization"]

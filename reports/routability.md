@@ -1,0 +1,56 @@
+# Routability: the library in real blocks
+
+Written by `make routability` (`python -m latchshift.routability run` and `report`); numbers measured,
+not edited. Each block is placed and routed by OpenROAD on our site and tracks with the one flow
+(templates/flow.tcl.j2): the cells that draw from VDDL are fenced into a band of VDDL rows, the only
+rows with the met2 VDDL rail; every other row leaves met2 to the router. gcd's logic is ORFS's gcd
+synthesized by yosys onto our VDDH logic cells with its flip-flops cut into ports (no VDDL cell: no
+VDDL row). Utilization = logic and tap cells over the core rows. make test rebuilds every block and
+compares its row below with this report (run times are not compared).
+
+| block | utilization setting (%) | cells + taps / core (%) | cells | taps | cell area (um2) | core (um2) | die (um) | VDDL rows | router iterations | router violations | wire length (um) | Magic DRC | KLayout DRC | LVS |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| gcd | 75 | 82.2 | 472 | 94 | 2920.3 | 3917.7 | 71.52 x 76.59 | 0 of - | 16 | 0 | 12144 | 0 | 0 | match |
+| block | 35 | 41.5 | 33 | 15 | 233.4 | 677.7 | 35.04 x 39.96 | 4 of 8 | 4 | 0 | 357 | 0 | 0 | match |
+| cfgarray | 50 | 57.8 | 115 | 56 | 1139.7 | 2282.5 | 58.56 x 59.94 | 5 of 14 | 15 | 0 | 5033 | 0 | 0 | match |
+| lut | 65 | 73.2 | 44 | 12 | 284.5 | 441.2 | 31.68 x 33.30 | 6 of 6 | 13 | 0 | 1139 | 0 | 0 | match |
+| le | 55 | 61.9 | 66 | 24 | 556.2 | 1023.0 | 40.32 x 46.62 | 6 of 10 | 13 | 0 | 1807 | 0 | 0 | match |
+
+Run time (OpenROAD from floorplan to detailed route; this machine, shared with the other builds):
+
+| block | OpenROAD CPU (s) | OpenROAD wall (s) | threads |
+|---|---|---|---|
+| gcd | 241.9 | 382.0 | 4 |
+| block | 2.9 | 1.5 | 4 |
+| cfgarray | 82.8 | 53.9 | 4 |
+| lut | 190.8 | 274.9 | 4 |
+| le | 222.9 | 367.5 | 4 |
+
+## Beside ORFS's gcd on the kit's cells
+
+| design | cells | taps | cell area (um2) | core (um2) | cells + taps / core (%) | router iterations | router violations | wire length (um) | OpenROAD CPU (s) | OpenROAD wall (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gcd, ours (75 % setting) | 472 | 94 | 2920.3 | 3917.7 | 82.2 | 16 | 0 | 12144 | 241.9 | 382.0 |
+| gcd, ORFS on sky130hs (CORE_UTILIZATION 50) | 482 | 62 | 5252.342 | 6212.981 | 86.13 | 4 | 0 | 9183.0 | 173.6 | 105.81 |
+
+ORFS's row is its own flow as shipped (its synthesis keeps the 35 flip-flops, which ours cuts into ports),
+so cell counts and areas differ in kind; the router's effort is the comparison.
+
+gcd's timing (OpenSTA, inputs 0.06 ns ramps, outputs 0.005 pF, a 10.0 ns virtual clock; wires: parasitics extracted by OpenRCX from the routed layout):
+
+| corner | longest arrival, wires (ns) | without wires (ns) | shortest arrival, wires (ns) |
+|---|---|---|---|
+| ss_100C_1v62_1v12 | 7.5027 | 5.1745 | 0.1947 |
+| tt_025C_1v80_1v25 | 5.2408 | 3.5868 | 0.1375 |
+
+## Goals
+
+Targets from tech/template.toml [routability]; an unmet goal is listed by make test at its end (`python -m latchshift.unmet`).
+
+| goal | target | measured | status |
+|---|---|---|---|
+| gcd's logic routes clean at a utilization of at least | 75 % | 82.2 % (0 violations) | met |
+| gcd's OpenROAD run (floorplan to detailed route) takes at most | 180 s | 382.0 s wall (4 threads, 241.9 s CPU) | unmet |
+| lut routes clean at a utilization of at least | 65 % | 73.2 % (0 violations) | met |
+| le routes clean at a utilization of at least | 65 % | 61.9 % (0 violations) | unmet |
+| cfgarray routes clean at a utilization of at least | 65 % | 57.8 % (0 violations) | unmet |
