@@ -1,4 +1,4 @@
-"""The routed OpenROAD block (flow/block.v through flow/block.tcl): zero DRC on both decks, LVS match,
+"""The routed OpenROAD block (flow/block.v through templates/flow.tcl.j2): zero DRC on both decks, LVS match,
 every logic and tie cell used, taps within the latch-up distance; damaged copies of the routed GDS
 (a met1 sliver; the VDDL via stacks removed) must fail DRC and LVS."""
 from pathlib import Path

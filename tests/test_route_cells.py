@@ -4,7 +4,7 @@
   limits (the per-cell check drives A at VDDL only; tracks also carry a registered output's VDDH levels,
   and the switch is bidirectional); the same bench with the switch open fails every pulse;
 - its size follows the stated rule on the sizing chain (template [route]);
-- both routing cells placed and routed by OpenROAD (tests/cases/route_access.v through flow/block.tcl):
+- both routing cells placed and routed by OpenROAD (tests/cases/route_access.v through templates/flow.tcl.j2):
   every pin reached (no DRT-0073, no router violation), zero DRC on both decks, LVS match, timed by OpenSTA.
 """
 from pathlib import Path

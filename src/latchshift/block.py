@@ -6,7 +6,8 @@
 Steps (each prints a progress line): technology set-up under build/block/tech/ (the kit's sky130hs
 tech LEF copied, plus the nwell / pwell masterslice layers our body pins use, named as the kit's
 sky130_fd_sc_hd tech LEF names them; our site LEF; our library LEF), every cell's GDS, OpenROAD
-(flow/block.tcl), the DEF turned into GDS with our cell GDS merged in (KLayout), Magic full DRC and
+(templates/flow.tcl.j2, the one flow of every block: VDDL rows by flow/rows.tcl, PDN by flow/pdn.tcl), the DEF
+turned into GDS with our cell GDS merged in (KLayout), Magic full DRC and
 the kit's KLayout deck on it, Magic extraction and netgen LVS against a reference netlist made from
 flow/block.v and the cells' CDL.
 """

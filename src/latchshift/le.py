@@ -26,7 +26,7 @@ Structure (pins I0..I3, CLK, WL0..WL16, BL, BLB, O; supplies VDDH, VDDL, VSS):
 - 17 lsc_cfglatch: latch k is written by pulsing WLk with BL = bit, BLB = !bit (VDDL levels; BL, BLB
   shared by all latches).
 
-The macro is placed and routed by lut.build (templates/lut_flow.tcl.j2 with the [le] section of the
+The macro is placed and routed by lut.build (templates/flow.tcl.j2 with the [le] section of the
 template, the block's PDN), merged into GDS by KLayout, checked by Magic DRC, the kit's KLayout deck and
 netgen LVS against a reference composed from the cells' CDL.
 """

@@ -1,6 +1,6 @@
 // Pin-access case for the routing cells (tests/test_route_cells.py): switches and connection-box muxes
 // on shared tracks, their selects from inverters, their outputs into VDDL inverters; placed and routed
-// by flow/block.tcl (latchshift.block.run_block): no DRT-0073 (pin without access), zero DRC, LVS match.
+// by templates/flow.tcl.j2 (latchshift.block.run_block): no DRT-0073 (pin without access), zero DRC, LVS match.
 module route_access (t0, t1, t2, t3, t4, t5, en0, en1, s0, s1, y0, y1);
   inout t0, t1, t2, t3, t4, t5;
   input en0, en1, s0, s1;

@@ -372,9 +372,11 @@ signal pins at the edges, VDDH / VDDL / VSS on the met4 straps (south to north e
 (`tests/cases/fabric_path_*.toml`) becomes a bitstream by the path tool, is written through the macro's
 A / BL / WE pins (the fabric's write sequence) and then driven on the extracted macro in ngspice
 (`python -m latchshift.macro path REQUEST tt|ss`), to be compared with the Verilog model configured by
-the same bitstream. Status: the tile routes with zero violations only at 25 % utilization after many
-router iterations (at 30-40 % the detailed router kept 28-50 met1 shorts against the rails, where
-vertical routes meet each row's met2 VDDL rail); the macro with stand-in switches passed Magic DRC, the
+the same bitstream. Status: before the VDDL rows, the tile routed with zero violations only at 25 %
+utilization after many router iterations (at 30-40 % the detailed router kept 28-50 met1 shorts against
+the rails, where vertical routes met each row's met2 VDDL rail); it now goes through the same flow with its
+VDDL cells in VDDL rows (the rails of those rows run to the west / east edges) but has not been rebuilt
+at a higher density yet; the macro with stand-in switches passed Magic DRC, the
 KLayout deck and LVS, the build with the real switch cells and the path simulations have not yet
 completed on this machine, so `make macro` is outside `make` and `make test` for now.
 
