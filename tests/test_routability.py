@@ -38,9 +38,12 @@ def test_gcd_netlist_is_vddh_logic_only(gcd):
     assert not any(cells.get(c).vddl_track for c in used)
     assert "assign" not in v and "\\" not in v
     ins, outs = routability.ports(routability.WORK / "gcd.v")
-    # gcd's own ports and the 35 cut flip-flops (Q in, D out); the clock reaches no cell and is dropped
+    # gcd's own ports and the cut flip-flops (D out, Q in; a Q that reaches no cell is dropped with the
+    # clock, which reaches none)
     assert "clk" not in ins and "req_val" in ins and "resp_val" in outs
-    assert sum("_q" in p for p in ins) == sum("_d" in p for p in outs) == 35
+    q = [p for p in ins if re.search(r"_q(_\d+_)?$", p)]
+    d = [p for p in outs if re.search(r"_d(_\d+_)?$", p)]
+    assert len(d) == 36 and len(q) == 35 and {re.sub(r"_q(?=(_\d+_)?$)", "_d", p) for p in q} <= set(d)
 
 
 def test_gcd_timing_with_extracted_parasitics(gcd):

@@ -222,7 +222,15 @@ def compare(name: str, res: dict, report: Path = REPORT) -> list[str]:
     f = facts(name, res)
     f["utilization_setting_pct"] = template()[name]["utilization"]
     want = fact_row(f)
-    rows = [ln for ln in report.read_text().splitlines() if ln.startswith(f"| {name} |")]
+    lines = report.read_text().splitlines()
+    if HEADER not in lines:
+        return [f"{report}: no table of build facts (make routability)"]
+    table = []
+    for ln in lines[lines.index(HEADER) + 2:]:
+        if not ln.startswith("|"):
+            break
+        table.append(ln)
+    rows = [ln for ln in table if ln.startswith(f"| {name} |")]
     if rows != [want]:
         return [f"{report.name}: row of {name} is {rows}, a fresh build gives {want!r}"]
     return []
@@ -321,7 +329,7 @@ def write_report(r: dict, dest: Path = REPORT) -> str:
         f"{k['router_iterations']} | {k['router_violations']} | {k['wirelength_um']} | {k['openroad_cpu_s']} | "
         f"{k['openroad_wall_s']} |",
         "",
-        "ORFS's row is its own flow as shipped (its synthesis keeps the 35 flip-flops, which ours cuts into ports),",
+        "ORFS's row is its own flow as shipped (its synthesis keeps the flip-flops, which ours cuts into ports),",
         "so cell counts and areas differ in kind; the router's effort is the comparison.",
         "",
         f"gcd's timing (OpenSTA, inputs {g['sta_slew_ns']} ns ramps, outputs {g['sta_load_pf']} pF, a "

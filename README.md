@@ -243,7 +243,7 @@ number of rows and sites at its template section's utilization (`block.floorplan
   `reports/block.md`, `tests/test_block.py`; OpenSTA with our Liberty).
 - gcd's logic (`src/latchshift/routability.py`, `tests/test_routability.py`): ORFS's gcd
   (`$FLOW_HOME/designs/src/gcd/gcd.v`, read at run time, never copied) synthesized by yosys
-  (`templates/gcd_synth.ys.j2`) onto our VDDH logic cells (inv, buf, nand2, nor2, ties) with its 35 flip-flops
+  (`templates/gcd_synth.ys.j2`) onto our VDDH logic cells (inv, buf, nand2, nor2, ties) with its flip-flops
   cut into ports (Q an input, D an output: the library has no VDDH flip-flop yet); placed and routed at the
   `[gcd]` utilization; gates from `[routability]`: utilization (logic and taps over the core) at least
   `min_utilization_pct`, router violations, Magic and KLayout DRC counts, LVS; OpenSTA with the parasitics

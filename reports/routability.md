@@ -33,7 +33,7 @@ Run time (OpenROAD from floorplan to detailed route; this machine, shared with t
 | gcd, ours (75 % setting) | 472 | 94 | 2920.3 | 3917.7 | 82.2 | 16 | 0 | 12144 | 241.9 | 382.0 |
 | gcd, ORFS on sky130hs (CORE_UTILIZATION 50) | 482 | 62 | 5252.342 | 6212.981 | 86.13 | 4 | 0 | 9183.0 | 173.6 | 105.81 |
 
-ORFS's row is its own flow as shipped (its synthesis keeps the 35 flip-flops, which ours cuts into ports),
+ORFS's row is its own flow as shipped (its synthesis keeps the flip-flops, which ours cuts into ports),
 so cell counts and areas differ in kind; the router's effort is the comparison.
 
 gcd's timing (OpenSTA, inputs 0.06 ns ramps, outputs 0.005 pF, a 10.0 ns virtual clock; wires: parasitics extracted by OpenRCX from the routed layout):
