@@ -46,9 +46,12 @@ proc vddl_region {band} {
         set k $n          ;# every cell is a VDDL cell: every row is a VDDL row
     } else {
         if {$n < 2} { error "rows.tcl: the core has $n row; VDDL and VDDH rows need two at least" }
-        set k 1
+        # each region two rows at least where the core has four (global placement diverged on a one-row
+        # region of four inverters: GPL-0305, measured on tests/cases/route_access.v)
+        set m [expr {$n >= 4 ? 2 : 1}]
+        set k $m
         set best inf
-        for {set j 1} {$j < $n} {incr j} {
+        for {set j $m} {$j <= $n - $m} {incr j} {
             set worst [expr {max($va / $j, ($ta - $va) / ($n - $j))}]
             if {$worst < $best} { set best $worst; set k $j }
         }
