@@ -211,7 +211,8 @@ VDDL enters every VDDL cell on a dedicated met2 track (y = 2.72 um, 0.30 um), bu
 - A block is built of VDDH rows and VDDL rows (clustered voltage scaling in the layout). The one flow of every
   block (`templates/flow.tcl.j2`, `flow/rows.tcl`) fences the VDDL cells into a band of whole rows (an
   OpenROAD region and group, honoured by global and detailed placement), sized so that the fuller of the two
-  regions is as empty as it can be, at the bottom, middle or top of the core (`vddl_band` of the block's
+  regions is as empty as it can be (each two rows at least where the core has four: global placement
+  diverged on a one-row region), at the bottom, middle or top of the core (`vddl_band` of the block's
   template section); when every cell is a VDDL cell, every row is a VDDL row. After placement the taps and
   fillers of the VDDL rows are replaced in place by their track variants, so that each VDDL row's track is
   continuous from cell to cell.
