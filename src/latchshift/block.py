@@ -86,15 +86,14 @@ def tech_setup(d: Path) -> dict:
 def row_variants() -> tuple[list[str], list[str]]:
     """The tap and fill cells of VDDH rows and their variants with the VDDL track (same width), as flat
     {master variant ...} lists for flow/rows.tcl: [tap, tapl], [fill_1, filll_1, ...]."""
+    phys = [cells.get(n) for n in cells.names() if cells.get(n).kind in ("tap", "fill")]
     taps, fills = [], []
-    plain = [n for n in cells.names() if cells.get(n).kind in ("tap", "fill") and not cells.get(n).vddl_track]
-    for n in plain:
-        c = cells.get(n)
-        twin = [m for m in cells.names() if cells.get(m).kind == c.kind and cells.get(m).vddl_track
-                and cells.get(m).params.get("sites") == c.params.get("sites")]
+    for c in (c for c in phys if not c.vddl_track):
+        twin = [v.name for v in phys if v.vddl_track and v.kind == c.kind
+                and v.params.get("sites") == c.params.get("sites")]
         if len(twin) != 1:
-            raise LatchshiftError(f"{n}: needs exactly one {c.kind} variant with the VDDL track, found {twin}")
-        (taps if c.kind == "tap" else fills).extend([n, twin[0]])
+            raise LatchshiftError(f"{c.name}: needs exactly one {c.kind} variant with the VDDL track, found {twin}")
+        (taps if c.kind == "tap" else fills).extend([c.name, twin[0]])
     return taps, fills
 
 
@@ -126,7 +125,6 @@ def render_flow(d: Path, top: str, verilog: Path, s: dict, paths: dict, floorpla
     taps, fills = row_variants()
     if floorplan is None:
         floorplan = floorplan_for(insts if insts is not None else read_verilog(verilog, top)[1], s)
-    plain_fill = [n for n in fills[0::2]]
     return render("flow.tcl.j2", d / "flow.tcl", top=top, out=d, verilog=verilog, site=t["row"]["site_name"],
                   row_height=t["row"]["height"], rail_width=t["rails"]["met1_width"],
                   vddl_y=t["vddl"]["y"], vddl_width=t["vddl"]["width"], tap_cell=f"{prefix}tap",
@@ -134,7 +132,7 @@ def render_flow(d: Path, top: str, verilog: Path, s: dict, paths: dict, floorpla
                   strap_width=s["strap_width"], strap_spacing=s["strap_spacing"],
                   utilization=s["utilization"], core_margin=s["core_margin"], density=s["placement_density"],
                   threads=s["threads"], vddl_band=s["vddl_band"],
-                  fill_cells=sorted(plain_fill, key=lambda n: -int(cells.get(n).params["sites"])),
+                  fill_cells=sorted(fills[0::2], key=lambda n: -int(cells.get(n).params["sites"])),
                   tap_variants=taps, fill_variants=fills,
                   tracks=t["tracks"], pdn_script=FLOW / "pdn.tcl", rows_script=FLOW / "rows.tcl",
                   end_iter=s.get("droute_end_iter"), grt_adjust=s.get("grt_adjust", {}),
@@ -291,10 +289,11 @@ def row_kind_violations(facts: dict) -> list[str]:
     rows (its track would float), or a cell without it inside them (a VDDH row's cell under the VDDL rail:
     the fence is broken); taps and fillers must be the variant of their row."""
     band = facts.get("vddl_band_um")
+    track = {m: cells.get(m).vddl_track for m in {m for _, m, *_ in facts["placed"]}}
     bad = []
     for name, m, _, y, _ in facts["placed"]:
         inside = band is not None and band[0] - 1e-6 <= y < band[1] - 1e-6
-        if cells.get(m).vddl_track != inside:
+        if track[m] != inside:
             bad.append(f"{name} ({m}) at y = {y} um {'inside' if inside else 'outside'} the VDDL rows {band}")
     return bad
 
@@ -320,11 +319,11 @@ def tap_gaps(facts: dict) -> dict:
     """Per row: the largest distance (um) from any point of the row to the nearest tap cell."""
     t = template()
     tap_w = t["tap"]["width_sites"] * t["row"]["site_width"]
+    tap_masters = {m for _, m, *_ in facts["placed"] if cells.get(m).kind == "tap"}
     worst = {}
     for x0, y, _, n, step in facts["rows"]:
         x1 = x0 + n * step
-        taps = sorted(px for _, m, px, py, _ in facts["placed"]
-                      if cells.get(m).kind == "tap" and abs(py - y) < 1e-6)
+        taps = sorted(px for _, m, px, py, _ in facts["placed"] if m in tap_masters and abs(py - y) < 1e-6)
         if not taps:
             worst[y] = float("inf")
             continue
@@ -357,6 +356,29 @@ def router_stats(log: str, where: Path) -> dict:
     if not wl:
         raise LatchshiftError(f"block: the detailed router gave no total wire length ({where})")
     return {"violations": n, "iterations": its, "wirelength_um": int(wl[-1])}
+
+
+def run_openroad(script: Path, d: Path, top: str, times: dict) -> str:
+    """OpenROAD on the flow script in d; its wall and CPU time into times ("openroad", "openroad_cpu"); the
+    log, after checking that the run wrote the DEF and reported no error."""
+    st = time.time()
+    cpu: dict = {}
+    log = run(["openroad", "-exit", "-no_init", str(script)], d, d / "openroad.log", f"{top}: openroad",
+              timeout=1200, cpu=cpu)
+    times["openroad"] = round(time.time() - st, 1)
+    times["openroad_cpu"] = round(cpu["user_s"] + cpu["sys_s"], 1)
+    if not (d / f"{top}.def").is_file() or "[ERROR" in log:
+        raise LatchshiftError(f"{top}: openroad wrote no DEF or reported an error ({d / 'openroad.log'})")
+    return log
+
+
+def routed_result(facts: dict, log: str, d: Path) -> dict:
+    """What a routed block's result holds of its DEF and its OpenROAD log: the DEF facts (less the placed
+    instances), the largest distance to a tap, the router's statistics and the VDDL rows."""
+    router = router_stats(log, d / "openroad.log")
+    return {"facts": {k: v for k, v in facts.items() if k != "placed"},
+            "tap_max_distance_um": max(tap_gaps(facts).values()), "router": router,
+            "router_violations": router["violations"], "vddl_rows": vddl_rows(log)}
 
 
 @contextmanager
@@ -397,27 +419,16 @@ def run_block(out: Path | None = None, verilog: Path | None = None, top: str = T
         cells_gds(cgds)
         cfg = render_flow(d, top, verilog, settings or template()["block"], paths)
         say("OpenROAD: floorplan, VDDL rows, taps, placement, PDN, fill, routing (templates/flow.tcl.j2)")
-        s = time.time()
-        cpu: dict = {}
-        log = run(["openroad", "-exit", "-no_init", str(cfg)], d, d / "openroad.log",
-                  "block: openroad", timeout=1200, cpu=cpu)
-        times["openroad"] = round(time.time() - s, 1)
-        times["openroad_cpu"] = round(cpu["user_s"] + cpu["sys_s"], 1)
+        log = run_openroad(cfg, d, top, times)
         for line in log.splitlines():
             if line.startswith("[flow]"):
                 print("  " + line, flush=True)
         def_path = d / f"{top}.def"
-        if not def_path.is_file() or "[ERROR" in log:
-            raise LatchshiftError(f"block: openroad wrote no DEF or reported an error ({d / 'openroad.log'})")
         facts = def_facts(def_path)
         say("DEF -> GDS with the cells' GDS merged")
         gds = d / f"{top}.gds"
         def_to_gds(def_path, [paths["tech_lef"], paths["site_lef"], paths["lib_lef"]], cgds, gds, d, top)
-        res: dict = {"facts": {k: v for k, v in facts.items() if k != "placed"}}
-        res["tap_max_distance_um"] = max(tap_gaps(facts).values())
-        res["router"] = router_stats(log, d / "openroad.log")
-        res["router_violations"] = res["router"]["violations"]
-        res["vddl_rows"] = vddl_rows(log)
+        res = routed_result(facts, log, d)
         say("Magic DRC (full)")
         s = time.time()
         md = d / "drc_magic"
@@ -464,23 +475,26 @@ def run_block(out: Path | None = None, verilog: Path | None = None, top: str = T
 STA_PERIOD_NS, STA_SLEW_NS, STA_LOAD_PF = 10.0, 0.06, 0.005   # a virtual clock, input ramps, output loads
 
 
-def sta(verilog: Path, top: str, d: Path) -> dict:
-    """OpenSTA on the block's netlist with each of our Liberty files: the worst path's arrival (max, min)."""
+def sta(verilog: Path, top: str, d: Path, period: float = STA_PERIOD_NS, slew: float = STA_SLEW_NS,
+        load: float = STA_LOAD_PF, spef: Path | None = None, suffix: str = "") -> dict:
+    """OpenSTA on the block's netlist with each of our Liberty files (and the parasitics of spef, if given):
+    the worst path's arrival (max, min) per corner; decks and logs are d/sta_<corner><suffix>.*"""
     tool("sta")
     out = {}
     libs = sorted((ROOT / "lib").glob("*.lib"))
     if not libs:
-        raise LatchshiftError(f"block: no Liberty in {ROOT / 'lib'} for OpenSTA")
+        raise LatchshiftError(f"{top}: no Liberty in {ROOT / 'lib'} for OpenSTA")
     for lib in libs:
         tag = lib.stem.split("__")[-1]
-        script = render("block_sta.tcl.j2", d / f"sta_{tag}.tcl", lib=lib, verilog=verilog, top=top,
-                        period=STA_PERIOD_NS, slew=STA_SLEW_NS, load=STA_LOAD_PF, spef=None)
-        log = run(["sta", "-no_init", "-exit", str(script)], d, d / f"sta_{tag}.log", f"block: sta {tag}")
+        name = f"sta_{tag}{suffix}"
+        script = render("block_sta.tcl.j2", d / f"{name}.tcl", lib=lib, verilog=verilog, top=top,
+                        period=period, slew=slew, load=load, spef=spef)
+        log = run(["sta", "-no_init", "-exit", str(script)], d, d / f"{name}.log", f"{top}: sta {tag}")
         bad = [l for l in log.splitlines() if re.match(r"\s*(Error|Warning)\b", l)]
         arr = [float(x) for x in re.findall(r"^\s*([0-9][0-9.]*)\s+data arrival time", log, re.M)]
         if bad or len(arr) != 2:
-            raise LatchshiftError(f"block: sta {tag}: {bad[0] if bad else 'no path reported'} ({d / f'sta_{tag}.log'})")
-        out[tag] = {"max_arrival_ns": arr[0], "min_arrival_ns": arr[1], "log": str(d / f"sta_{tag}.log")}
+            raise LatchshiftError(f"{top}: sta {tag}: {bad[0] if bad else 'no path reported'} ({d / f'{name}.log'})")
+        out[tag] = {"max_arrival_ns": arr[0], "min_arrival_ns": arr[1], "log": str(d / f"{name}.log")}
     return out
 
 
@@ -493,11 +507,9 @@ def report(result: Path | None = None, dest: Path = REPORT) -> str:
     t = template()
     logic = {m: n for m, n in f["by_master"].items() if cells.get(m).kind not in ("tap", "fill")}
     fill = {m: n for m, n in f["by_master"].items() if cells.get(m).kind == "fill"}
-    H = t["row"]["height"]
     core_w = max(n * step for _, _, _, n, step in f["rows"])
-    core_area = sum(n * step * H for _, _, _, n, step in f["rows"])
-    widths = {m: layout.canvas(cells.get(m)).width for m in logic}
-    logic_area = sum(widths[m] * H * n for m, n in logic.items())
+    a = area_facts(f)
+    core_area, logic_area = a["core_area_um2"], a["cell_area_um2"]
     lines = [
         "# Routed block of the row cells",
         "",

@@ -193,23 +193,12 @@ def build(out: Path | None = None, dz: dict | None = None) -> dict:
         flow = block.render_flow(d, top, v, dz["settings"], paths, floorplan=dz.get("floorplan"),
                                  pins=dz.get("pins"), boundary_pdn=dz.get("boundary_pdn"), insts=dz["instances"])
         say("OpenROAD: floorplan, taps, placement, PDN, fill, routing")
-        st = time.time()
-        cpu: dict = {}
-        log = run(["openroad", "-exit", "-no_init", str(flow)], d, d / "openroad.log", f"{top}: openroad",
-                  timeout=1200, cpu=cpu)
-        times["openroad"] = round(time.time() - st, 1)
-        times["openroad_cpu"] = round(cpu["user_s"] + cpu["sys_s"], 1)
+        log = block.run_openroad(flow, d, top, times)
         def_path = d / f"{top}.def"
-        if not def_path.is_file() or "[ERROR" in log:
-            raise LatchshiftError(f"{top}: openroad wrote no DEF or reported an error ({d / 'openroad.log'})")
         facts = block.def_facts(def_path)
         gds = d / f"{top}.gds"
         block.def_to_gds(def_path, [paths["tech_lef"], paths["site_lef"], paths["lib_lef"]], cgds, gds, d, top)
-        res: dict = {"gds": str(gds), "facts": {k: v for k, v in facts.items() if k != "placed"}}
-        res["tap_max_distance_um"] = max(block.tap_gaps(facts).values())
-        res["router"] = block.router_stats(log, d / "openroad.log")
-        res["router_violations"] = res["router"]["violations"]
-        res["vddl_rows"] = block.vddl_rows(log)
+        res = {"gds": str(gds), **block.routed_result(facts, log, d)}
         if dz.get("checks", True):
             ok = check_gds(gds, dz, d, res, times)
     except LatchshiftError:

@@ -147,22 +147,10 @@ def sta(d: Path, v: Path) -> dict:
     run(["openroad", "-exit", "-no_init", str(script)], sd, sd / "rcx.log", f"{TOP}: openrcx")
     if not spef.is_file() or spef.stat().st_size == 0:
         raise LatchshiftError(f"{TOP}: OpenRCX wrote no SPEF ({sd / 'rcx.log'})")
-    out = {}
-    for lib in sorted((ROOT / "lib").glob("*.lib")):
-        tag = lib.stem.split("__")[-1]
-        r = {}
-        for kind, sp in (("wires", spef), ("no_wires", None)):
-            sc = render("block_sta.tcl.j2", sd / f"sta_{tag}_{kind}.tcl", lib=lib, verilog=v, top=TOP,
-                        period=s["sta_period_ns"], slew=s["sta_slew_ns"], load=s["sta_load_pf"], spef=sp)
-            log = run(["sta", "-no_init", "-exit", str(sc)], sd, sd / f"sta_{tag}_{kind}.log", f"{TOP}: sta {tag}")
-            bad = [ln for ln in log.splitlines() if re.match(r"\s*(Error|Warning)\b", ln)]
-            arr = [float(x) for x in re.findall(r"^\s*([0-9][0-9.]*)\s+data arrival time", log, re.M)]
-            if bad or len(arr) != 2:
-                raise LatchshiftError(f"{TOP}: sta {tag}: {bad[0] if bad else 'no path reported'} "
-                                      f"({sd / f'sta_{tag}_{kind}.log'})")
-            r[kind] = {"max_arrival_ns": arr[0], "min_arrival_ns": arr[1]}
-        out[tag] = r
-    return out
+    runs = {kind: block.sta(v, TOP, sd, s["sta_period_ns"], s["sta_slew_ns"], s["sta_load_pf"], spef=sp,
+                            suffix=f"_{kind}")
+            for kind, sp in (("wires", spef), ("no_wires", None))}
+    return {tag: {kind: runs[kind][tag] for kind in runs} for tag in runs["wires"]}
 
 
 def gcd(out: Path | None = None) -> dict:
@@ -189,7 +177,7 @@ def gcd(out: Path | None = None) -> dict:
 def facts(name: str, res: dict) -> dict:
     """A block's build facts from its result.json (block.run_block's or lut.build's)."""
     a = block.area_facts(res["facts"])
-    return {"block": name, "utilization_setting_pct": None, **a,
+    return {"block": name, "utilization_setting_pct": template()[name]["utilization"], **a,
             "die_um": res["facts"]["die_um"], "vddl_rows": res["vddl_rows"],
             "router_iterations": res["router"]["iterations"], "router_violations": res["router"]["violations"],
             "wirelength_um": res["router"]["wirelength_um"], "drc_magic": res["drc_magic"]["count"],
@@ -219,9 +207,7 @@ def compare(name: str, res: dict, report: Path = REPORT) -> list[str]:
     """The committed report's row of block name against a fresh build's facts: [] when equal."""
     if not report.is_file():
         return [f"{report}: missing (make routability)"]
-    f = facts(name, res)
-    f["utilization_setting_pct"] = template()[name]["utilization"]
-    want = fact_row(f)
+    want = fact_row(facts(name, res))
     lines = report.read_text().splitlines()
     if HEADER not in lines:
         return [f"{report}: no table of build facts (make routability)"]
@@ -276,7 +262,6 @@ def collect(kit: dict | None = None) -> dict:
         say(f"{name}: build" + (" (reused if unchanged)" if name in ("gcd", "lut", "le") else ""))
         res = builds[name]()
         f = facts(name, res)
-        f["utilization_setting_pct"] = template()[name]["utilization"]
         if name == "gcd":
             f["sta"] = res["sta"]
         out["blocks"].append(f)
