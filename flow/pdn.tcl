@@ -78,7 +78,7 @@ if {$ls(has_vddl)} { vddl_rails }
 define_pdn_grid -name core -voltage_domains CORE
 add_pdn_stripe -grid core -layer met1 -width $ls(rail_width) -followpins {*}$to_edge
 add_pdn_stripe -grid core -layer met4 -width $strap_width -spacing $strap_spacing \
-    -pitch $ls(tap_pitch) -offset [expr {$ls(tap_pitch) / 4.0}] -nets $supplies {*}$to_edge
+    -pitch $strap_pitch -offset [expr {$ls(tap_pitch) / 4.0}] -nets $supplies {*}$to_edge
 add_pdn_connect -grid core -layers {met1 met4}
 if {$ls(has_vddl)} { add_pdn_connect -grid core -layers {met2 met4} }
 pdngen

@@ -20,8 +20,10 @@ proc rows_by_y {} {
                 [[ord::get_db_block] getRows]]
 }
 
-# Fence the VDDL cells into a band of rows (band: bottom, middle or top of the core): k of the n rows, k chosen
-# so that the fuller of the two regions is as empty as it can be (their cell areas over their row counts);
+# Fence the VDDL cells into VDDL rows (band: bottom, middle or top of the core, or interleaved): k of the n rows, k chosen
+# so that the fuller of the two regions is as empty as it can be (their cell areas over their row counts, the VDDH
+# cells' area weighted by ls(vddh_weight): a block whose VDDH cells are pin-dense, such as configuration latches,
+# gives them emptier rows);
 # ls(vddl_rows) names those rows (empty when no cell draws from VDDL: then the block has no VDDL net at all).
 proc vddl_region {band} {
     global ls
@@ -40,6 +42,7 @@ proc vddl_region {band} {
         set ta [expr {$ta + $a}]
         if {[$m findMTerm VDDL] ne "NULL"} { set va [expr {$va + $a}] }
     }
+    set ha [expr {$ls(vddh_weight) * ($ta - $va)}]
     set rows [rows_by_y]
     set n [llength $rows]
     if {$va >= $ta} {
@@ -52,34 +55,82 @@ proc vddl_region {band} {
         set k $m
         set best inf
         for {set j $m} {$j <= $n - $m} {incr j} {
-            set worst [expr {max($va / $j, ($ta - $va) / ($n - $j))}]
+            set worst [expr {max($va / $j, $ha / ($n - $j))}]
             if {$worst < $best} { set best $worst; set k $j }
         }
     }
+    # the VDDL rows' indices, bottom to top: one band (bottom, top or middle of the core), or interleaved with
+    # the VDDH rows (nets from VDDH cells to VDDL cells then cross a row boundary near them instead of one
+    # boundary of the core, whose VDDL rails leave met4 the only layer that crosses the band)
     switch -- $band {
-        bottom { set first 0 }
-        top    { set first [expr {$n - $k}] }
-        middle { set first [expr {($n - $k) / 2}] }
-        default { error "rows.tcl: VDDL band '$band' is not bottom, middle or top" }
+        bottom { set idx [range_of 0 $k] }
+        top    { set idx [range_of [expr {$n - $k}] $k] }
+        middle { set idx [range_of [expr {($n - $k) / 2}] $k] }
+        interleaved {
+            # rows in pairs that share a VDDH rail (a row of orientation R0 and the flipped one above it):
+            # a VDDL row's met2 rail lies next to its VDDH rail, so a VDDL pair carries both of its rails
+            # about that shared rail, and the VSS rails (where met2 crosses freely) border every pair.
+            # k / 2 VDDL pairs (k even, the balance above taken over pairs), the VDDH pairs spread evenly
+            # among them: a VDDH row's met2 then reaches the VDDL row beside it without crossing a VDDL rail.
+            if {$n % 2 || [[lindex $rows 0] getOrient] ne "R0"} {
+                error "rows.tcl: interleaved VDDL rows need an even number of rows, the first one R0 (got $n)"
+            }
+            set p [expr {$n / 2}]
+            set kp 1
+            set best inf
+            for {set j 1} {$j < $p} {incr j} {
+                set worst [expr {max($va / (2 * $j), $ha / ($n - 2 * $j))}]
+                if {$worst < $best} { set best $worst; set kp $j }
+            }
+            if {$va >= $ta} { set kp $p }
+            set k [expr {2 * $kp}]
+            set h [expr {$p - $kp}]
+            set hp {}
+            for {set i 0} {$i < $h} {incr i} { lappend hp [expr {int(floor(($i + 0.5) * $p / double($h)))}] }
+            set idx {}
+            for {set i 0} {$i < $p} {incr i} {
+                if {$i ni $hp} { lappend idx [expr {2 * $i}] [expr {2 * $i + 1}] }
+            }
+        }
+        default { error "rows.tcl: VDDL band '$band' is not bottom, middle, top or interleaved" }
     }
-    set lo [[lindex $rows $first] getBBox]
-    set hi [[lindex $rows [expr {$first + $k - 1}]] getBBox]
-    for {set i $first} {$i < $first + $k} {incr i} { lappend ls(vddl_rows) [[lindex $rows $i] getName] }
+    # the fence: one box per run of adjacent VDDL rows
     set region [odb::dbRegion_create $block VDDL]
-    odb::dbBox_create $region [$lo xMin] [$lo yMin] [$hi xMax] [$hi yMax]
+    set ls(vddl_band_y) {}
+    set start [lindex $idx 0]
+    set prev $start
+    foreach i [concat [lrange $idx 1 end] [list -1]] {
+        if {$i == $prev + 1} { set prev $i; continue }
+        set lo [[lindex $rows $start] getBBox]
+        set hi [[lindex $rows $prev] getBBox]
+        odb::dbBox_create $region [$lo xMin] [$lo yMin] [$hi xMax] [$hi yMax]
+        lappend ls(vddl_band_y) [list [$lo yMin] [$hi yMax]]
+        set start $i
+        set prev $i
+    }
+    foreach i $idx { lappend ls(vddl_rows) [[lindex $rows $i] getName] }
     set group [odb::dbGroup_create $region VDDL]
     foreach inst $vcells { $group addInst $inst }
-    set ls(vddl_band_y) [list [$lo yMin] [$hi yMax]]
     puts "\[flow\] VDDL rows: $k of $n ($band), [llength $vcells] cells ([format %.0f [expr {100 * $va / $ta}]] % of the cell area)"
+}
+
+# the integers first .. first + count - 1
+proc range_of {first count} {
+    set out {}
+    for {set i $first} {$i < $first + $count} {incr i} { lappend out $i }
+    return $out
 }
 
 # is the instance in a VDDL row?
 proc in_vddl_row {inst} {
     global ls
     if {![llength $ls(vddl_rows)]} { return 0 }
-    lassign $ls(vddl_band_y) y0 y1
     set y [[$inst getBBox] yMin]
-    return [expr {$y >= $y0 && $y < $y1}]
+    foreach b $ls(vddl_band_y) {
+        lassign $b y0 y1
+        if {$y >= $y0 && $y < $y1} { return 1 }
+    }
+    return 0
 }
 
 # map: {master master_with_track ...}: every instance of a master in a VDDL row is replaced, in place, by its

@@ -36,7 +36,7 @@ def check_block(d):
     assert ss["max_arrival_ns"] > tt["max_arrival_ns"]
     # the VDDL cells in VDDL rows only, with the track variants of taps and fillers there (from the DEF)
     facts = block.def_facts(d / "block.def")
-    assert facts["vddl_band_um"] and block.row_kind_violations(facts) == []
+    assert len(facts["vddl_bands_um"]) == 1 and block.row_kind_violations(facts) == []
     assert r["vddl_rows"][0] >= 1 and r["vddl_rows"][0] < r["vddl_rows"][1]
     # its build facts are the committed report's (reports/routability.md)
     assert routability.compare("block", r) == []
@@ -72,7 +72,7 @@ def check_block(d):
     lib = gdstk.read_gds(str(gds))
     top = next(c for c in lib.cells if c.name == block.TOP)
     H, vy = t["row"]["height"], t["vddl"]["y"]
-    y0, y1 = facts["vddl_band_um"]
+    (y0, y1), = facts["vddl_bands_um"]
     ys = [y + (H - vy if o == "FS" else vy) for _, y, o, _, _ in r["facts"]["rows"] if y0 - 1e-6 <= y < y1 - 1e-6]
     cut = [ref for ref in top.references if any(abs(ref.origin[1] - y) < 1e-4 for y in ys)]
     assert len(cut) >= len(ys)
@@ -100,8 +100,8 @@ def test_row_kind_check_catches_a_cell_in_the_wrong_row():
     last row, a plain tap inside it and a track tap outside it are each caught; the same cells one row over
     pass."""
     H = template()["row"]["height"]
-    band = [10 * H, 14 * H]
-    good = {"vddl_band_um": band, "placed": [("a", "lsc_invl_1", 0.0, 13 * H, "N"), ("b", "lsc_inv_1", 0.0, 14 * H, "N"),
+    band = [[10 * H, 14 * H]]
+    good = {"vddl_bands_um": band, "placed": [("a", "lsc_invl_1", 0.0, 13 * H, "N"), ("b", "lsc_inv_1", 0.0, 14 * H, "N"),
                                              ("c", "lsc_tapl", 0.0, 10 * H, "N"), ("d", "lsc_tap", 0.0, 9 * H, "N")]}
     assert block.row_kind_violations(good) == []
     for i, y in ((0, 14 * H), (1, 13 * H), (2, 9 * H), (3, 10 * H)):
@@ -109,7 +109,14 @@ def test_row_kind_check_catches_a_cell_in_the_wrong_row():
         n, m, x, _, o = bad["placed"][i]
         bad["placed"][i] = (n, m, x, y, o)
         assert len(block.row_kind_violations(bad)) == 1, (i, y)
-    assert block.row_kind_violations({"vddl_band_um": None, "placed": [("a", "lsc_invl_1", 0.0, 0.0, "N")]})
+    assert block.row_kind_violations({"vddl_bands_um": [], "placed": [("a", "lsc_invl_1", 0.0, 0.0, "N")]})
+    # interleaved VDDL rows (two runs, a VDDH row between them): a VDDH cell in that row passes, a VDDL
+    # cell there fails, a VDDL cell in the second run passes
+    two = [[10 * H, 12 * H], [13 * H, 15 * H]]
+    ok = {"vddl_bands_um": two, "placed": [("a", "lsc_inv_1", 0.0, 12 * H, "N"), ("b", "lsc_invl_1", 0.0, 14 * H, "N")]}
+    assert block.row_kind_violations(ok) == []
+    assert len(block.row_kind_violations(dict(ok, placed=[("a", "lsc_invl_1", 0.0, 12 * H, "N")]))) == 1
+    assert len(block.row_kind_violations(dict(ok, placed=[("b", "lsc_inv_1", 0.0, 14 * H, "N")]))) == 1
 
 
 def test_tap_gaps_measure_row_ends_and_between_taps():

@@ -119,19 +119,21 @@ def render_flow(d: Path, top: str, verilog: Path, s: dict, paths: dict, floorpla
                 boundary_pdn=False, insts=None) -> Path:
     """d/flow.tcl: the OpenROAD flow (templates/flow.tcl.j2) of the netlist with the settings s (a block's
     template section: utilization, core_margin, placement_density, strap_width, strap_spacing, threads,
-    vddl_band; optional droute_end_iter, grt_adjust, signal_layers)."""
+    vddl_band; optional strap_pitch (default: the tap pitch), vddh_weight (default 1: the VDDH cells' area
+    weight when flow/rows.tcl sizes the row regions), droute_end_iter, grt_adjust, signal_layers)."""
     t = template()
     prefix = t["library"]["prefix"]
+    tap_pitch = round(t["tap"]["pitch_sites"] * t["row"]["site_width"], 4)
     taps, fills = row_variants()
     if floorplan is None:
         floorplan = floorplan_for(insts if insts is not None else read_verilog(verilog, top)[1], s)
     return render("flow.tcl.j2", d / "flow.tcl", top=top, out=d, verilog=verilog, site=t["row"]["site_name"],
                   row_height=t["row"]["height"], rail_width=t["rails"]["met1_width"],
                   vddl_y=t["vddl"]["y"], vddl_width=t["vddl"]["width"], tap_cell=f"{prefix}tap",
-                  tap_pitch=round(t["tap"]["pitch_sites"] * t["row"]["site_width"], 4),
-                  strap_width=s["strap_width"], strap_spacing=s["strap_spacing"],
+                  tap_pitch=tap_pitch, strap_width=s["strap_width"], strap_spacing=s["strap_spacing"],
+                  strap_pitch=s.get("strap_pitch", tap_pitch),
                   utilization=s["utilization"], core_margin=s["core_margin"], density=s["placement_density"],
-                  threads=s["threads"], vddl_band=s["vddl_band"],
+                  threads=s["threads"], vddl_band=s["vddl_band"], vddh_weight=s.get("vddh_weight", 1),
                   fill_cells=sorted(fills[0::2], key=lambda n: -int(cells.get(n).params["sites"])),
                   tap_variants=taps, fill_variants=fills,
                   tracks=t["tracks"], pdn_script=FLOW / "pdn.tcl", rows_script=FLOW / "rows.tcl",
@@ -274,27 +276,29 @@ def def_facts(def_path: Path) -> dict:
     for _, master, *_ in placed:
         by_master[master] = by_master.get(master, 0) + 1
     rows = re.findall(r"^ROW \S+ \S+ (-?\d+) (-?\d+) (\S+) DO (\d+) BY 1 STEP (\d+)", text, re.M)
-    reg = re.search(r"^\s*- VDDL \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;", text, re.M)
-    band = [int(reg.group(2)) / dbu, int(reg.group(4)) / dbu] if reg else None
+    # the VDDL fence (flow/rows.tcl): one box per run of adjacent VDDL rows
+    reg = re.search(r"^\s*- VDDL((?: \( -?\d+ -?\d+ \) \( -?\d+ -?\d+ \))+) ;", text, re.M)
+    bands = sorted([int(y0) / dbu, int(y1) / dbu] for _, y0, _, y1 in re.findall(
+        r"\( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", reg.group(1))) if reg else []
     return {"dbu": dbu, "die_um": [(x1 - x0) / dbu, (y1 - y0) / dbu],
             "die_area_um2": round((x1 - x0) * (y1 - y0) / dbu ** 2, 3),
             "instances": len(placed), "by_master": dict(sorted(by_master.items())),
             "placed": [(n, m, int(x) / dbu, int(y) / dbu, o) for n, m, x, y, o in placed],
             "rows": [(int(x) / dbu, int(y) / dbu, o, int(n), int(s) / dbu) for x, y, o, n, s in rows],
-            "vddl_band_um": band}
+            "vddl_bands_um": bands}
 
 
 def row_kind_violations(facts: dict) -> list[str]:
     """Instances in the wrong kind of row, from the DEF alone: a cell with the VDDL track outside the VDDL
     rows (its track would float), or a cell without it inside them (a VDDH row's cell under the VDDL rail:
     the fence is broken); taps and fillers must be the variant of their row."""
-    band = facts.get("vddl_band_um")
+    bands = facts.get("vddl_bands_um") or []
     track = {m: cells.get(m).vddl_track for m in {m for _, m, *_ in facts["placed"]}}
     bad = []
     for name, m, _, y, _ in facts["placed"]:
-        inside = band is not None and band[0] - 1e-6 <= y < band[1] - 1e-6
+        inside = any(y0 - 1e-6 <= y < y1 - 1e-6 for y0, y1 in bands)
         if track[m] != inside:
-            bad.append(f"{name} ({m}) at y = {y} um {'inside' if inside else 'outside'} the VDDL rows {band}")
+            bad.append(f"{name} ({m}) at y = {y} um {'inside' if inside else 'outside'} the VDDL rows {bands}")
     return bad
 
 

@@ -99,7 +99,9 @@ def design() -> dict:
     """What build() places, routes and checks: the LUT. Another macro (latchshift.le) passes its own
     dict with these keys: top, instances, inputs, outputs (ports = inputs + outputs), settings (its
     template section: utilization, core_margin, placement_density, strap_width, strap_spacing),
-    title (the netlist's comment) and sources (further files its build key depends on)."""
+    title (the netlist's comment) and sources (further files its build key depends on); optional: inouts,
+    floorplan, pins, boundary_pdn (latchshift.tile's fixed die, edge pins and PDN to the die edges) and
+    pex (False: extraction for LVS only)."""
     return {"top": TOP, "instances": instances(), "inputs": CONFIG_PINS + SELECTS, "outputs": ["Y"],
             "settings": settings(), "title": "4-input LUT on VDDL, written by latchshift.lut", "sources": []}
 
@@ -132,17 +134,23 @@ def reference_netlist(dest: Path, dz: dict | None = None) -> Path:
 # ----- place, route, check -------------------------------------------------------------------------
 def check_gds(gds: Path, dz: dict, d: Path, res: dict, times: dict) -> bool:
     """Magic DRC, the kit's KLayout deck, extraction and netgen LVS of a merged macro layout (against the
-    reference composed from dz's instances and the cells' CDL) into d; results into res, times into
-    times; True when the layout matches its reference."""
+    reference composed from dz's instances and the cells' CDL) into d; results into res, wall times into
+    times, the checks' CPU seconds (each tool's own, all its threads) into times["<check>_cpu"]; True when
+    the layout matches its reference. With dz["pex"] False the extraction writes no parasitic netlist."""
     top = dz["top"]
+
+    def cpu_s(*runs):
+        return round(sum(c["user_s"] + c["sys_s"] for c in runs), 1)
 
     def drc(deck, fn):
         st = time.time()
         dd = d / deck
         dd.mkdir()
-        n, rules = fn(gds, top, dd, f"{top}: {deck}")
+        cpu: dict = {}
+        n, rules = fn(gds, top, dd, f"{top}: {deck}", cpu=cpu)
         res[deck] = {"count": n, "rules": rules}
         times[deck] = round(time.time() - st, 1)
+        times[f"{deck}_cpu"] = cpu_s(cpu)
         say(f"{deck}: {n} errors")
 
     def lvs():
@@ -150,11 +158,15 @@ def check_gds(gds: Path, dz: dict, d: Path, res: dict, times: dict) -> bool:
         ld = d / "lvs"
         ld.mkdir()
         ref = reference_netlist(ld / f"{top}.ref.spice", dz)
-        lvs_net, pex_net = verify.extract(gds, top, ld, f"{top}: extraction")
-        ok, verdict = verify.netgen(lvs_net, ref, top, ld, f"{top}: lvs")
+        ce: dict = {}
+        cn: dict = {}
+        lvs_net, pex_net = verify.extract(gds, top, ld, f"{top}: extraction", pex=dz.get("pex", True), cpu=ce)
+        ok, verdict = verify.netgen(lvs_net, ref, top, ld, f"{top}: lvs", cpu=cn)
         res["lvs"] = {"match": ok, "verdict": verdict, "report": str(ld / "lvs.rpt")}
-        res["pex_netlist"] = str(pex_net)
+        if pex_net:
+            res["pex_netlist"] = str(pex_net)
         times["lvs"] = round(time.time() - st, 1)
+        times["lvs_cpu"] = cpu_s(ce, cn)
         say(f"lvs: {verdict}")
 
     say("Magic DRC, KLayout DRC, extraction and netgen LVS (in parallel)")
@@ -199,19 +211,15 @@ def build(out: Path | None = None, dz: dict | None = None) -> dict:
         gds = d / f"{top}.gds"
         block.def_to_gds(def_path, [paths["tech_lef"], paths["site_lef"], paths["lib_lef"]], cgds, gds, d, top)
         res = {"gds": str(gds), **block.routed_result(facts, log, d)}
-        if dz.get("checks", True):
-            ok = check_gds(gds, dz, d, res, times)
+        ok = check_gds(gds, dz, d, res, times)
     except LatchshiftError:
         if not os.environ.get("LATCHSHIFT_KEEP"):
             shutil.rmtree(d, ignore_errors=True)
         raise
     times["total"] = round(time.time() - t0, 1)
     res["times_s"] = times
-    if dz.get("checks", True):
-        res["ok"] = res["drc_magic"]["count"] == 0 and res["drc_klayout"]["count"] == 0 and ok \
-            and res["router_violations"] == 0
-    else:       # a part checked inside its assembly (latchshift.macro checks the tiles it abuts)
-        res["ok"] = res["router_violations"] == 0
+    res["ok"] = res["drc_magic"]["count"] == 0 and res["drc_klayout"]["count"] == 0 and ok \
+        and res["router_violations"] == 0
     (d / "result.json").write_text(json.dumps(res, indent=1))
     return res
 

@@ -71,8 +71,9 @@ def instances() -> list[tuple[str, str, dict]]:
 
 def design() -> dict:
     ins, tracks = ports()
+    # extraction for LVS only: the path simulations that read the macro's parasitics are not in make test yet
     return {"top": TOP, "instances": instances(), "inputs": ins, "outputs": [], "inouts": tracks,
-            "title": "2x2 tile macro, written by latchshift.macro", "sources": []}
+            "title": "2x2 tile macro, written by latchshift.macro", "sources": [], "pex": False}
 
 
 # ----- assembly ------------------------------------------------------------------------------------
@@ -138,7 +139,7 @@ def assemble(tile_gds: Path, die: list, out: Path) -> dict:
         top.shapes(ly.layer(gl, block.PIN_DATATYPE)).insert(box)
         top.shapes(ly.layer(gl, block.LABEL_DATATYPE)).insert(db.DText(net, db.DTrans(box.center())))
     ly.write(str(out))
-    return {"die_um": [2 * W, 2 * H]}
+    return {"die_um": [2 * W, 2 * H], "instances": sum(1 for _ in top.each_inst())}
 
 
 # ----- LEF -----------------------------------------------------------------------------------------
@@ -299,6 +300,9 @@ def simulate(req: fabric.Request, corner: str, d: Path | None = None) -> dict:
         raise LatchshiftError(f"{TOP}: unknown corner '{corner}' (template corners: {', '.join(t['corners'])})")
     cn = t["corners"][corner]
     res = built()
+    if "pex_netlist" not in res:
+        raise LatchshiftError(f"{TOP}: the macro build extracts for LVS only (macro.design's pex): no parasitic "
+                              f"netlist to simulate")
     netlist = Path(res["pex_netlist"])
     if not netlist.is_file():
         raise LatchshiftError(f"{netlist}: extracted macro netlist missing (run: python -m latchshift.macro run)")

@@ -185,7 +185,7 @@ def facts(name: str, res: dict) -> dict:
             "openroad_cpu_s": res["times_s"].get("openroad_cpu"), "openroad_wall_s": res["times_s"]["openroad"]}
 
 
-BLOCKS = (("gcd", "gcd"), ("block", "block"), ("cfgarray", "cfgarray"), ("lut", "lut"), ("le", "le"))
+BLOCKS = (("gcd", "gcd"), ("block", "block"), ("cfgarray", "cfgarray"), ("lut", "lut"), ("le", "le"), ("tile", "tile"))
 
 
 def fact_row(f: dict) -> str:
@@ -205,14 +205,18 @@ HEADER = ("| block | utilization setting (%) | cells + taps / core (%) | cells |
 
 def compare(name: str, res: dict, report: Path = REPORT) -> list[str]:
     """The committed report's row of block name against a fresh build's facts: [] when equal."""
+    return compare_row(name, fact_row(facts(name, res)), HEADER, report)
+
+
+def compare_row(name: str, want: str, header: str, report: Path = REPORT) -> list[str]:
+    """The row of name in the committed report's table under header against want: [] when equal."""
     if not report.is_file():
         return [f"{report}: missing (make routability)"]
-    want = fact_row(facts(name, res))
     lines = report.read_text().splitlines()
-    if HEADER not in lines:
-        return [f"{report}: no table of build facts (make routability)"]
+    if header not in lines:
+        return [f"{report}: no table '{header[:40]}...' (make routability)"]
     table = []
-    for ln in lines[lines.index(HEADER) + 2:]:
+    for ln in lines[lines.index(header) + 2:]:
         if not ln.startswith("|"):
             break
         table.append(ln)
@@ -222,12 +226,19 @@ def compare(name: str, res: dict, report: Path = REPORT) -> list[str]:
     return []
 
 
+def min_utilization(name: str) -> float:
+    """The utilization (logic and taps over the core, %) block name must route clean at: the tile's own
+    limit for the tile, the real-block limit for the others."""
+    lim = template()["routability"]
+    return lim["min_tile_utilization_pct"] if name == "tile" else lim["min_utilization_pct"]
+
+
 def gates(f: dict) -> list[str]:
     """A block's facts against the limits of [routability]: [] when every gate passes, else one line each."""
     lim = template()["routability"]
     bad = []
-    if f["utilization_pct"] < lim["min_utilization_pct"]:
-        bad.append(f"{f['block']}: utilization {f['utilization_pct']} % below {lim['min_utilization_pct']} %")
+    if f["utilization_pct"] < min_utilization(f["block"]):
+        bad.append(f"{f['block']}: utilization {f['utilization_pct']} % below {min_utilization(f['block'])} %")
     if f["router_violations"] > lim["max_router_violations"]:
         bad.append(f"{f['block']}: router {f['router_violations']} violations (limit {lim['max_router_violations']})")
     for deck in ("drc_magic", "drc_klayout"):
@@ -248,7 +259,7 @@ def check_block(name: str, res: dict, def_path: Path) -> list[str]:
 def collect(kit: dict | None = None) -> dict:
     """Every block's facts and the kit's gcd: gcd, the LUT and the LE reused while their inputs are unchanged
     (their build keys), the test block and the configuration array built afresh in build/routability/."""
-    from . import cfgarray, kitflow, le
+    from . import cfgarray, kitflow, le, macro, tile
     out = {"blocks": []}
     here = BUILD / "routability"
     builds = {
@@ -257,19 +268,61 @@ def collect(kit: dict | None = None) -> dict:
         "cfgarray": lambda: cfgarray.flow(here / "cfgarray"),
         "lut": lambda: lut.ensure_built(),
         "le": lambda: le.ensure_built(),
+        "tile": lambda: tile.ensure_built(),
     }
     for name, _ in BLOCKS:
-        say(f"{name}: build" + (" (reused if unchanged)" if name in ("gcd", "lut", "le") else ""))
+        say(f"{name}: build" + (" (reused if unchanged)" if name in ("gcd", "lut", "le", "tile") else ""))
         res = builds[name]()
         f = facts(name, res)
         if name == "gcd":
             f["sta"] = res["sta"]
         out["blocks"].append(f)
+    say("macro2x2: four tiles abutted, DRC and LVS (reused if unchanged)")
+    out["assembly"] = assembly_facts(tile.ensure_built(), macro.ensure_built())
     if kit is None:
         say("ORFS's gcd on the kit's sky130hs cells")
         kit = kitflow.run(BUILD / "routability" / "kit_gcd", settings()["threads"])
     out["kit"] = kit
     return out
+
+
+ASSEMBLY_HEADER = ("| assembly | tiles | LUT4s | die (um) | area (um2) | area per LUT4 (um2) | instances | "
+                   "Magic DRC | KLayout DRC | LVS |")
+
+
+def assembly_facts(tres: dict, mres: dict) -> list[dict]:
+    """The tile alone and the 2x2 macro of four abutted tiles, from their build results: size, area per LUT4,
+    instances (the macro's counted in its assembled layout), DRC, LVS and the checks' CPU seconds."""
+    from . import tile
+    W, H = tres["facts"]["die_um"]
+    out = []
+    for name, n, die, inst, r in (("tile", 1, [W, H], tres["facts"]["instances"], tres),
+                                  ("macro2x2", 4, mres["die_um"], mres["instances"], mres)):
+        area = round(die[0] * die[1], 1)
+        out.append({"assembly": name, "tiles": n, "luts": n * tile.LUTS, "die_um": die, "area_um2": area,
+                    "area_per_lut_um2": round(area / (n * tile.LUTS), 1), "instances": inst,
+                    "drc_magic": r["drc_magic"]["count"], "drc_klayout": r["drc_klayout"]["count"],
+                    "lvs": r["lvs"]["verdict"],
+                    "check_cpu_s": {k: r["times_s"].get(f"{k}_cpu") for k in ("drc_magic", "drc_klayout", "lvs")}})
+    return out
+
+
+def assembly_row(a: dict) -> str:
+    """The compared columns of the tile's or the macro's row."""
+    lvs = "match" if "match uniquely" in a["lvs"] else a["lvs"]
+    return (f"| {a['assembly']} | {a['tiles']} | {a['luts']} | {a['die_um'][0]:.2f} x {a['die_um'][1]:.2f} | "
+            f"{a['area_um2']} | {a['area_per_lut_um2']} | {a['instances']} | {a['drc_magic']} | {a['drc_klayout']} | "
+            f"{lvs} |")
+
+
+def assembly_gates(a: dict) -> list[str]:
+    """The tile's or the macro's DRC counts and LVS against [routability]'s limits: [] when they pass."""
+    lim = template()["routability"]
+    bad = [f"{a['assembly']}: {deck} {a[deck]} errors (limit {lim['max_drc_errors']})"
+           for deck in ("drc_magic", "drc_klayout") if a[deck] > lim["max_drc_errors"]]
+    if "Circuits match uniquely" not in a["lvs"]:
+        bad.append(f"{a['assembly']}: lvs: {a['lvs']}")
+    return bad
 
 
 def write_report(r: dict, dest: Path = REPORT) -> str:
@@ -326,6 +379,41 @@ def write_report(r: dict, dest: Path = REPORT) -> str:
     for tag, v in r["blocks"][0]["sta"].items():
         lines.append(f"| {tag} | {v['wires']['max_arrival_ns']} | {v['no_wires']['max_arrival_ns']} | "
                      f"{v['wires']['min_arrival_ns']} |")
+    lim = t["routability"]
+    tl = next(f for f in r["blocks"] if f["block"] == "tile")
+    lines += [
+        "",
+        "## The tile and the 2x2 macro",
+        "",
+        f"The logic tile (latchshift.tile: one LUT4 with its CPN level-converting flip-flop, connection boxes over "
+        f"W0..3 / S0..3, a disjoint switch box of 4 tracks per side, four output switches, the 8 x 8 configuration "
+        f"array and the configuration feed-throughs) is the block `tile` above: its VDDL rows interleaved with "
+        f"its VDDH rows (vddl_band = \"{t['tile']['vddl_band']}\"), {tl['vddl_rows'][0]} of {tl['vddl_rows'][1]} rows "
+        f"VDDL. The configuration latches sit in the VDDH rows; the LUT, the flip-flop, the switches and the "
+        f"decoders in the VDDL rows, each a row away from the latches that drive them. The 2x2 macro is four "
+        f"such tiles abutted by klayout.db (latchshift.macro), checked as one layout: Magic DRC (full), the "
+        f"kit's KLayout deck, netgen LVS against the macro netlist composed from the cells' CDL. make test "
+        f"rebuilds both and compares these rows.",
+        "",
+        ASSEMBLY_HEADER,
+        "|" + "---|" * (ASSEMBLY_HEADER.count("|") - 1),
+    ]
+    for a in r["assembly"]:
+        lines.append(assembly_row(a))
+    lines += ["", "Check CPU time (each tool's own CPU seconds, all its threads; not compared):", "",
+              "| assembly | Magic DRC (s) | KLayout DRC (s) | extraction and LVS (s) |", "|---|---|---|---|"]
+    for a in r["assembly"]:
+        c = a["check_cpu_s"]
+        lines.append(f"| {a['assembly']} | {c['drc_magic']} | {c['drc_klayout']} | {c['lvs']} |")
+    per_lut = r["assembly"][0]["area_per_lut_um2"]
+    lines += ["", "Area per LUT4 beside two published sky130 FPGA tiles (their figures as issue 15 cites them, "
+              "not measured here):", "",
+              "| tile | what it holds | area per LUT4 (um2) |", "|---|---|---|",
+              f"| latchshift tile (measured, this build) | 1 LUT4 + CPN-LCFF, 4 tracks per side, 64 latch bits "
+              f"(57 used) | {per_lut} |",
+              f"| FABulous LUT4AB on sky130 hd | 8 LUT4 + flip-flops, a wide channel, 616 latch bits | "
+              f"{lim['anchor_fabulous_lut4ab_um2_per_lut']} |",
+              f"| SOFA HD | 40-track channel, scan-chain configuration | {lim['anchor_sofa_hd_um2_per_lut']} |"]
     lines += ["", "## Goals", "", "Targets from tech/template.toml [routability]; an unmet goal is listed by make test "
               "at its end (`python -m latchshift.unmet`).", "",
               "| goal | target | measured | status |", "|---|---|---|---|"]
@@ -353,6 +441,13 @@ def goals(r: dict) -> list[tuple[str, str, str, bool]]:
         out.append((f"{name} routes clean at a utilization of at least", f"{lim['goal_block_utilization_pct']} %",
                     f"{f['utilization_pct']} % ({f['router_violations']} violations)",
                     f["utilization_pct"] >= lim["goal_block_utilization_pct"] and not gates(dict(f, utilization_pct=100))))
+    tl = by["tile"]
+    out.append(("tile routes clean at a utilization of at least", f"{lim['goal_tile_utilization_pct']} %",
+                f"{tl['utilization_pct']} % ({tl['router_violations']} violations)",
+                tl["utilization_pct"] >= lim["goal_tile_utilization_pct"] and not gates(tl)))
+    a = r["assembly"][0]
+    out.append(("tile area per LUT4 at most", f"{lim['goal_tile_area_per_lut_um2']} um2",
+                f"{a['area_per_lut_um2']} um2", a["area_per_lut_um2"] <= lim["goal_tile_area_per_lut_um2"]))
     return out
 
 

@@ -38,6 +38,7 @@ FEED = "lsc_bufl_2"
 TIE = "lsc_tielo"
 SIDES = "WESN"
 TRACKS = 4
+LUTS = 1                # LUT4s per tile (the logic element's)
 PAIRS = [("W", "E"), ("W", "N"), ("W", "S"), ("E", "N"), ("E", "S"), ("N", "S")]
 FEED_IN = ["CLK", "A0", "A1", "A2"] + [f"BL{c}" for c in range(bitstream.COLS)]
 SOUTH_IN = FEED_IN + ["WE0", "WE1"]
@@ -118,17 +119,18 @@ def _grid(v: float, offset: float, pitch: float) -> float:
 
 
 def floorplan(insts: list | None = None) -> dict:
-    """Die and core (um) from the cells' area and the template's utilization: the core a whole number
-    of sites wide and an even number of rows high, width / height = aspect, its corner on the die's site / row grid at
-    least core_margin in."""
+    """Die and core (um) from the cells' area and the template's utilization: an even number of rows (so
+    that the top and bottom rows are alike and stacked tiles meet rail to rail) chosen for width / height
+    = aspect, then the core as many whole sites wide as the area needs, its corner on the die's site / row
+    grid at least core_margin in."""
     t, s = template(), settings()
     insts = insts or instances()
     macros = lef.parse(lef.library_lef())
     area = sum(macros[c].size[0] * macros[c].size[1] for c, _, _ in insts)
     sw, rh = t["row"]["site_width"], t["row"]["height"]
     core = area * 100.0 / s["utilization"]
-    rows = 2 * math.ceil(math.sqrt(core / s["aspect"]) / rh / 2)
-    sites = math.ceil(rows * rh * s["aspect"] / sw)
+    rows = max(2, 2 * round(math.sqrt(core / s["aspect"]) / rh / 2))
+    sites = math.ceil(round(core / (rows * rh) / sw, 6))
     # the core starts on the row and site grid of the die (OpenROAD snaps rows to it)
     mx = math.ceil(round(s["core_margin"] / sw, 6)) * sw
     my = math.ceil(round(s["core_margin"] / rh, 6)) * rh
@@ -177,8 +179,9 @@ def design() -> dict:
             "sources": [src / "tile.py", src / "le.py", src / "cfgarray.py", src / "bitstream.py"],
             "floorplan": {"die": fp["die"], "core": fp["core"]}, "pins": pins(fp),
             "boundary_pdn": True,
-            # DRC and LVS run on the 2x2 macro (latchshift.macro), which holds four of these tiles whole
-            "checks": False}
+            # checked alone (DRC, LVS) and again as four abutted copies in the 2x2 macro (latchshift.macro);
+            # no simulation reads the tile's parasitics, so its extraction is for LVS only
+            "pex": False}
 
 
 def ensure_built(out: Path | None = None) -> dict:

@@ -63,7 +63,7 @@ def run(cmd: list[str], cwd: Path, log: Path, what: str, timeout: int = 1800, er
     return text
 
 
-def magic(script: Path, cwd: Path, what: str) -> str:
+def magic(script: Path, cwd: Path, what: str, cpu: dict | None = None) -> str:
     rc = pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc"
     return run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd,
-               script.with_suffix(".log"), what)
+               script.with_suffix(".log"), what, cpu=cpu)

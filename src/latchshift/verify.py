@@ -29,10 +29,10 @@ def context_gds(cell: str, context: str, d: Path) -> tuple[Path, str]:
     return gds, top
 
 
-def drc_magic_file(gds: Path, top: str, d: Path, what: str) -> tuple[int, list]:
+def drc_magic_file(gds: Path, top: str, d: Path, what: str, cpu: dict | None = None) -> tuple[int, list]:
     report = d / "magic_drc.rpt"
     script = render("magic_drc.tcl.j2", d / "magic_drc.tcl", gds=gds, top=top, report=report)
-    magic(script, d, what)
+    magic(script, d, what, cpu)
     if not report.is_file():
         raise LatchshiftError(f"{what}: Magic wrote no report ({script.with_suffix('.log')})")
     rules, count = [], 0
@@ -46,12 +46,12 @@ def drc_magic_file(gds: Path, top: str, d: Path, what: str) -> tuple[int, list]:
     return count, rules
 
 
-def drc_klayout_file(gds: Path, top: str, d: Path, what: str) -> tuple[int, list]:
+def drc_klayout_file(gds: Path, top: str, d: Path, what: str, cpu: dict | None = None) -> tuple[int, list]:
     report = d / "klayout_drc.xml"
     deck = pdk_root() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
     run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"topcell={top}",
          "-rd", f"report={report}", "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true",
-         "-rd", "thr=1"], d, d / "klayout_drc.log", what)
+         "-rd", "thr=1"], d, d / "klayout_drc.log", what, cpu=cpu)
     if not report.is_file():
         raise LatchshiftError(f"{what}: KLayout wrote no report ({d / 'klayout_drc.log'})")
     cats: dict[str, int] = {}
@@ -73,16 +73,18 @@ def drc(cell: str, deck: str, context: str) -> Result:
     return Result(cell, check, count == 0, summary, d, rules)
 
 
-def extract(gds: Path, top: str, d: Path, what: str, flat: str = "") -> tuple[Path, Path]:
-    """Extract top (flattened into a cell named flat, if given): LVS and parasitic netlists."""
+def extract(gds: Path, top: str, d: Path, what: str, flat: str = "", pex: bool = True,
+            cpu: dict | None = None) -> tuple[Path, Path | None]:
+    """Extract top (flattened into a cell named flat, if given): the LVS netlist and, with pex, the netlist
+    with parasitic capacitance (else None)."""
     extdir = d / "ext"
     extdir.mkdir(exist_ok=True)
     name = flat or top
-    lvs_net, pex_net = d / f"{name}.lvs.spice", d / f"{name}.pex.spice"
+    lvs_net, pex_net = d / f"{name}.lvs.spice", (d / f"{name}.pex.spice" if pex else None)
     script = render("magic_extract.tcl.j2", d / f"extract_{name}.tcl", gds=gds, top=top, flat=flat,
                     extdir=extdir, lvs_netlist=lvs_net, pex_netlist=pex_net)
-    magic(script, d, what)
-    for p in (lvs_net, pex_net):
+    magic(script, d, what, cpu)
+    for p in (lvs_net, pex_net) if pex else (lvs_net,):
         if not p.is_file():
             raise LatchshiftError(f"{what}: Magic extraction wrote no {p.name} ({script.with_suffix('.log')})")
     return lvs_net, pex_net
@@ -102,11 +104,12 @@ def subckt_ports(netlist: Path, name: str) -> list[str]:
     raise LatchshiftError(f"{netlist}: no .subckt {name}")
 
 
-def netgen(layout_net: Path, ref_net: Path, name: str, d: Path, what: str) -> tuple[bool, str]:
+def netgen(layout_net: Path, ref_net: Path, name: str, d: Path, what: str,
+           cpu: dict | None = None) -> tuple[bool, str]:
     setup = pdk_root() / "libs.tech" / "netgen" / "sky130A_setup.tcl"
     out = d / "lvs.rpt"
     run(["netgen", "-batch", "lvs", f"{layout_net} {name}", f"{ref_net} {name}", str(setup), str(out)],
-        d, d / "netgen.log", what)
+        d, d / "netgen.log", what, cpu=cpu)
     text = out.read_text(errors="replace")
     final = [l for l in text.splitlines() if l.startswith("Final result")]
     verdict = final[-1].strip() if final else "no final result"
