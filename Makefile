@@ -1,4 +1,5 @@
-# latchshift: `make` builds the venv and every cell; `make test` runs every check (see README).
+# latchshift: `make` builds the venv, every cell, their characterisation and the logic tile with its 2x2 macro;
+# `make test` runs every check (see README).
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
@@ -8,9 +9,11 @@ CELLS  := $(sort $(patsubst cells/%/cell.toml,%,$(wildcard cells/*/cell.toml)))
 SRC    := $(wildcard src/latchshift/*.py) tech/template.toml
 GDS    := $(CELLS:%=build/gds/%.gds)
 
+# char and tile run side by side (each prints its progress line by line)
+MAKEFLAGS += --jobs=3
 .SECONDEXPANSION:
-.PHONY: all venv gds char liberty lef lef-check block cfgarray routability macro lclayout test summary clean
-all: gds char
+.PHONY: all venv gds char liberty lef lef-check block cfgarray routability tile macro-views lclayout test summary clean
+all: gds char tile
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml
@@ -40,14 +43,14 @@ lef-check: $(STAMP)
 	$(PY) -m latchshift.lef --check
 block: $(STAMP)
 	$(PY) -m latchshift.block run && $(PY) -m latchshift.block report
-# work in progress (not part of make / make test yet, see README): the logic tile (OpenROAD) and the
-# 2x2 macro of four tiles (klayout.db), DRC, LVS, extraction into build/tile, build/macro (reused while
-# their inputs are unchanged); `make macro-views` writes macro/macro2x2.lef and reports/macro.md
-macro: $(STAMP)
+# the logic tile (OpenROAD, Magic / KLayout DRC, LVS) into build/tile and the 2x2 macro of four abutted tiles
+# (klayout.db, Magic / KLayout DRC, LVS) into build/macro, each reused while its inputs are unchanged (make test
+# checks both); it runs beside the characterisation (the router's last iterations use one core)
+tile: $(STAMP)
 	$(PY) -m latchshift.macro run
+# `make macro-views` writes macro/macro2x2.lef from the macro build
 macro-views: $(STAMP)
 	$(PY) -m latchshift.macro lef
-	$(PY) -m latchshift.macro report
 cfgarray: $(STAMP)
 	$(PY) -m latchshift.cfgarray run && $(PY) -m latchshift.cfgarray report
 # reports/routability.md: gcd's logic, the block, the configuration array, the LUT and the LE (each built, or

@@ -83,13 +83,74 @@ def test_gates_fail_just_past_their_limits(key, value):
     assert len(bad) == 1 and key.split("_")[0] in bad[0], bad
 
 
+@pytest.mark.parametrize("side", ["at", "past"])
+def test_tile_utilization_gate_reads_its_own_limit(side):
+    """The tile's utilization gate is [routability] min_tile_utilization_pct: at the limit it passes, 0.1 %
+    below it fails (where the real-block limit, higher, would also fail a block of another name)."""
+    lim = template()["routability"]
+    u = lim["min_tile_utilization_pct"] - (0.1 if side == "past" else 0)
+    f = dict(_passing(), block="tile", utilization_pct=u)
+    bad = routability.gates(f)
+    assert (bad == []) == (side == "at"), bad
+    if side == "at" and u < lim["min_utilization_pct"]:
+        assert routability.gates(dict(f, block="x"))
+
+
+def _assembly() -> dict:
+    lim = template()["routability"]
+    return {"assembly": "macro2x2", "drc_magic": lim["max_drc_errors"], "drc_klayout": lim["max_drc_errors"],
+            "lvs": "Final result: Circuits match uniquely."}
+
+
+@pytest.mark.parametrize("key,value", [
+    (None, None),
+    ("drc_magic", lambda lim: lim["max_drc_errors"] + 1),
+    ("drc_klayout", lambda lim: lim["max_drc_errors"] + 1),
+    ("lvs", lambda lim: "Final result: Netlists do not match."),
+])
+def test_assembly_gates_at_and_just_past_their_limits(key, value):
+    a = _assembly()
+    if key is None:
+        assert routability.assembly_gates(a) == []
+        return
+    a[key] = value(template()["routability"])
+    bad = routability.assembly_gates(a)
+    assert len(bad) == 1 and key.split("_")[0] in bad[0], bad
+
+
+def test_assembly_row_changes_with_every_compared_fact():
+    a = {"assembly": "tile", "tiles": 1, "luts": 1, "die_um": [80.0, 50.0], "area_um2": 4000.0,
+         "area_per_lut_um2": 4000.0, "instances": 500, "drc_magic": 0, "drc_klayout": 0,
+         "lvs": "Final result: Circuits match uniquely."}
+    row = routability.assembly_row(a)
+    for k, v in (("die_um", [80.48, 50.0]), ("instances", 501), ("drc_magic", 1), ("lvs", "Final result: no")):
+        assert routability.assembly_row(dict(a, **{k: v})) != row
+
+
+@pytest.mark.parametrize("area,met", [(None, True), (0.1, False)])
+def test_tile_area_goal_at_and_just_past_its_target(area, met):
+    """The area-per-LUT4 goal is met at the table's target and unmet 0.1 um2 above it."""
+    lim = template()["routability"]
+    target = lim["goal_tile_area_per_lut_um2"]
+    tile_f = {"block": "tile", "utilization_pct": lim["goal_tile_utilization_pct"], "router_violations": 0,
+              "drc_magic": 0, "drc_klayout": 0, "lvs": "Final result: Circuits match uniquely."}
+    blocks = [dict(tile_f, block=b, utilization_pct=100, wirelength_um=1, openroad_wall_s=1, openroad_cpu_s=1)
+              for b in ("gcd", "lut", "le", "cfgarray")] + [tile_f]
+    r = {"blocks": blocks, "assembly": [{"area_per_lut_um2": target + (area or 0)}]}
+    goals = {g: ok for g, _, _, ok in routability.goals(r)}
+    assert goals["tile area per LUT4 at most"] is met
+    assert goals["tile routes clean at a utilization of at least"] is True
+
+
 def test_table_settings_meet_the_spec():
     """The blocks' utilization settings in the table against the spec values of the same table."""
     lim = template()["routability"]
     assert template()["gcd"]["utilization"] >= lim["min_utilization_pct"]
+    assert template()["tile"]["utilization"] >= lim["min_tile_utilization_pct"]
+    assert lim["min_tile_utilization_pct"] <= lim["goal_tile_utilization_pct"]
     for name, _ in routability.BLOCKS:
         s = template()[name]
-        assert s["vddl_band"] in ("bottom", "middle", "top")
+        assert s["vddl_band"] in ("bottom", "middle", "top", "interleaved")
         assert 0 < s["utilization"] < 100 and 0 < s["placement_density"] <= 1
 
 

@@ -139,7 +139,10 @@ def assemble(tile_gds: Path, die: list, out: Path) -> dict:
         top.shapes(ly.layer(gl, block.PIN_DATATYPE)).insert(box)
         top.shapes(ly.layer(gl, block.LABEL_DATATYPE)).insert(db.DText(net, db.DTrans(box.center())))
     ly.write(str(out))
-    return {"die_um": [2 * W, 2 * H], "instances": sum(1 for _ in top.each_inst())}
+    # placed library cells (the flattened tiles' other instances are the router's vias)
+    prefix = template()["library"]["prefix"]
+    n = sum(1 for i in top.each_inst() if ly.cell(i.cell_index).name.startswith(prefix))
+    return {"die_um": [2 * W, 2 * H], "instances": n}
 
 
 # ----- LEF -----------------------------------------------------------------------------------------

@@ -6,7 +6,8 @@ VDDL = 1.25 V, level-converting flip-flops delivering VDDH = 1.8 V.
 ## Two commands
 
 ```
-make          # creates .venv, installs the Python packages, builds every cell's layout into build/
+make          # creates .venv, installs the Python packages, builds every cell's layout and characterisation,
+              # and the logic tile and its 2x2 macro (OpenROAD, DRC, LVS), into build/
 make test     # every check of every cell, the damaged copies and the bad-input cases, then a summary
 ```
 
@@ -216,6 +217,16 @@ VDDL enters every VDDL cell on a dedicated met2 track (y = 2.72 um, 0.30 um), bu
   template section); when every cell is a VDDL cell, every row is a VDDL row. After placement the taps and
   fillers of the VDDL rows are replaced in place by their track variants, so that each VDDL row's track is
   continuous from cell to cell.
+- `vddl_band = "interleaved"` (the tile): the rows go in pairs that share a VDDH rail (an R0 row and the
+  flipped row above it); since a VDDL row's met2 rail lies 0.61 um from its VDDH rail, a VDDL pair carries
+  both its rails about that shared rail, and VSS rails, which met2 crosses freely, border every pair. The
+  VDDL pairs (the balance above, over pairs) and the VDDH pairs alternate evenly, so a VDDH row's met2
+  reaches the VDDL row beside it without crossing a VDDL rail, and only met4 crosses a VDDL pair. (With one
+  band, every net from the tile's configuration latches to its switches had to cross the whole band on met4,
+  between the straps: the global router ended congested at 55 %; with unpaired interleaved rows the router
+  kept shorting met2 over the VDDL rails of rows whose rails faced the VDDH rows; both measured.) The fence
+  is one region box per run of VDDL rows. `vddh_weight` (default 1) weights the VDDH cells' area in the
+  balance, `strap_pitch` (default the tap pitch) spaces the met4 straps.
 - The PDN (`flow/pdn.tcl`): VDDH / VSS followpins on met1 in every row; a met2 VDDL rail over the track of
   every VDDL row and of no other; met4 straps for VDDH, VSS and VDDL (VDDL only where the block has VDDL
   rows), the VDDL straps dropped onto the VDDL rails with met2-met4 via stacks. A block of VDDH cells only
@@ -347,7 +358,7 @@ switches O-E<k>; bit map in `bitstream.TILE_FIELDS`):
 used input, the output switch and the reg_out bit flipped, and a write sequence pulsing the wrong WE, break
 the path; random configurations agree pin for pin between the two models; bad requests fail in one line.
 
-## Logic tile and 2x2 macro (issue 7, work in progress: not in `make` / `make test` yet)
+## Logic tile and 2x2 macro (`make` builds them, `tests/test_tile.py`)
 
 `src/latchshift/tile.py` builds the tile the fabric model describes, as one OpenROAD block
 (`lut.build` with the `[tile]` template section): the logic element's logic (LUT4, lsc_pgen,
@@ -357,29 +368,37 @@ S0..S3, then two lsc_swpass on the third bit; every mux or switch whose select c
 regular NMOS, lvt being for VDDL gates only), the disjoint switch box (24 lsc_swpass: Wi, Ei, Si, Ni pairwise) and
 four output switches (lsc_swpass O-E<k>), and the configuration feed-throughs (lsc_bufl_2 per line; WE0_O
 is WE1 re-driven and WE1_O a tie-low, so a column's bottom tile is written by WE0 and the next by WE1).
-The floorplan is fixed (core from the cells' area at the template's utilization, on the die's row and
-site grid) and so are the pins (`tile.pins`): W<k> / E<k> on met3 at the same height, the south pins and
-their north counterparts on met2 at the same x; met4 straps run to the south / north die edges and the
-met1 followpins and met2 VDDL rails to the west / east edges (flow/pdn.tcl with `ls(boundary_pdn)`), so that abutted tiles join their
-tracks, configuration lines and supplies shape to shape. The tile itself is not checked alone: its four
-copies are checked whole in the macro.
+
+- Floorplan for clustered voltage scaling: the core from the cells' area at the table's utilization, an even
+  number of rows for the table's aspect (width / height 2: the tile is wide, so nets cross few rows), whole
+  sites wide; its VDDL rows interleaved with its VDDH rows in pairs (`vddl_band = "interleaved"`, above):
+  the configuration latches (VDDH) sit in the VDDH rows, the LUT, the level-converting flip-flop, the
+  latch-driven switches, the decoders and the feed-throughs in the VDDL rows, each VDDL row beside a VDDH
+  row. The met4 straps every second tap pitch (`strap_pitch`): met4 is the only layer that crosses a VDDL
+  pair.
+- Edges: the pins are fixed (`tile.pins`): W<k> / E<k> on met3 at the same height, each south pin and its
+  north counterpart on met2 at the same x; the met1 followpins and the met2 VDDL rails run to the west /
+  east die edges, the met4 straps to the south / north edges (flow/pdn.tcl with `ls(boundary_pdn)`), so
+  abutted tiles join tracks, configuration lines and supplies shape to shape; an even row count puts a VSS
+  rail row on both the tile's bottom and top edge.
+- Checks: router violations, Magic DRC (full), the KLayout deck and netgen LVS of the tile alone (its
+  extraction for LVS only: nothing simulates the tile's parasitics yet), gated by `[routability]`
+  (`min_tile_utilization_pct`, logic and taps over the core; `max_router_violations`; `max_drc_errors`).
 
 `src/latchshift/macro.py` places four tiles by abutment with klayout.db, flattens the tile level (cells stay
 instances), replaces the tiles' signal labels by the macro's pins (latchshift.fabric's names: W<y>_<k>,
 E<y>_<k>, S<x>_<k>, N<x>_<k>, and per column CLK_<x>, A<b>_<x>, BL<c>_<x>, WE0_<x>, WE1_<x>) and runs
-Magic DRC (full), the kit's KLayout deck, extraction and netgen LVS against the macro netlist composed
-from the cells' CDL (in parallel). `macro/macro2x2.lef` (committed, `make macro-views`) is its abstract:
-signal pins at the edges, VDDH / VDDL / VSS on the met4 straps (south to north edge), li1..met4 obstructed. A path request
-(`tests/cases/fabric_path_*.toml`) becomes a bitstream by the path tool, is written through the macro's
-A / BL / WE pins (the fabric's write sequence) and then driven on the extracted macro in ngspice
-(`python -m latchshift.macro path REQUEST tt|ss`), to be compared with the Verilog model configured by
-the same bitstream. Status: before the VDDL rows, the tile routed with zero violations only at 25 %
-utilization after many router iterations (at 30-40 % the detailed router kept 28-50 met1 shorts against
-the rails, where vertical routes met each row's met2 VDDL rail); it now goes through the same flow with its
-VDDL cells in VDDL rows (the rails of those rows run to the west / east edges) but has not been rebuilt
-at a higher density yet; the macro with stand-in switches passed Magic DRC, the
-KLayout deck and LVS, the build with the real switch cells and the path simulations have not yet
-completed on this machine, so `make macro` is outside `make` and `make test` for now.
+Magic DRC (full), the kit's KLayout deck and netgen LVS against the macro netlist composed
+from the cells' CDL (in parallel). `make` (target `tile`, beside the characterisation) builds the tile into
+build/tile and the macro into build/macro; `make test` reuses them while their inputs are unchanged
+(`tests/test_tile.py`): the gates above for both, the edges meeting, the four-tile macro's DRC and LVS, and a
+macro netlist with one west-east seam cut (tile (1, 0)'s W0 on a net of its own) must not match the layout.
+`reports/routability.md` holds the tile's row of build facts, the tile and the macro (size, area per LUT4
+beside FABulous's LUT4AB and SOFA HD, instances, DRC, LVS, check CPU time) and the goals (tile utilization,
+area per LUT4). `make macro-views` writes `macro/macro2x2.lef` (signal pins at the edges, VDDH / VDDL / VSS
+on the met4 straps, li1..met4 obstructed); it is not committed yet. The configured paths through the
+extracted macro (`python -m latchshift.macro path REQUEST tt|ss`, `macro report`) need the macro's
+parasitic extraction, which the build leaves out for now (`macro.design`'s `pex`): that is the 2x2 issue.
 
 ## Work in progress
 
