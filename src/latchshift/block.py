@@ -120,7 +120,8 @@ def render_flow(d: Path, top: str, verilog: Path, s: dict, paths: dict, floorpla
     """d/flow.tcl: the OpenROAD flow (templates/flow.tcl.j2) of the netlist with the settings s (a block's
     template section: utilization, core_margin, placement_density, strap_width, strap_spacing, threads,
     vddl_band; optional strap_pitch (default: the tap pitch), vddh_weight (default 1: the VDDH cells' area
-    weight when flow/rows.tcl sizes the row regions), droute_end_iter, grt_adjust, signal_layers)."""
+    weight when flow/rows.tcl sizes the row regions), droute_end_iter, grt_adjust, grt_allow_congestion,
+    signal_layers)."""
     t = template()
     prefix = t["library"]["prefix"]
     tap_pitch = round(t["tap"]["pitch_sites"] * t["row"]["site_width"], 4)
@@ -138,6 +139,7 @@ def render_flow(d: Path, top: str, verilog: Path, s: dict, paths: dict, floorpla
                   tap_variants=taps, fill_variants=fills,
                   tracks=t["tracks"], pdn_script=FLOW / "pdn.tcl", rows_script=FLOW / "rows.tcl",
                   end_iter=s.get("droute_end_iter"), grt_adjust=s.get("grt_adjust", {}),
+                  grt_allow_congestion=s.get("grt_allow_congestion", False),
                   signal_layers=s.get("signal_layers", "met1-met4"),
                   floorplan=floorplan, pins=pins, boundary_pdn=boundary_pdn, **paths)
 
@@ -277,7 +279,7 @@ def def_facts(def_path: Path) -> dict:
         by_master[master] = by_master.get(master, 0) + 1
     rows = re.findall(r"^ROW \S+ \S+ (-?\d+) (-?\d+) (\S+) DO (\d+) BY 1 STEP (\d+)", text, re.M)
     # the VDDL fence (flow/rows.tcl): one box per run of adjacent VDDL rows
-    reg = re.search(r"^\s*- VDDL((?: \( -?\d+ -?\d+ \) \( -?\d+ -?\d+ \))+) ;", text, re.M)
+    reg = re.search(r"^\s*- VDDL((?:\s+\( -?\d+ -?\d+ \) \( -?\d+ -?\d+ \))+)\s*;", text, re.M)
     bands = sorted([int(y0) / dbu, int(y1) / dbu] for _, y0, _, y1 in re.findall(
         r"\( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", reg.group(1))) if reg else []
     return {"dbu": dbu, "die_um": [(x1 - x0) / dbu, (y1 - y0) / dbu],
