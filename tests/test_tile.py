@@ -42,6 +42,14 @@ def test_tile_routes_clean_at_the_table_utilization(built):
     facts = block.def_facts(tile.WORK / f"{tile.TOP}.def")
     assert len(facts["vddl_bands_um"]) > 1 and facts["vddl_bands_um"] == built["facts"]["vddl_bands_um"]
     assert 0 < built["vddl_rows"][0] < built["vddl_rows"][1]
+    # in pairs that share a VDDH rail: each run of VDDL rows starts at an unflipped row and is an even
+    # number of rows, and VDDH rows lie between the runs
+    H = template()["row"]["height"]
+    orient = {round(y, 3): o for _, y, o, _, _ in facts["rows"]}
+    for y0, y1 in facts["vddl_bands_um"]:
+        assert orient[round(y0, 3)] == "N" and round((y1 - y0) / H) % 2 == 0, (y0, y1)
+    runs = facts["vddl_bands_um"]
+    assert all(b[0] - a[1] >= 2 * H - 1e-6 for a, b in zip(runs, runs[1:]))
     assert routability.check_block("tile", built, tile.WORK / f"{tile.TOP}.def") == []
 
 

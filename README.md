@@ -260,9 +260,10 @@ number of rows and sites at its template section's utilization (`block.floorplan
   `[gcd]` utilization; gates from `[routability]`: utilization (logic and taps over the core) at least
   `min_utilization_pct`, router violations, Magic and KLayout DRC counts, LVS; OpenSTA with the parasitics
   OpenRCX extracts from the routed layout (the kit platform's rules) at both corners.
-- `make routability` writes `reports/routability.md`: per block (gcd, block, configuration array, LUT, LE)
-  utilization, areas, VDDL rows, router iterations and violations, wire length, DRC, LVS and OpenROAD CPU /
-  wall time, beside ORFS's own gcd on the kit's hs cells (`src/latchshift/kitflow.py`, ORFS's flow as
+- `make routability` writes `reports/routability.md`: per block (gcd, block, configuration array, LUT, LE,
+  tile) utilization, areas, VDDL rows, router iterations and violations, wire length, DRC, LVS and OpenROAD
+  CPU / wall time; the tile and the 2x2 macro of four tiles (area per LUT4 beside two published sky130
+  tiles, DRC, LVS, the checks' CPU time); beside ORFS's own gcd on the kit's hs cells (`src/latchshift/kitflow.py`, ORFS's flow as
   shipped, run in build/), and the goals of `[routability]` met or unmet. `make test` rebuilds every block
   and compares its row of build facts with the report (run times are not compared).
 - Unmet goals: `python -m latchshift.unmet` lists every `unmet` row of a report's Goals table; `make test`
