@@ -389,11 +389,11 @@ def write_report(r: dict, dest: Path = REPORT) -> str:
         f"W0..3 / S0..3, a disjoint switch box of 4 tracks per side, four output switches, the 8 x 8 configuration "
         f"array and the configuration feed-throughs) is the block `tile` above: its VDDL rows interleaved with "
         f"its VDDH rows (vddl_band = \"{t['tile']['vddl_band']}\"), {tl['vddl_rows'][0]} of {tl['vddl_rows'][1]} rows "
-        f"VDDL. The configuration latches sit in the VDDH rows; the LUT, the flip-flop, the switches and the "
-        f"decoders in the VDDL rows, each a row away from the latches that drive them. The 2x2 macro is four "
-        f"such tiles abutted by klayout.db (latchshift.macro), checked as one layout: Magic DRC (full), the "
-        f"kit's KLayout deck, netgen LVS against the macro netlist composed from the cells' CDL. make test "
-        f"rebuilds both and compares these rows.",
+        f"VDDL, in pairs that share a VDDH rail, every VDDL pair beside a VDDH pair. The configuration latches "
+        f"sit in the VDDH rows; the LUT, the flip-flop, the switches, the decoders and the feed-throughs in the "
+        f"VDDL rows. The 2x2 macro is four such tiles abutted by klayout.db (latchshift.macro), checked as one "
+        f"layout: Magic DRC (full), the kit's KLayout deck, netgen LVS against the macro netlist composed from "
+        f"the cells' CDL. make test rebuilds both and compares these rows.",
         "",
         ASSEMBLY_HEADER,
         "|" + "---|" * (ASSEMBLY_HEADER.count("|") - 1),

@@ -374,9 +374,10 @@ is WE1 re-driven and WE1_O a tie-low, so a column's bottom tile is written by WE
   number of rows for the table's aspect (width / height 2: the tile is wide, so nets cross few rows), whole
   sites wide; its VDDL rows interleaved with its VDDH rows in pairs (`vddl_band = "interleaved"`, above):
   the configuration latches (VDDH) sit in the VDDH rows, the LUT, the level-converting flip-flop, the
-  latch-driven switches, the decoders and the feed-throughs in the VDDL rows, each VDDL row beside a VDDH
-  row. The met4 straps every second tap pitch (`strap_pitch`): met4 is the only layer that crosses a VDDL
-  pair.
+  latch-driven switches, the decoders and the feed-throughs in the VDDL rows, every VDDL pair beside a VDDH
+  pair. The met4 straps every second tap pitch (`strap_pitch`): met4 is the only layer that crosses a VDDL
+  pair. The global router's overflow over the VDDL pairs is left to the detailed router
+  (`grt_allow_congestion`): its gcells, two rows high, cannot tell a VDDH pair from a VDDL pair.
 - Edges: the pins are fixed (`tile.pins`): W<k> / E<k> on met3 at the same height, each south pin and its
   north counterpart on met2 at the same x; the met1 followpins and the met2 VDDL rails run to the west /
   east die edges, the met4 straps to the south / north edges (flow/pdn.tcl with `ls(boundary_pdn)`), so
