@@ -104,4 +104,7 @@ def test_macro_lvs_with_a_seam_cut_is_caught(assembled, tmp_path):
     bad = tmp_path / "cut.ref.spice"
     bad.write_text("\n".join(lines) + "\n")
     ok, verdict = verify.netgen(lay, bad, macro.TOP, tmp_path, "macro with a seam cut")
-    assert not ok, verdict
+    assert not ok and verdict == "Final result: Netlists do not match.", verdict
+    # the same comparison with the netlist as composed matches (the build's verdict, re-run here)
+    ok, verdict = verify.netgen(lay, ref, macro.TOP, tmp_path, "macro as composed")
+    assert ok, verdict
