@@ -58,8 +58,9 @@ SELECTS = [f"I{i}" for i in range(4)]
 CONFIG_PINS = [f"M{k}" for k in range(NBITS)]
 
 
-def say(msg: str) -> None:
-    print(f"[lut] {msg}", flush=True)
+def say(msg: str, top: str = "lut") -> None:
+    """A progress line named after the block it is about (the LUT, or another macro lut.build builds)."""
+    print(f"[{top}] {msg}", flush=True)
 
 
 def settings() -> dict:
@@ -151,7 +152,7 @@ def check_gds(gds: Path, dz: dict, d: Path, res: dict, times: dict) -> bool:
         res[deck] = {"count": n, "rules": rules}
         times[deck] = round(time.time() - st, 1)
         times[f"{deck}_cpu"] = cpu_s(cpu)
-        say(f"{deck}: {n} errors")
+        say(f"{deck}: {n} errors", top)
 
     def lvs():
         st = time.time()
@@ -167,9 +168,9 @@ def check_gds(gds: Path, dz: dict, d: Path, res: dict, times: dict) -> bool:
             res["pex_netlist"] = str(pex_net)
         times["lvs"] = round(time.time() - st, 1)
         times["lvs_cpu"] = cpu_s(ce, cn)
-        say(f"lvs: {verdict}")
+        say(f"lvs: {verdict}", top)
 
-    say("Magic DRC, KLayout DRC, extraction and netgen LVS (in parallel)")
+    say("Magic DRC, KLayout DRC, extraction and netgen LVS (in parallel)", top)
     with ThreadPoolExecutor(3) as ex:
         futs = [ex.submit(drc, "drc_magic", verify.drc_magic_file),
                 ex.submit(drc, "drc_klayout", verify.drc_klayout_file), ex.submit(lvs)]
@@ -197,14 +198,14 @@ def build(out: Path | None = None, dz: dict | None = None) -> dict:
     times: dict[str, float] = {}
     t0 = time.time()
     try:
-        say("netlist, technology set-up, cell GDS")
+        say("netlist, technology set-up, cell GDS", top)
         v = verilog(d / f"{top}.v", dz)
         paths = block.tech_setup(d)
         cgds = d / "cells.gds"
         block.cells_gds(cgds)
         flow = block.render_flow(d, top, v, dz["settings"], paths, floorplan=dz.get("floorplan"),
                                  pins=dz.get("pins"), boundary_pdn=dz.get("boundary_pdn"), insts=dz["instances"])
-        say("OpenROAD: floorplan, taps, placement, PDN, fill, routing")
+        say("OpenROAD: floorplan, taps, placement, PDN, fill, routing", top)
         log = block.run_openroad(flow, d, top, times)
         def_path = d / f"{top}.def"
         facts = block.def_facts(def_path)

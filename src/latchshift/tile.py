@@ -119,10 +119,10 @@ def _grid(v: float, offset: float, pitch: float) -> float:
 
 
 def floorplan(insts: list | None = None) -> dict:
-    """Die and core (um) from the cells' area and the template's utilization: an even number of rows (so
-    that the top and bottom rows are alike and stacked tiles meet rail to rail) chosen for width / height
-    = aspect, then the core as many whole sites wide as the area needs, its corner on the die's site / row
-    grid at least core_margin in."""
+    """Die and core (um) from the cells' area and the template's utilization: an even number of rows (the
+    bottom row unflipped, the top one flipped: VSS rails on both core edges, and whole row pairs for
+    flow/rows.tcl to interleave) chosen for width / height = aspect, then the core as many whole sites
+    wide as the area needs, its corner on the die's site / row grid at least core_margin in."""
     t, s = template(), settings()
     insts = insts or instances()
     macros = lef.parse(lef.library_lef())
@@ -193,8 +193,8 @@ def main(argv: list[str]) -> int:
         if argv == ["run"]:
             res = ensure_built()
             say(f"{'ok' if res['ok'] else 'FAILED'}: die {res['facts']['die_um']} um, "
-                f"{res['facts']['instances']} instances, router violations {res['router_violations']} "
-                f"(DRC and LVS: python -m latchshift.macro run)")
+                f"{res['facts']['instances']} instances, router violations {res['router_violations']}, Magic DRC "
+                f"{res['drc_magic']['count']}, KLayout DRC {res['drc_klayout']['count']}, LVS {res['lvs']['verdict']}")
             return 0 if res["ok"] else 1
         print("usage: python -m latchshift.tile run", file=sys.stderr)
         return 2
