@@ -381,8 +381,11 @@ is WE1 re-driven and WE1_O a tie-low, so a column's bottom tile is written by WE
 - Edges: the pins are fixed (`tile.pins`): W<k> / E<k> on met3 at the same height, each south pin and its
   north counterpart on met2 at the same x; the met1 followpins and the met2 VDDL rails run to the west /
   east die edges, the met4 straps to the south / north edges (flow/pdn.tcl with `ls(boundary_pdn)`), so
-  abutted tiles join tracks, configuration lines and supplies shape to shape; an even row count puts a VSS
-  rail row on both the tile's bottom and top edge.
+  abutted tiles join tracks, configuration lines and supplies shape to shape. The core has no margin
+  (`core_margin = 0`): the rows run to the die edges, the edge pins lie over the edge rows, and an even row
+  count puts a VSS rail on both the bottom and the top edge, so stacked tiles meet VSS rail to VSS rail and
+  side-by-side tiles continue each other's rows (at a margin of one row and three sites the tile was 4501
+  um2, measured).
 - Checks: router violations, Magic DRC (full), the KLayout deck and netgen LVS of the tile alone (its
   extraction for LVS only: nothing simulates the tile's parasitics yet), gated by `[routability]`
   (`min_tile_utilization_pct`, logic and taps over the core; `max_router_violations`; `max_drc_errors`).
