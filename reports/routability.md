@@ -15,25 +15,25 @@ compares its row below with this report (run times are not compared).
 | cfgarray | 50 | 57.8 | 115 | 56 | 1139.7 | 2282.5 | 58.56 x 59.94 | 5 of 14 | 15 | 0 | 5033 | 0 | 0 | match |
 | lut | 65 | 73.2 | 44 | 12 | 284.5 | 441.2 | 31.68 x 33.30 | 6 of 6 | 13 | 0 | 1139 | 0 | 0 | match |
 | le | 55 | 61.9 | 66 | 24 | 556.2 | 1023.0 | 40.32 x 46.62 | 6 of 10 | 13 | 0 | 1807 | 0 | 0 | match |
-| tile | 55 | 62.8 | 222 | 96 | 2081.1 | 3804.2 | 84.48 x 53.28 | 8 of 14 | 21 | 0 | 8526 | 0 | 0 | match |
+| tile | 55 | 62.8 | 222 | 96 | 2081.1 | 3804.2 | 81.60 x 46.62 | 8 of 14 | 32 | 0 | 8509 | 0 | 0 | match |
 
 Run time (OpenROAD from floorplan to detailed route; this machine, shared with the other builds):
 
 | block | OpenROAD CPU (s) | OpenROAD wall (s) | threads |
 |---|---|---|---|
-| gcd | 180.5 | 114.9 | 4 |
-| block | 2.7 | 1.6 | 4 |
-| cfgarray | 83.7 | 52.3 | 4 |
-| lut | 114.3 | 37.7 | 4 |
-| le | 142.1 | 56.0 | 4 |
-| tile | 625.6 | 390.5 | 4 |
+| gcd | 170.0 | 111.0 | 4 |
+| block | 2.2 | 1.3 | 4 |
+| cfgarray | 70.4 | 45.8 | 4 |
+| lut | 114.9 | 37.6 | 4 |
+| le | 143.0 | 56.3 | 4 |
+| tile | 1280.6 | 714.3 | 4 |
 
 ## Beside ORFS's gcd on the kit's cells
 
 | design | cells | taps | cell area (um2) | core (um2) | cells + taps / core (%) | router iterations | router violations | wire length (um) | OpenROAD CPU (s) | OpenROAD wall (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gcd, ours (75 % setting) | 472 | 94 | 2920.3 | 3917.7 | 82.2 | 16 | 0 | 12144 | 180.5 | 114.9 |
-| gcd, ORFS on sky130hs (CORE_UTILIZATION 50) | 482 | 62 | 5252.342 | 6212.981 | 86.13 | 4 | 0 | 9183.0 | 139.1 | 85.98 |
+| gcd, ours (75 % setting) | 472 | 94 | 2920.3 | 3917.7 | 82.2 | 16 | 0 | 12144 | 170.0 | 111.0 |
+| gcd, ORFS on sky130hs (CORE_UTILIZATION 50) | 482 | 62 | 5252.342 | 6212.981 | 86.13 | 4 | 0 | 9183.0 | 115.43 | 70.9 |
 
 ORFS's row is its own flow as shipped (its synthesis keeps the flip-flops, which ours cuts into ports),
 so cell counts and areas differ in kind; the router's effort is the comparison.
@@ -51,21 +51,21 @@ The logic tile (latchshift.tile: one LUT4 with its CPN level-converting flip-flo
 
 | assembly | tiles | LUT4s | die (um) | area (um2) | area per LUT4 (um2) | instances | Magic DRC | KLayout DRC | LVS |
 |---|---|---|---|---|---|---|---|---|---|
-| tile | 1 | 1 | 84.48 x 53.28 | 4501.1 | 4501.1 | 574 | 0 | 0 | match |
-| macro2x2 | 4 | 4 | 168.96 x 106.56 | 18004.4 | 4501.1 | 2296 | 0 | 0 | match |
+| tile | 1 | 1 | 81.60 x 46.62 | 3804.2 | 3804.2 | 578 | 0 | 0 | match |
+| macro2x2 | 4 | 4 | 163.20 x 93.24 | 15216.8 | 3804.2 | 2312 | 0 | 0 | match |
 
 Check CPU time (each tool's own CPU seconds, all its threads; not compared):
 
 | assembly | Magic DRC (s) | KLayout DRC (s) | extraction and LVS (s) |
 |---|---|---|---|
-| tile | 2.5 | 5.2 | 52.0 |
-| macro2x2 | 9.0 | 9.3 | 219.9 |
+| tile | 2.7 | 5.2 | 52.5 |
+| macro2x2 | 9.1 | 11.4 | 224.2 |
 
 Area per LUT4 beside two published sky130 FPGA tiles (their figures as issue 15 cites them, not measured here):
 
 | tile | what it holds | area per LUT4 (um2) |
 |---|---|---|
-| latchshift tile (measured, this build) | 1 LUT4 + CPN-LCFF, 4 tracks per side, 64 latch bits (57 used) | 4501.1 |
+| latchshift tile (measured, this build) | 1 LUT4 + CPN-LCFF, 4 tracks per side, 64 latch bits (57 used) | 3804.2 |
 | FABulous LUT4AB on sky130 hd | 8 LUT4 + flip-flops, a wide channel, 616 latch bits | 6244 |
 | SOFA HD | 40-track channel, scan-chain configuration | 4250 |
 
@@ -76,9 +76,9 @@ Targets from tech/template.toml [routability]; an unmet goal is listed by make t
 | goal | target | measured | status |
 |---|---|---|---|
 | gcd's logic routes clean at a utilization of at least | 75 % | 82.2 % (0 violations) | met |
-| gcd's OpenROAD run (floorplan to detailed route) takes at most | 180 s | 114.9 s wall (4 threads, 180.5 s CPU) | met |
+| gcd's OpenROAD run (floorplan to detailed route) takes at most | 180 s | 111.0 s wall (4 threads, 170.0 s CPU) | met |
 | lut routes clean at a utilization of at least | 65 % | 73.2 % (0 violations) | met |
 | le routes clean at a utilization of at least | 65 % | 61.9 % (0 violations) | unmet |
 | cfgarray routes clean at a utilization of at least | 65 % | 57.8 % (0 violations) | unmet |
 | tile routes clean at a utilization of at least | 70 % | 62.8 % (0 violations) | unmet |
-| tile area per LUT4 at most | 4250 um2 | 4501.1 um2 | unmet |
+| tile area per LUT4 at most | 4250 um2 | 3804.2 um2 | met |
