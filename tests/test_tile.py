@@ -71,9 +71,11 @@ def test_tile_edges_meet_when_abutted(built):
         assert abs(pins[n]["y"] + pins[n]["h"] / 2 - H) < 1e-6
     text = (tile.WORK / f"{tile.TOP}.def").read_text()
     dbu = block.def_facts(tile.WORK / f"{tile.TOP}.def")["dbu"]
-    straps = re.findall(r"met4 \d+ \+ SHAPE STRIPE \( (\d+) (\d+) \) \( (\d+) (\d+) \)", text)
-    assert straps and all(int(y0) == 0 and int(y1) == round(H * dbu) for _, y0, _, y1 in straps)
-    rails = re.findall(r"met[12] \d+ \+ SHAPE FOLLOWPIN \( (\d+) (\d+) \) \( (\d+) (\d+) \)", text)
+    # (a VSS strap reaches half a rail beyond the south and north edges, over the VSS rails on those edges)
+    num = r"\( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)"
+    straps = re.findall(r"met4 \d+ \+ SHAPE STRIPE " + num, text)
+    assert len(straps) >= 3 and all(int(y0) <= 0 and int(y1) >= round(H * dbu) for _, y0, _, y1 in straps)
+    rails = re.findall(r"met[12] \d+ \+ SHAPE FOLLOWPIN " + num, text)
     assert rails and all(int(x0) == 0 and int(x1) == round(W * dbu) for x0, _, x1, _ in rails)
     # every supply has met4 straps from edge to edge (macro.supply_straps refuses a strap that stops short)
     assert all(macro.supply_straps(fp["die"]).values())

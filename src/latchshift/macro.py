@@ -148,7 +148,9 @@ def assemble(tile_gds: Path, die: list, out: Path) -> dict:
 # ----- LEF -----------------------------------------------------------------------------------------
 def supply_straps(die: list) -> dict[str, list[tuple]]:
     """Supply -> met4 strap rectangles (um) of the macro: the tile's met4 STRIPEs (its DEF's SPECIALNETS),
-    which run from the tile's south to its north edge, joined over the two tiles of each column."""
+    which run from the tile's south to its north edge (VSS's half a rail beyond them, over the VSS rails the
+    rows put on the edges, which stacked tiles share), joined over the two tiles of each column and clipped
+    to the macro's edges."""
     text = (tile.WORK / f"{tile.TOP}.def").read_text()
     dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
     sn = re.search(r"^SPECIALNETS \d+ ;(.*?)^END SPECIALNETS", text, re.S | re.M)
@@ -160,9 +162,9 @@ def supply_straps(die: list) -> dict[str, list[tuple]]:
         name = net.split()[0]
         if name not in out:
             continue
-        for w, x0, y0, x1, y1 in re.findall(r"met4 (\d+) \+ SHAPE STRIPE \( (\d+) (\d+) \) \( (\d+) (\d+) \)", net):
+        for w, x0, y0, x1, y1 in re.findall(r"met4 (\d+) \+ SHAPE STRIPE \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", net):
             w, x0, y0, x1, y1 = (int(v) / dbu for v in (w, x0, y0, x1, y1))
-            if x0 != x1 or y0 != 0 or abs(y1 - H) > 1e-6:
+            if x0 != x1 or y0 > 0 or y1 < H - 1e-6:
                 raise LatchshiftError(f"tile: {name} met4 strap at x = {x0} does not run from edge to edge")
             for x in (0, 1):
                 out[name].append((round(x0 - w / 2 + x * W, 4), 0, round(x0 + w / 2 + x * W, 4), round(2 * H, 4)))

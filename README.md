@@ -385,7 +385,9 @@ is WE1 re-driven and WE1_O a tie-low, so a column's bottom tile is written by WE
   (`core_margin = 0`): the rows run to the die edges, the edge pins lie over the edge rows, and an even row
   count puts a VSS rail on both the bottom and the top edge, so stacked tiles meet VSS rail to VSS rail and
   side-by-side tiles continue each other's rows (at a margin of one row and three sites the tile was 4501
-  um2, measured).
+  um2, measured). As a standard cell's rails do, the edge VSS rails (and the VSS straps over them) reach
+  half a rail (0.24 um) beyond the tile's south and north edges, where stacked tiles share them; the macro
+  LEF's supply pins are clipped to its edges.
 - Checks: router violations, Magic DRC (full), the KLayout deck and netgen LVS of the tile alone (its
   extraction for LVS only: nothing simulates the tile's parasitics yet), gated by `[routability]`
   (`min_tile_utilization_pct`, logic and taps over the core; `max_router_violations`; `max_drc_errors`).
