@@ -21,9 +21,7 @@ proc rows_by_y {} {
 }
 
 # Fence the VDDL cells into VDDL rows (band: bottom, middle or top of the core, or interleaved): k of the n rows, k chosen
-# so that the fuller of the two regions is as empty as it can be (their cell areas over their row counts, the VDDH
-# cells' area weighted by ls(vddh_weight): a block whose VDDH cells are pin-dense, such as configuration latches,
-# gives them emptier rows);
+# so that the fuller of the two regions is as empty as it can be (their cell areas over their row counts);
 # ls(vddl_rows) names those rows (empty when no cell draws from VDDL: then the block has no VDDL net at all).
 proc vddl_region {band} {
     global ls
@@ -42,7 +40,7 @@ proc vddl_region {band} {
         set ta [expr {$ta + $a}]
         if {[$m findMTerm VDDL] ne "NULL"} { set va [expr {$va + $a}] }
     }
-    set ha [expr {$ls(vddh_weight) * ($ta - $va)}]
+    set ha [expr {$ta - $va}]       ;# the VDDH cells' area
     set rows [rows_by_y]
     set n [llength $rows]
     if {$va >= $ta} {

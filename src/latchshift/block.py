@@ -119,8 +119,7 @@ def render_flow(d: Path, top: str, verilog: Path, s: dict, paths: dict, floorpla
                 boundary_pdn=False, insts=None) -> Path:
     """d/flow.tcl: the OpenROAD flow (templates/flow.tcl.j2) of the netlist with the settings s (a block's
     template section: utilization, core_margin, placement_density, strap_width, strap_spacing, threads,
-    vddl_band; optional strap_pitch (default: the tap pitch), vddh_weight (default 1: the VDDH cells' area
-    weight when flow/rows.tcl sizes the row regions), droute_end_iter, grt_adjust, grt_allow_congestion,
+    vddl_band; optional strap_pitch (default: the tap pitch), droute_end_iter, grt_adjust, grt_allow_congestion,
     signal_layers)."""
     t = template()
     prefix = t["library"]["prefix"]
@@ -134,7 +133,7 @@ def render_flow(d: Path, top: str, verilog: Path, s: dict, paths: dict, floorpla
                   tap_pitch=tap_pitch, strap_width=s["strap_width"], strap_spacing=s["strap_spacing"],
                   strap_pitch=s.get("strap_pitch", tap_pitch),
                   utilization=s["utilization"], core_margin=s["core_margin"], density=s["placement_density"],
-                  threads=s["threads"], vddl_band=s["vddl_band"], vddh_weight=s.get("vddh_weight", 1),
+                  threads=s["threads"], vddl_band=s["vddl_band"],
                   fill_cells=sorted(fills[0::2], key=lambda n: -int(cells.get(n).params["sites"])),
                   tap_variants=taps, fill_variants=fills,
                   tracks=t["tracks"], pdn_script=FLOW / "pdn.tcl", rows_script=FLOW / "rows.tcl",

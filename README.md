@@ -225,8 +225,7 @@ VDDL enters every VDDL cell on a dedicated met2 track (y = 2.72 um, 0.30 um), bu
   band, every net from the tile's configuration latches to its switches had to cross the whole band on met4,
   between the straps: the global router ended congested at 55 %; with unpaired interleaved rows the router
   kept shorting met2 over the VDDL rails of rows whose rails faced the VDDH rows; both measured.) The fence
-  is one region box per run of VDDL rows. `vddh_weight` (default 1) weights the VDDH cells' area in the
-  balance, `strap_pitch` (default the tap pitch) spaces the met4 straps.
+  is one region box per run of VDDL rows. `strap_pitch` (default the tap pitch) spaces the met4 straps.
 - The PDN (`flow/pdn.tcl`): VDDH / VSS followpins on met1 in every row; a met2 VDDL rail over the track of
   every VDDL row and of no other; met4 straps for VDDH, VSS and VDDL (VDDL only where the block has VDDL
   rows), the VDDL straps dropped onto the VDDL rails with met2-met4 via stacks. A block of VDDH cells only
