@@ -8,30 +8,32 @@ JOBS   ?= $(shell nproc)
 CELLS  := $(sort $(patsubst cells/%/cell.toml,%,$(wildcard cells/*/cell.toml)))
 SRC    := $(wildcard src/latchshift/*.py) tech/template.toml
 GDS    := $(CELLS:%=build/gds/%.gds)
+# every step's CPU into build/cost (reports/ci_cost.md; `make ci-cost`)
+REC    := $(PYTHON) src/latchshift/cost.py step
 
 # char and tile run side by side (each prints its progress line by line)
 MAKEFLAGS += --jobs=3
 .SECONDEXPANSION:
-.PHONY: all venv gds char liberty lef lef-check block cfgarray routability tile macro-views lclayout test summary clean
+.PHONY: all venv gds char liberty lef lef-check block cfgarray routability tile macro-views lclayout test summary clean ci-cost
 all: gds char tile
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml
 	@command -v $(PYTHON) >/dev/null || { echo "latchshift: error: $(PYTHON) not found"; exit 2; }
-	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q --upgrade pip
-	$(VENV)/bin/pip install -q -e .
+	$(REC) venv -- $(PYTHON) -m venv $(VENV)
+	$(REC) venv -- $(VENV)/bin/pip install -q --upgrade pip
+	$(REC) venv -- $(VENV)/bin/pip install -q -e .
 	touch $@
 
 build/gds/%.gds: cells/%/cell.toml $$(wildcard cells/$$*/*.cdl) $(SRC) | $(STAMP)
-	@$(PY) -m latchshift gds $* $@
+	@$(REC) gds:$* -- $(PY) -m latchshift gds $* $@
 
 gds: $(GDS)
 
 # characterisation into build/char_cache (make test reuses it); `make liberty` rewrites the committed
 # lib/*.lib and cells/*/*_datasheet.md, which make test compares with a fresh regeneration
 char: $(STAMP)
-	$(PY) -m latchshift.characterise
+	$(REC) char -- $(PY) -m latchshift.characterise
 liberty: $(STAMP)
 	$(PY) -m latchshift.views liberty
 	$(PY) -m latchshift.views datasheets
@@ -47,7 +49,7 @@ block: $(STAMP)
 # (klayout.db, Magic / KLayout DRC, LVS) into build/macro, each reused while its inputs are unchanged (make test
 # checks both); it runs beside the characterisation (the router's last iterations use one core)
 tile: $(STAMP)
-	$(PY) -m latchshift.macro run
+	$(REC) tile -- $(PY) -m latchshift.macro run
 # `make macro-views` writes macro/macro2x2.lef from the macro build
 macro-views: $(STAMP)
 	$(PY) -m latchshift.macro lef
@@ -66,10 +68,19 @@ lclayout: $(STAMP)
 test: all
 	@rm -rf build/results
 	@start=$$(date +%s); \
-	$(PY) -m pytest -n $(JOBS) --dist loadgroup -p no:cacheprovider -v --no-header tests; rc=$$?; \
-	$(PY) -m latchshift summary; \
-	$(PY) -m latchshift.unmet; \
-	echo "make test: $$(( $$(date +%s) - start )) s"; exit $$rc
+	$(REC) test -- $(PY) -m pytest -n $(JOBS) --dist loadgroup -p no:cacheprovider -v --no-header tests; rc=$$?; \
+	$(REC) summary -- $(PY) -m latchshift summary; \
+	$(REC) summary -- $(PY) -m latchshift.unmet; \
+	echo "make test: $$(( $$(date +%s) - start )) s"; $(PY) -m latchshift.cost total; exit $$rc
+
+# the CPU benchmark (not a timed test): the whole check from an empty build/, then reports/ci_cost.md beside the
+# runs before it (LABEL names this run)
+LABEL ?= $(shell git rev-parse --short HEAD)
+ci-cost: $(STAMP)
+	rm -rf build
+	$(MAKE) all
+	$(MAKE) test
+	$(PY) -m latchshift.cost report --label "$(LABEL)"
 
 summary:
 	@$(PY) -m latchshift summary

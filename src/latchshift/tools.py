@@ -5,10 +5,12 @@ import os
 import shutil
 import subprocess
 import threading
+import time
 from pathlib import Path
 
 import jinja2
 
+from . import cost
 from .config import TEMPLATES, LatchshiftError, pdk_root, tool
 
 _env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
@@ -36,6 +38,7 @@ def run(cmd: list[str], cwd: Path, log: Path, what: str, timeout: int = 1800, er
     cpu, the child's own CPU time (all its threads) goes into cpu["user_s"] and cpu["sys_s"]."""
     tool(cmd[0])
     with open(log, "w") as f, open(err_log or os.devnull, "w") as e:
+        t0 = time.time()
         p = subprocess.Popen(cmd, cwd=cwd, stdout=f, stderr=e if err_log else subprocess.STDOUT)
         expired = threading.Event()
 
@@ -48,6 +51,7 @@ def run(cmd: list[str], cwd: Path, log: Path, what: str, timeout: int = 1800, er
             _, status, usage = os.wait4(p.pid, 0)
         finally:
             timer.cancel()
+        cost.log_tool(cmd[0], usage, t0, time.time(), what)
         p.returncode = os.waitstatus_to_exitcode(status)
         if expired.is_set():
             raise LatchshiftError(f"{what}: {cmd[0]} timed out after {timeout} s (log {log})")
