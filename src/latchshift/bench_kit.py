@@ -49,7 +49,7 @@ def sim(d, tag, corner, netlist, subckt, ports, supply, buffer) -> dict:
     cn = template()["corners"][corner]
     v = cn["vddl"] if supply == "VDDL" else cn["vddh"]
     deck = render("bench_kit.spice.j2", d / f"{tag}_{corner}.spice", title=f"{subckt} ({tag})", corner=corner,
-                  modellib=model_lib(), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
+                  modellib=model_lib(cn["model"]), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
                   vddl=cn["vddl"], slew=SLEW, vin=v, vout=v, load=LOAD, ports=ports, subckt=subckt,
                   buffer=buffer, supply_source="VL" if supply == "VDDL" else "VH")
     log = run(["ngspice", "-b", str(deck)], d, d / f"{tag}_{corner}.log", f"{subckt}: kit bench")

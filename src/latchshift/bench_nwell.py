@@ -25,7 +25,7 @@ def measure(corner: str, bias: str, netlist, d) -> dict:
     ports = [bias if p == "VPB" else n
              for p, n in zip(subckt_ports(netlist, CELL), port_map(cells.get(CELL), netlist))]
     deck = render("bench_nwell.spice.j2", d / f"{corner}_{bias}.spice", cell=CELL, bias=bias, corner=corner,
-                  modellib=model_lib(), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
+                  modellib=model_lib(cn["model"]), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
                   vddl=cn["vddl"], slew=SLEW, load=LOAD, ports=ports)
     log = run(["ngspice", "-b", str(deck)], d, d / f"{corner}_{bias}.log", f"{CELL}: nwell bench")
     out = {}

@@ -157,7 +157,7 @@ def simulate(corner: str, netlist: Path, d: Path, seed: int = 1) -> dict:
     if missing:
         raise LatchshiftError(f"{netlist}: the extracted array lacks outputs {missing[:5]}")
     data = d / f"q_{corner}.txt"
-    deck = render("cfgarray_sim.spice.j2", d / f"sim_{corner}.spice", top=TOP, corner=corner, modellib=model_lib(),
+    deck = render("cfgarray_sim.spice.j2", d / f"sim_{corner}.spice", top=TOP, corner=corner, modellib=model_lib(cn["model"]),
                   model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"], vddl=vl,
                   sources=[(k, pwl(v)) for k, v in src.items()], ports=ports, tstop=f"{tstop:.6g}",
                   step="0.2n", data=data, probes=qs)

@@ -58,7 +58,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from . import cells
-from .config import BUILD, ROOT, TEMPLATES, LatchshiftError, cell_build, model_lib, template, tool
+from .config import BUILD, ROOT, TEMPLATES, LatchshiftError, cell_build, model_lib, model_section, template, tool
 from .tools import render, run, workdir
 
 SOURCES = ("characterise.py", "layout.py", "cells.py", "cdl.py", "verify.py", "simulate.py", "tools.py",
@@ -196,7 +196,7 @@ def inputs_key(cell: cells.Cell, corner_name: str) -> str:
     files += [Path(__file__).parent / n for n in SOURCES] + [TEMPLATES / n for n in DECKS]
     for p in files:
         h.update(p.name.encode() + b"\0" + (p.read_bytes() if p.is_file() else b"(missing)") + b"\0")
-    h.update(f"{model_lib()}\n{_versions()}".encode())
+    h.update(f"{model_section(corner(corner_name)['model'])}\n{_versions()}".encode())
     return h.hexdigest()
 
 
@@ -846,6 +846,9 @@ def _vector_alter(src: str, vals: list[str]) -> list[str]:
         [f"alter @V{src}[pulse] = {v}"]
 
 
+XP, XN = "((x + abs(x)) / 2)", "((abs(x) - x) / 2)"      # max(x, 0), max(-x, 0) in ngspice's expressions
+
+
 def _search(tag: str, cell: cells.Cell, kind: str, edge: str, wl_slew: float, d_slew: float, load: float,
             vin: float, vout: float, lo: float | None = None) -> dict:
     """One bisection of x (ns) on the extracted latch; the run passes when Q ends on the written (setup,
@@ -875,19 +878,27 @@ def _search(tag: str, cell: cells.Cell, kind: str, edge: str, wl_slew: float, d_
         ta = td + 2 * rw + settle                      # the first pulse is over
         if kind == "setup":
             v = 1 if up else 0
-            t50 = ta + settle + B + rd                 # the clock's 50 % rising point
-            tend = t50 + B + rd + rw + settle
-            wl = [_num(0), _num(vin), e(_num(t50 - dp * rw)), e(_num(rw)), e(_num(rw)), e(_num(big)), e(_num(2 * big))]
-            tb = e(f"{_num(t50 - frac * rd)} - x")
+            # the clock's 50 % rising point: the data edge (x before it) no earlier than settle after the first
+            # pulse (as at x = B), nothing before it but the settled state
+            t50 = f"{_num(ta + settle + rd + dp * rw)} + {XP}"
+            # Q read as long after the clock edge as before (a flip-flop near its setup time resolves slowly: an
+            # earlier read moves the boundary)
+            tend = f"{t50} + {_num(B + rd + rw + settle)}"
+            wl = [_num(0), _num(vin), e(f"{t50} - {_num(dp * rw)}"), e(_num(rw)), e(_num(rw)), e(_num(big)),
+                  e(_num(2 * big))]
+            tb = e(f"{t50} - {_num(frac * rd)} - x")
             bl = [_num(vin * (1 - v)), _num(vin * v), tb, e(_num(rd)), e(_num(rd)), e(_num(big)), e(_num(2 * big))]
             lo = -B if lo is None else lo
             hi = B
         elif kind == "hold":
             v = 0 if up else 1
-            t50 = ta + rd + settle + B
-            tend = t50 + B + rd + rw + settle
-            wl = [_num(0), _num(vin), e(_num(t50 - dp * rw)), e(_num(rw)), e(_num(rw)), e(_num(big)), e(_num(2 * big))]
-            pw = e(f"{_num(t50 - frac * rd - ta - rd)} + x")
+            # the data written for settle + B + x before the edge, as the search began (a flip-flop's master is
+            # not fully settled after settle alone: a shorter lead moved its hold by up to 5 ps)
+            t50 = _num(ta + rd + settle + B)
+            tend = f"{t50} + {_num(B + rd + rw + settle)}"
+            wl = [_num(0), _num(vin), e(f"{t50} - {_num(dp * rw)}"), e(_num(rw)), e(_num(rw)), e(_num(big)),
+                  e(_num(2 * big))]
+            pw = e(f"{t50} - {_num(frac * rd + ta + rd)} + x")
             bl = [_num(vin * (1 - v)), _num(vin * v), e(_num(ta)), e(_num(rd)), e(_num(rd)), pw, e(_num(2 * big))]
             lo = -B if lo is None else lo
             hi = B
@@ -904,25 +915,27 @@ def _search(tag: str, cell: cells.Cell, kind: str, edge: str, wl_slew: float, d_
                   e(_num(big)), e(_num(2 * big))]
             lo = 2 * (1 - dp) * rw if lo is None else lo
             hi = lo + B
-            tend = tr_ + 2 * rw + hi + settle          # Q read after the widest pulse is over
+            tend = _num(tr_ + 2 * rw + hi + settle)     # Q read after the widest pulse is over
         else:
             raise LatchshiftError(f"unknown constraint '{kind}'")
     elif kind == "setup":
         v = 1 if up else 0
-        t50 = td + B + rd                              # WL's 50 % falling point
-        tend = t50 + B + rd + rw + settle
-        wl = [_num(vin), "0", e(_num(t50 - (1 - dp) * rw)), e(_num(rw)), e(_num(rw)), e(_num(big)), e(_num(2 * big))]
-        tb = e(f"{_num(t50 - frac * rd)} - x")
+        t50 = f"{_num(td + rd + (1 - dp) * rw)} + {XP}"     # WL's 50 % falling point
+        tend = f"{t50} + {XN} + {_num(rd + rw + settle)}"
+        wl = [_num(vin), "0", e(f"{t50} - {_num((1 - dp) * rw)}"), e(_num(rw)), e(_num(rw)), e(_num(big)),
+              e(_num(2 * big))]
+        tb = e(f"{t50} - {_num(frac * rd)} - x")
         bl = [_num(vin * (1 - v)), _num(vin * v), tb, e(_num(rd)), e(_num(rd)), e(_num(big)), e(_num(2 * big))]
         lo = -B if lo is None else lo
         hi = B
     elif kind == "hold":
         v = 0 if up else 1                             # kept value: opposite of the late change
-        t50 = td + rd + settle + B
-        tend = t50 + B + rd + rw + settle
-        wl = [_num(vin), "0", e(_num(t50 - (1 - dp) * rw)), e(_num(rw)), e(_num(rw)), e(_num(big)), e(_num(2 * big))]
+        t50 = f"{_num(td + rd + settle)} + {XN}"       # the bit lines at v for settle (x >= 0: + x) before it
+        tend = f"{t50} + {XP} + {_num(rd + rw + settle)}"
+        wl = [_num(vin), "0", e(f"{t50} - {_num((1 - dp) * rw)}"), e(_num(rw)), e(_num(rw)), e(_num(big)),
+              e(_num(2 * big))]
         # BL: from !v to v at td (written before WL falls), back to !v with its 50 % point at t50 + x
-        pw = e(f"{_num(t50 - frac * rd - td - rd)} + x")
+        pw = e(f"{t50} - {_num(frac * rd + td + rd)} + x")
         bl = [_num(vin * (1 - v)), _num(vin * v), e(_num(td)), e(_num(rd)), e(_num(rd)), pw, e(_num(2 * big))]
         lo = -B if lo is None else lo
         hi = B
@@ -937,7 +950,9 @@ def _search(tag: str, cell: cells.Cell, kind: str, edge: str, wl_slew: float, d_
         bl = [_num(vin * (1 - v)), _num(vin * v), e(_num(tb)), e(_num(rd)), e(_num(rd)), e(_num(big)), e(_num(2 * big))]
         lo = 2 * (1 - dp) * rw if lo is None else lo
         hi = lo + B
-        tend = None                                    # depends on x: the run's end is set below
+        # Q is read just before WL would rise again (x after the rise, then low), the next rise comes x + low
+        # + 2 dp rw after the first fall
+        tend = f"{_num(td + low + 2 * dp * rw + rw + low - 0.01)} + x"
     else:
         raise LatchshiftError(f"unknown constraint '{kind}'")
     alters = [f"alter CL{o} = {_num(load)}p" for o in cell.outputs]
@@ -947,17 +962,13 @@ def _search(tag: str, cell: cells.Cell, kind: str, edge: str, wl_slew: float, d_
     if P["data_n"]:
         alters += _vector_alter(P["data_n"], [bl[1], bl[0]] + bl[2:])
     tstep = _tstep(cell, max(wl_slew, d_slew), load)
-    if kind == "width" and not P["flop"]:
-        # Q is read just before WL would rise again: td + PER + rw + low, PER at the largest x searched
-        tend = td + (hi + low + 2 * dp * rw) + rw + low - 0.01
-        # x < hi: the next rise comes earlier; read Q at the fall + low instead (still before the next rise)
-        alters.append(f"let tq = ({_num(td)} + x + {_num(low + 2 * dp * rw)} + {_num(rw + low)} - 0.01) * 1e-9")
+    # the run lasts as long as this x needs: Q read at tq, the transient ends two steps later
+    alters += [f"let tq = ({tend}) * 1e-9", f"let tstp = tq + {_num(2 * tstep)}e-12"]
     iterations = max(1, math.ceil(math.log2((hi - lo) * 1000 / s["bisect_resolution_ps"])))
     return dict(tag=tag, kind=kind, edge=edge, v=v, wl_slew=wl_slew, d_slew=d_slew, load=load,
                 comment=f"{kind} {edge}: WL slew {_num(wl_slew)} ns, bit-line slew {_num(d_slew)} ns, load {_num(load)} pF",
                 alters=alters, lo=_num(lo), hi=_num(hi), iterations=iterations, node=P["q"], high=bool(v),
-                threshold=_num(vout / 2), tstep=_num(tstep), tstop=_num(tend + 2 * tstep / 1000),
-                tend=f"{_num(tend)}n" if kind != "width" or P["flop"] else "$&tq")
+                threshold=_num(vout / 2), tstep=_num(tstep))
 
 
 def _search_results(searches: list[dict], get, what: str, log: Path) -> list[float]:
@@ -1156,7 +1167,7 @@ class _Bench:
         s = settings()
         c = self.c
         deck = render("char_cell.spice.j2", self.d / f"{name}.spice", cell=self.cell.name, corner=self.corner_name,
-                      modellib=model_lib(), model=c["model"], netlist=self.netlist, temp=c["temp"], vddh=c["vddh"],
+                      modellib=model_lib(c["model"]), model=c["model"], netlist=self.netlist, temp=c["temp"], vddh=c["vddh"],
                       vddl=c["vddl"], vin=max(self.vin.values()) if isinstance(self.vin, dict) else self.vin,
                       vout=self.vout, ports=self.ports, inputs=self.cell.inputs,
                       pre=[_latch_pins(self.cell)["enable"]] if method(self.cell) == "latch"

@@ -46,9 +46,9 @@ def append(name: str, row: dict) -> None:
         pass
 
 
-def log_tool(cmd0: str, usage, t0: float, t1: float, what: str) -> None:
+def log_tool(cmd0: str, usage, t0: float, t1: float, what: str, log: str = "") -> None:
     append("tools.jsonl", dict(tool=Path(cmd0).name, user=round(usage.ru_utime, 3), sys=round(usage.ru_stime, 3),
-                               t0=round(t0, 3), t1=round(t1, 3), ctx=os.environ.get(CTX, ""), what=what,
+                               t0=round(t0, 3), t1=round(t1, 3), ctx=os.environ.get(CTX, ""), what=what, log=log,
                                maxrss_mb=round(usage.ru_maxrss / 1024, 1)))
 
 

@@ -373,7 +373,7 @@ class Bench:
         dk.saves = list(dict.fromkeys(dk.saves))
         return render("lcff_bench.spice.j2", path, title=f"{self.d.title}: {title}", corner=self.corner,
                       model=self.cn["model"], temp=self.cn["temp"], vddh=self.vddh, vddl=self.vddl,
-                      modellib=model_lib(), includes=self.includes(), supplies=dk.supplies,
+                      modellib=model_lib(self.cn["model"]), includes=self.includes(), supplies=dk.supplies,
                       sources=dk.sources, instances=dk.instances, caps=dk.caps, saves=dk.saves, step=STEP,
                       tstop=f"{tstop:.6e}", tmax=TMAX, raw=raw)
 
@@ -741,7 +741,7 @@ def xnode_sizing(corner: str, base: Path | None = None, lengths=XNODE_P1_L) -> l
     d.mkdir(parents=True, exist_ok=True)
     t_on, tstop = 0.2e-9, 0.2e-9 + XNODE_PULSE + 3e-9
     deck = render("lcff_xnode.spice.j2", d / "xnode.spice", cell="lsc_lcff_cpn", corner=corner,
-                  model=cn["model"], temp=cn["temp"], vddh=vh, vddl=vl, modellib=model_lib(), t_on=t_on,
+                  model=cn["model"], temp=cn["temp"], vddh=vh, vddl=vl, modellib=model_lib(cn["model"]), t_on=t_on,
                   slew=SLEW, pulse=XNODE_PULSE, devices=lines, meters=meters, saves=saves,
                   tstop=f"{tstop:.6e}", raw=d / "xnode.raw")
     w = run_deck(deck, f"lsc_lcff_cpn: X-node sizing {corner}")

@@ -259,7 +259,7 @@ def truth_run(name: str, word: int, corner: str, netlist: Path, d: Path, expecte
     sources = [(x, pwl(ev, x, cn["vddl"], slew)) for x in INPUTS]
     d.mkdir(parents=True, exist_ok=True)
     deck = render("le_truth.spice.j2", d / f"{name}_{corner}.spice", title=f"{TOP} {name} {corner}",
-                  modellib=model_lib(), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
+                  modellib=model_lib(cn["model"]), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
                   vddl=cn["vddl"], sources=sources, load=f"{s['load_ff']}f", top=TOP,
                   ports=port_nets(netlist, reverse_selects), step=f"{s['tstep_ps']}p",
                   tstop=f"{tstop(word) * 1e-9:.6g}", samples=[(n, f"{at * 1e-9:.6g}") for at, n, _ in smp])
@@ -362,7 +362,7 @@ def bench_run(corner: str, netlist: Path, d: Path) -> dict:
     slew = s["slew_ps"] * 1e-12
     ns = lambda v: f"{v * 1e-9:.6g}"
     deck = render("le_bench.spice.j2", d / f"bench_{corner}.spice", title=f"{TOP} bench", corner=corner,
-                  modellib=model_lib(), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
+                  modellib=model_lib(cn["model"]), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
                   vddl=cn["vddl"], sources=[(x, pwl(ev, x, cn["vddl"], slew)) for x in INPUTS],
                   load=f"{s['load_ff']}f", top=TOP, ports=port_nets(netlist), selects=SELECTS,
                   step=f"{s['bench_tstep_ps']}p", tstop=ns(stop),

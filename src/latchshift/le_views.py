@@ -213,7 +213,7 @@ def transient(w: Wave, corner: str, load_pf: float, netlist: Path, d: Path, name
     d = Path(d).resolve()
     d.mkdir(parents=True, exist_ok=True)
     deck = render("le_lib.spice.j2", d / f"{name}.spice", title=f"{TOP} {name}", corner=corner,
-                  modellib=model_lib(), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
+                  modellib=model_lib(cn["model"]), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
                   vddl=cn["vddl"], sources=w.sources(), load=f"{load_pf * 1e3:.6g}f", top=TOP,
                   ports=le.port_nets(Path(netlist)), step=f"{le.settings()['lib_tstep_ps']}p",
                   tstop=f"{(w.t + 1.0) * 1e-9:.6g}", measures=w.meas)

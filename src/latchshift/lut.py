@@ -406,7 +406,7 @@ def truth_run(name: str, word: int, corner: str, netlist: Path, d: Path, expecte
     samples = [(f"y{n}", f"{(n + 1) * period - s['sample_ns'] * 1e-9:.6g}") for n in range(len(seq))]
     d.mkdir(parents=True, exist_ok=True)
     deck = render("lut_truth.spice.j2", d / f"{name}_{corner}.spice", title=f"{TOP} {name} {corner}",
-                  modellib=model_lib(), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
+                  modellib=model_lib(cn["model"]), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
                   vddl=cn["vddl"], sources=sources, load=f"{s['load_ff']}f", top=TOP,
                   ports=port_nets(netlist, reverse_selects), step=f"{s['tstep_ps']}p",
                   tstop=f"{len(seq) * period:.6g}", samples=samples)
@@ -491,7 +491,7 @@ def bench_run(tag: str, corner: str, netlist: Path, instances_: list[str], vsel:
     windows.append(("leak", f"{P / 2:.6g}", f"{P - P / 8:.6g}", None))
     tstop = 9 * P
     deck = render("lut_bench.spice.j2", d / f"bench_{tag}_{corner}.spice", title=f"{tag} LUT4", corner=corner,
-                  modellib=model_lib(), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
+                  modellib=model_lib(cn["model"]), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
                   vddl=cn["vddl"], sources=sources, load=f"{s['load_ff']}f", instances=instances_,
                   selects=SELECTS, step=f"{s['bench_tstep_ps']}p", tstop=f"{tstop:.6g}", delays=delays,
                   windows=windows, samples=samples, vin=vin, vout=vout)

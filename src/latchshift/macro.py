@@ -322,7 +322,7 @@ def simulate(req: fabric.Request, corner: str, d: Path | None = None) -> dict:
     driven = cfg + [req.src]
     ns = lambda v: f"{v * 1e-9:.6g}"
     deck = render("macro_path.spice.j2", d / f"path_{corner}.spice", title=f"{TOP} {req.name}", corner=corner,
-                  modellib=model_lib(), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
+                  modellib=model_lib(cn["model"]), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
                   vddl=cn["vddl"], sources=[(x, pwl(ev, x, cn["vddl"], s["slew_ps"] * 1e-12)) for x in driven],
                   dst=req.dst, src=req.src, clocks=["CLK_0", "CLK_1"], load=f"{s['load_ff']}f", top=TOP,
                   ports=verify_ports(netlist), step=f"{s['tstep_ps']}p", tstop=ns(stop),

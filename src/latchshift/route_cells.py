@@ -77,7 +77,7 @@ def sizing(corner: str) -> list[dict]:
     per = r["period_ns"]
     fs = r["sizing_fingers"]
     deck = render("route_chain.spice.j2", d / "chain.spice", title="switch sizing chain", corner=corner,
-                  modellib=model_lib(), model=cn["model"], temp=cn["temp"], vddh=cn["vddh"], vddl=cn["vddl"],
+                  modellib=model_lib(cn["model"]), model=cn["model"], temp=cn["temp"], vddh=cn["vddh"], vddl=cn["vddl"],
                   hops=r["chain_hops"], fingers=fs, wire=r["track_wire_ff"], nsw=r["track_switch_terminals"],
                   ncb=r["track_cb_terminals"], nmos=nmos, pmos=pmos, l=l,
                   wn=round(dv["n_top"] - dv["n_bot"], 4), wp=round(dv["p_top"] - dv["p_bot"], 4),
@@ -120,7 +120,7 @@ def _deck(corner: str, step: str, purpose: str, instances: list[dict], points=()
         x["ports"] = [{"A": x["a"], "B": x["b"]}.get(p, p) for p in ports]
     per = r["period_ns"]
     deck = render("route_switch.spice.j2", d / "bench.spice", cell=SWITCH, corner=corner, purpose=purpose,
-                  modellib=model_lib(), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
+                  modellib=model_lib(cn["model"]), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
                   vddl=cn["vddl"], en=cn["vddh"] if closed else 0, enb=0 if closed else cn["vddh"],
                   instances=instances, points=list(points), meas=list(meas), tstep=r["tstep_ps"],
                   tstop=f"{1 + 2 * per:.4g}")

@@ -124,7 +124,7 @@ def simulate(cell_name: str, corner: str, netlist: Path | None = None, step: str
         gds = cell_gds(cell_name, d)
         _, netlist = extract(gds, cell_name, d, f"{cell_name}: {check}")
     ports = port_map(cell, netlist)
-    common = dict(cell=cell_name, corner=corner, modellib=model_lib(), model=cn["model"], netlist=netlist,
+    common = dict(cell=cell_name, corner=corner, modellib=model_lib(cn["model"]), model=cn["model"], netlist=netlist,
                   temp=cn["temp"], vddh=cn["vddh"], vddl=cn["vddl"], ports=ports, outputs=cell.outputs)
     chk = t["checks"]
     vout = cn["vddl"] if cell.supply == "VDDL" else cn["vddh"]

@@ -30,6 +30,21 @@ def workdir(base: Path, step: str) -> Path:
     return d
 
 
+SPICEINIT = "set num_threads=1\n"
+
+
+def spiceinit(cwd: Path) -> Path:
+    """ngspice reads .spiceinit from the folder it runs in: one thread per ngspice process. Without it, ngspice
+    runs a second thread on larger netlists that doubles its CPU time and does not shorten the run (measured:
+    the extracted LE, 52 s CPU over 32 s wall with two threads, 34 s over 34 s with one; same results)."""
+    f = Path(cwd) / ".spiceinit"
+    if not f.is_file() or f.read_text() != SPICEINIT:
+        tmp = f.with_suffix(f".tmp{os.getpid()}.{threading.get_ident()}")
+        tmp.write_text(SPICEINIT)
+        os.replace(tmp, f)
+    return f
+
+
 def run(cmd: list[str], cwd: Path, log: Path, what: str, timeout: int = 1800, err_log: Path | None = None,
         cpu: dict | None = None) -> str:
     """Run cmd; its output and its error stream go to log. With err_log, the error stream is collected
@@ -37,6 +52,8 @@ def run(cmd: list[str], cwd: Path, log: Path, what: str, timeout: int = 1800, er
     unbuffered, and they would cut into the measurements it prints; appended, they stay readable). With
     cpu, the child's own CPU time (all its threads) goes into cpu["user_s"] and cpu["sys_s"]."""
     tool(cmd[0])
+    if Path(cmd[0]).name == "ngspice":
+        spiceinit(cwd)
     with open(log, "w") as f, open(err_log or os.devnull, "w") as e:
         t0 = time.time()
         p = subprocess.Popen(cmd, cwd=cwd, stdout=f, stderr=e if err_log else subprocess.STDOUT)
@@ -51,7 +68,7 @@ def run(cmd: list[str], cwd: Path, log: Path, what: str, timeout: int = 1800, er
             _, status, usage = os.wait4(p.pid, 0)
         finally:
             timer.cancel()
-        cost.log_tool(cmd[0], usage, t0, time.time(), what)
+        cost.log_tool(cmd[0], usage, t0, time.time(), what, log.name)
         p.returncode = os.waitstatus_to_exitcode(status)
         if expired.is_set():
             raise LatchshiftError(f"{what}: {cmd[0]} timed out after {timeout} s (log {log})")
