@@ -5,6 +5,8 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed
 JOBS   ?= $(shell nproc)
+# every tool process of a run (make steps, test workers and their pools together) takes one of JOBS slots
+export LATCHSHIFT_JOBS := $(JOBS)
 CELLS  := $(sort $(patsubst cells/%/cell.toml,%,$(wildcard cells/*/cell.toml)))
 SRC    := $(wildcard src/latchshift/*.py) tech/template.toml
 GDS    := $(CELLS:%=build/gds/%.gds)

@@ -15,6 +15,8 @@
 - a damaged copy (select order reversed: I0 <-> I3, I1 <-> I2) fails for configurations whose function
   the reversal changes and passes for a symmetric one.
 """
+from pathlib import Path
+
 import pytest
 
 from latchshift import cells, cfgarray, le, lut, routability, tile
@@ -96,6 +98,27 @@ def test_extracted_le_follows_the_model(macro, corner, name):
             assert r[f"{mode}_low_max"] <= (1 - sw) * rail
     if r["r_high_min"] is not None:      # registered mode really reaches VDDH (above what VDDL could give)
         assert r["r_high_min"] > cn["vddl"]
+
+
+@pytest.mark.parametrize("corner", list(template()["corners"]))
+def test_table_step_moves_no_sample(macro, corner, tmp_path):
+    """The truth-table runs' largest step (tstep_ps) against the reference step (tstep_ref_ps) on xor4 (every
+    code flips O), written through the word and bit lines, both modes: the same verdicts, every sample within
+    run_option_max_frac of its rail (VDDL in combinational mode, VDDH in registered mode)."""
+    s, frac = template()["le"], template()["checks"]["run_option_max_frac"]
+    assert s["tstep_ps"] > s["tstep_ref_ps"]
+    w = dict(le.read_cases())["xor4"]
+    netlist = Path(macro["pex_netlist"])
+    [expected] = le.model_table([w], tmp_path / "model")
+    got = le.truth_run("xor4", w, corner, netlist, tmp_path / "table", expected)
+    ref = le.truth_run("xor4", w, corner, netlist, tmp_path / "ref", expected, step_ps=s["tstep_ref_ps"])
+    assert got["ok"] and ref["ok"]
+    cn = template()["corners"][corner]
+    smp = le.steps(w)[1]
+    assert len(got["samples"]) == len(ref["samples"]) == len(smp) > 32
+    for _, key, mode in smp:
+        rail = cn["vddl"] if mode == "c" else cn["vddh"]
+        assert abs(got["samples"][key] - ref["samples"][key]) <= frac * rail, key
 
 
 def test_reversed_select_order_is_caught(macro, tmp_path):

@@ -11,6 +11,8 @@
   configurations whose function the reversal changes, and passes for a symmetric one;
 - a malformed configuration file is refused with one line naming it.
 """
+from pathlib import Path
+
 import pytest
 
 from latchshift import lut, routability
@@ -62,6 +64,22 @@ def test_extracted_lut_follows_the_model(macro, corner):
     swing = template()["checks"]["vddl_swing"]
     assert min(r["high_min"] for r in results if r["high_min"] is not None) >= swing * vddl
     assert max(r["low_max"] for r in results if r["low_max"] is not None) <= (1 - swing) * vddl
+
+
+@pytest.mark.parametrize("corner", list(template()["corners"]))
+def test_table_step_moves_no_sample(macro, corner, tmp_path):
+    """The truth-table runs' largest step (tstep_ps) against the reference step (tstep_ref_ps) on xor4 (every
+    code flips Y): the same verdicts, every sample within run_option_max_frac of VDDL."""
+    s, frac = template()["lut"], template()["checks"]["run_option_max_frac"]
+    assert s["tstep_ps"] > s["tstep_ref_ps"]
+    w = dict(lut.read_cases())["xor4"]
+    netlist = Path(macro["pex_netlist"])
+    [expected] = lut.model_table([w], tmp_path / "model")
+    got = lut.truth_run("xor4", w, corner, netlist, tmp_path / "table", expected)
+    ref = lut.truth_run("xor4", w, corner, netlist, tmp_path / "ref", expected, step_ps=s["tstep_ref_ps"])
+    assert got["ok"] and ref["ok"] and len(got["samples"]) == len(ref["samples"]) == 16
+    vddl = template()["corners"][corner]["vddl"]
+    assert max(abs(a - b) for a, b in zip(got["samples"], ref["samples"])) <= frac * vddl
 
 
 def test_reversed_select_order_is_caught(macro, tmp_path):

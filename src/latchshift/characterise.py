@@ -554,13 +554,27 @@ def _settled(v: float, edge: str, vout: float, what: str) -> None:
         raise NotSettled(f"{what}: not settled: {v:.4f} V, want {want} V")
 
 
-def _retry_settle(attempt):
-    """attempt(scale) with the half periods as the template sets them; if an output has not settled, once
-    more with them settle_retry_factor times longer (a slow cell waits longer; the settled test is the same)."""
+def settle_start(cell: cells.Cell, corner_name: str) -> float:
+    """The settle scale the cell's half periods start with at the corner: cell.toml settle_scale = {corner =
+    k}, where a run at 1 was measured not to settle (k = settle_retry_factor: the run the retry would make,
+    without the run at 1 before it), else 1."""
+    k = cell.params.get("settle_scale", {})
+    if not isinstance(k, dict) or any(not isinstance(v, (int, float)) or v < 1 for v in k.values()):
+        raise LatchshiftError(f"{cell.folder / 'cell.toml'}: settle_scale must map corners to numbers >= 1")
+    return float(k.get(corner_name, 1.0))
+
+
+def _retry_settle(attempt, start: float = 1.0):
+    """attempt(scale) with the half periods as the template sets them (times start); if an output has not
+    settled, once more with them settle_retry_factor times longer (a slow cell waits longer; the settled test
+    is the same). A start of settle_retry_factor or more is the longer run already: it is not retried."""
+    factor = float(settings()["settle_retry_factor"])
     try:
-        return attempt(1.0)
+        return attempt(start)
     except NotSettled:
-        return attempt(float(settings()["settle_retry_factor"]))
+        if start >= factor:
+            raise
+        return attempt(factor)
 
 
 def _positive(r: dict, t: str, what: str) -> None:
@@ -1092,7 +1106,7 @@ def _compute_pulse(cell: cells.Cell, b: _Bench, result: dict) -> None:
         res = [_pulse_results(cell, p, get, b.c, b.vin, b.vout, f"{b.what} ({log})") for p in pts]
         return leak, res, scale
 
-    leak, res, scale = _retry_settle(attempt)
+    leak, res, scale = _retry_settle(attempt, settle_start(cell, b.corner_name))
     at = res[ci * len(loads) + cj]
 
     def tabs(out, keys):
@@ -1244,7 +1258,7 @@ def _compute_comb(cell: cells.Cell, b: _Bench, result: dict) -> None:
                 raise LatchshiftError(f"{b.what}: non-positive capacitance of {p} ({log})")
         return dict(leakage=leak, arcs=out_arcs, pin_cap=caps, settle_scale=scale)
 
-    result.update(_retry_settle(attempt))
+    result.update(_retry_settle(attempt, settle_start(cell, b.corner_name)))
     result.update(slews=slews, loads=loads, functions={o: liberty_function(cell, o) for o in cell.outputs},
                   three_state={o: liberty_expr(e) for o, e in three_states(cell).items()},
                   pin_supply={p: cell.pin_supply(p) for p in cell.inputs + cell.outputs})
@@ -1318,7 +1332,7 @@ def _compute_latch(cell: cells.Cell, b: _Bench, result: dict) -> None:
         return leak, wl, bl, scale
 
     with ThreadPoolExecutor(max_workers=2) as ex:
-        fa = ex.submit(_retry_settle, attempt)
+        fa = ex.submit(_retry_settle, attempt, settle_start(cell, b.corner_name))
         fc = ex.submit(_latch_constraints, cell, b, cs, cs, cload)
         leak, wl, bl, scale = fa.result()
         cons = fc.result()
@@ -1464,7 +1478,7 @@ def resimulate(cell_name: str, corner_name: str, slew: float, load: float, step:
         p = latch_wl_point("r0", cell, slew, load, b.vin, b.vout, scale)
         get, log = b.run("resim", points=[p])
         return _latch_results(cell, p, get, b.c, b.vin, b.vout, f"{what} ({log})", arc["pin"])[arc["out"]]
-    return _retry_settle(attempt)
+    return _retry_settle(attempt, settle_start(cell, corner_name))
 
 
 def remeasure_constraints(cell_name: str, corner_name: str, wl_slew: float, d_slew: float, step: str = "") -> dict:

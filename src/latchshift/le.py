@@ -249,9 +249,10 @@ def pwl(ev: list[tuple], sig: str, high: float, slew: float | None = None) -> st
 
 
 def truth_run(name: str, word: int, corner: str, netlist: Path, d: Path, expected: list[int],
-              reverse_selects: bool = False) -> dict:
+              reverse_selects: bool = False, step_ps: float | None = None) -> dict:
     """One transient of steps(word) on the extracted macro; O at each sample against expected: within
-    vddl_swing of 0 / VDDL in combinational mode, within vddh_swing of 0 / VDDH in registered mode."""
+    vddl_swing of 0 / VDDL in combinational mode, within vddh_swing of 0 / VDDH in registered mode. step_ps: the
+    largest step (default the table's tstep_ps; tests compare it with tstep_ref_ps)."""
     t, s = template(), settings()
     cn = t["corners"][corner]
     ev, smp = steps(word)
@@ -261,7 +262,7 @@ def truth_run(name: str, word: int, corner: str, netlist: Path, d: Path, expecte
     deck = render("le_truth.spice.j2", d / f"{name}_{corner}.spice", title=f"{TOP} {name} {corner}",
                   modellib=model_lib(cn["model"]), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
                   vddl=cn["vddl"], sources=sources, load=f"{s['load_ff']}f", top=TOP,
-                  ports=port_nets(netlist, reverse_selects), step=f"{s['tstep_ps']}p",
+                  ports=port_nets(netlist, reverse_selects), step=f"{step_ps or s['tstep_ps']}p",
                   tstop=f"{tstop(word) * 1e-9:.6g}", samples=[(n, f"{at * 1e-9:.6g}") for at, n, _ in smp])
     log = run(["ngspice", "-b", str(deck)], d, d / f"{name}_{corner}.log", f"{TOP}: {name} {corner}")
     from .simulate import measures
@@ -282,6 +283,7 @@ def truth_run(name: str, word: int, corner: str, netlist: Path, d: Path, expecte
         out[f"{mode}_high_min"] = min(hi) if hi else None
         out[f"{mode}_low_max"] = max(lo) if lo else None
     out["wrong"], out["ok"] = wrong, not wrong
+    out["samples"] = {key: m[key] for _, key, _ in smp}
     return out
 
 

@@ -385,9 +385,10 @@ def _single_threaded():
 
 
 def truth_run(name: str, word: int, corner: str, netlist: Path, d: Path, expected: list[int],
-              reverse_selects: bool = False) -> dict:
+              reverse_selects: bool = False, step_ps: float | None = None) -> dict:
     """One transient: configuration word on M0..M15 (DC, VDDH levels), every code on I0..I3 (VDDL
-    levels); Y sampled before each next code and judged against expected with the template's swing."""
+    levels); Y sampled before each next code and judged against expected with the template's swing. step_ps:
+    the largest step (default the table's tstep_ps; tests compare it with tstep_ref_ps)."""
     t, s = template(), settings()
     cn = t["corners"][corner]
     period, slew = s["period_ns"] * 1e-9, s["slew_ps"] * 1e-12
@@ -408,7 +409,7 @@ def truth_run(name: str, word: int, corner: str, netlist: Path, d: Path, expecte
     deck = render("lut_truth.spice.j2", d / f"{name}_{corner}.spice", title=f"{TOP} {name} {corner}",
                   modellib=model_lib(cn["model"]), model=cn["model"], netlist=netlist, temp=cn["temp"], vddh=cn["vddh"],
                   vddl=cn["vddl"], sources=sources, load=f"{s['load_ff']}f", top=TOP,
-                  ports=port_nets(netlist, reverse_selects), step=f"{s['tstep_ps']}p",
+                  ports=port_nets(netlist, reverse_selects), step=f"{step_ps or s['tstep_ps']}p",
                   tstop=f"{len(seq) * period:.6g}", samples=samples)
     log = run(["ngspice", "-b", str(deck)], d, d / f"{name}_{corner}.log", f"{TOP}: {name} {corner}")
     from .simulate import measures
@@ -428,7 +429,7 @@ def truth_run(name: str, word: int, corner: str, netlist: Path, d: Path, expecte
     hi = [v for v, e in zip(got, expected) if e]
     lo = [v for v, e in zip(got, expected) if not e]
     return {"name": name, "word": word, "corner": corner, "ok": not wrong, "wrong": wrong,
-            "high_min": min(hi) if hi else None, "low_max": max(lo) if lo else None, "vddl": vdd}
+            "high_min": min(hi) if hi else None, "low_max": max(lo) if lo else None, "vddl": vdd, "samples": got}
 
 
 def check(corner: str, out: Path | None = None, reverse_selects: bool = False, cases: Path = CASES,

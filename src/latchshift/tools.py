@@ -1,6 +1,8 @@
 """Running the EDA tools: rendered decks, a fresh work folder per step, one-line failures."""
 from __future__ import annotations
 
+import contextlib
+import fcntl
 import os
 import shutil
 import subprocess
@@ -11,7 +13,7 @@ from pathlib import Path
 import jinja2
 
 from . import cost
-from .config import TEMPLATES, LatchshiftError, pdk_root, tool
+from .config import BUILD, TEMPLATES, LatchshiftError, pdk_root, tool
 
 _env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
                           keep_trailing_newline=True)
@@ -31,6 +33,49 @@ def workdir(base: Path, step: str) -> Path:
 
 
 SPICEINIT = "set num_threads=1\n"
+
+
+def jobs() -> int:
+    """How many tool processes may run at once on this machine, over every process of a run (make's steps and
+    the test workers alike): LATCHSHIFT_JOBS (the Makefile passes JOBS), else the cores this process may use."""
+    v = os.environ.get("LATCHSHIFT_JOBS", "")
+    if v:
+        if not v.isdigit() or int(v) < 1:
+            raise LatchshiftError(f"LATCHSHIFT_JOBS: '{v}' is not a positive whole number")
+        return int(v)
+    return len(os.sched_getaffinity(0)) or 1
+
+
+@contextlib.contextmanager
+def slot():
+    """One of jobs() slots (a lock file each under build/slots) for the duration of one tool process: the
+    pools of characterisation, test workers and checks together never run more tools than there are cores.
+    A process waits in turn (the queue lock) and polls the slots until one is free."""
+    d = BUILD / "slots"
+    d.mkdir(parents=True, exist_ok=True)
+    n = jobs()
+    with open(d / "queue.lock", "w") as q:
+        fcntl.flock(q, fcntl.LOCK_EX)
+        try:
+            while True:
+                for k in range(n):
+                    f = open(d / f"slot{k}.lock", "w")
+                    try:
+                        fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        f.close()
+                        continue
+                    break
+                else:
+                    time.sleep(0.05)
+                    continue
+                break
+        finally:
+            fcntl.flock(q, fcntl.LOCK_UN)
+    try:
+        yield
+    finally:
+        f.close()
 
 
 def spiceinit(cwd: Path) -> Path:
@@ -54,7 +99,7 @@ def run(cmd: list[str], cwd: Path, log: Path, what: str, timeout: int = 1800, er
     tool(cmd[0])
     if Path(cmd[0]).name == "ngspice":
         spiceinit(cwd)
-    with open(log, "w") as f, open(err_log or os.devnull, "w") as e:
+    with slot(), open(log, "w") as f, open(err_log or os.devnull, "w") as e:
         t0 = time.time()
         p = subprocess.Popen(cmd, cwd=cwd, stdout=f, stderr=e if err_log else subprocess.STDOUT)
         expired = threading.Event()

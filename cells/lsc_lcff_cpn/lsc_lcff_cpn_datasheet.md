@@ -43,4 +43,4 @@ Constraints of the data (D) against CKP falling, and the CKP high pulse that wri
 | corner | setup rise (ps) | setup fall (ps) | hold rise (ps) | hold fall (ps) | CKP min pulse width (ps) |
 |---|---|---|---|---|---|
 | tt | 249 | 457 | -249 | -457 | 271 |
-| ss | 468 | 786 | -468 | -785 | 514 |
+| ss | 468 | 786 | -468 | -783 | 514 |
