@@ -5,6 +5,7 @@ import hashlib
 import os
 import re
 import shutil
+import threading
 import tomllib
 from functools import lru_cache
 from pathlib import Path
@@ -73,7 +74,7 @@ def model_lib(section: str) -> Path:
     dest = BUILD / "models" / f"sky130_{section}_{hashlib.sha256(text.encode()).hexdigest()[:12]}.lib.spice"
     if not dest.is_file():
         dest.parent.mkdir(parents=True, exist_ok=True)
-        tmp = dest.with_suffix(f".tmp{os.getpid()}")
+        tmp = dest.with_suffix(f".tmp{os.getpid()}.{threading.get_ident()}")     # threads and processes alike
         tmp.write_text(text)
         os.replace(tmp, dest)
     return dest
