@@ -83,6 +83,7 @@ def test_tool_runs_never_exceed_jobs(monkeypatch, tmp_path, jobs):
     from latchshift import tools
     monkeypatch.setenv("LATCHSHIFT_JOBS", str(jobs))
     monkeypatch.setenv("LATCHSHIFT_COST_DIR", str(tmp_path / "cost"))
+    monkeypatch.setattr(tools, "BUILD", tmp_path)      # slots of their own (the run's are shared with other tests)
 
     def one(k):
         d = tmp_path / f"r{k}"
@@ -99,3 +100,26 @@ def test_bad_jobs_is_one_line(monkeypatch):
     monkeypatch.setenv("LATCHSHIFT_JOBS", "two")
     with pytest.raises(LatchshiftError, match="LATCHSHIFT_JOBS: 'two' is not a positive whole number"):
         tools.jobs()
+
+
+def test_a_tool_takes_a_slot_per_thread(monkeypatch, tmp_path):
+    """With two slots, a two-thread run and a one-thread run never overlap; a run of more threads than slots
+    takes them all (and runs)."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from latchshift import tools
+    monkeypatch.setenv("LATCHSHIFT_JOBS", "2")
+    monkeypatch.setenv("LATCHSHIFT_COST_DIR", str(tmp_path / "cost"))
+    monkeypatch.setattr(tools, "BUILD", tmp_path)
+
+    def one(k, threads):
+        d = tmp_path / f"r{k}"
+        d.mkdir()
+        tools.run(["sleep", "0.3"], d, d / "sleep.log", f"sleep {k}", threads=threads)
+    with ThreadPoolExecutor(4) as ex:
+        list(ex.map(one, range(4), [2, 1, 5, 1]))
+    rows = [json.loads(line) for line in (tmp_path / "cost" / "tools.jsonl").read_text().splitlines()]
+    two = [r for r in rows if r["what"] in ("sleep 0", "sleep 2")]
+    for r in two:      # nothing else ran beside a run holding both slots
+        assert not [o for o in rows if o is not r and o["t0"] < r["t1"] and r["t0"] < o["t1"]], r
+    assert len(rows) == 4

@@ -26,17 +26,33 @@ def damaged_gds(cell, tmp_path, edit, top_context=None):
     return gds, cv
 
 
+def squeeze(cv):
+    # a li1 finger placed 0.10 um (< li.3 0.17 um) right of the output strap
+    y = cv.pins["Y"][0]
+    x = y[3] + 0.10
+    cv.rect("li1", x, y[2], x + R["li_width"], y[2] + 0.4)
+
+
 def test_spacing_cut_caught_by_both_decks(tmp_path):
-    def squeeze(cv):
-        # a li1 finger placed 0.10 um (< li.3 0.17 um) right of the output strap
-        y = cv.pins["Y"][0]
-        x = y[3] + 0.10
-        cv.rect("li1", x, y[2], x + R["li_width"], y[2] + 0.4)
     gds, _ = damaged_gds("lsc_inv_1", tmp_path, squeeze, top_context=True)
     n_magic, rules_magic = verify.drc_magic_file(gds, "lsc_inv_1__dmg", tmp_path, "damaged")
     n_kl, rules_kl = verify.drc_klayout_file(gds, "lsc_inv_1__dmg", tmp_path, "damaged")
     assert n_magic > 0 and any("li.3" in r for r, _ in rules_magic), rules_magic
     assert n_kl > 0 and any("li.3" in r for r, _ in rules_kl), rules_kl
+
+
+def test_spacing_cut_caught_in_a_klayout_batch_and_given_to_its_layout(tmp_path):
+    """The damaged copy between two good layouts (its own cell names shared with them) in one KLayout run:
+    its errors are the ones its own run finds, the good layouts get none."""
+    gds, _ = damaged_gds("lsc_inv_1", tmp_path, squeeze, top_context=True)
+    taps, taps_top = verify.context_gds("lsc_inv_1", "taps", tmp_path)
+    arr, arr_top = verify.context_gds("lsc_nand2_1", "array", tmp_path)
+    found = verify.drc_klayout_batch([("good_taps", taps, taps_top), ("damaged", gds, "lsc_inv_1__dmg"),
+                                      ("good_array", arr, arr_top)], tmp_path, "batch")
+    (tmp_path / "single").mkdir()
+    single = verify.drc_klayout_file(gds, "lsc_inv_1__dmg", tmp_path / "single", "damaged")
+    assert single[0] > 0 and found["damaged"] == single
+    assert found["good_taps"] == found["good_array"] == (0, [])
 
 
 def lvs_of(cell, gds, tmp_path, ref=None):

@@ -77,7 +77,7 @@ def test_table_step_moves_no_sample(macro, corner, tmp_path):
     [expected] = lut.model_table([w], tmp_path / "model")
     got = lut.truth_run("xor4", w, corner, netlist, tmp_path / "table", expected)
     ref = lut.truth_run("xor4", w, corner, netlist, tmp_path / "ref", expected, step_ps=s["tstep_ref_ps"])
-    assert got["ok"] and ref["ok"] and len(got["samples"]) == len(ref["samples"]) == 16
+    assert got["ok"] and ref["ok"] and len(got["samples"]) == len(ref["samples"]) == len(lut.codes())
     vddl = template()["corners"][corner]["vddl"]
     assert max(abs(a - b) for a, b in zip(got["samples"], ref["samples"])) <= frac * vddl
 

@@ -369,8 +369,9 @@ def run_openroad(script: Path, d: Path, top: str, times: dict) -> str:
     st = time.time()
     cpu: dict = {}
     # the router is bounded by its iteration count (droute_end_iter); the time limit only guards against a hang
+    m = re.search(r"^set_thread_count (\d+)", script.read_text(), re.M)
     log = run(["openroad", "-exit", "-no_init", str(script)], d, d / "openroad.log", f"{top}: openroad",
-              timeout=3600, cpu=cpu)
+              timeout=3600, cpu=cpu, threads=int(m.group(1)) if m else 1)
     times["openroad"] = round(time.time() - st, 1)
     times["openroad_cpu"] = round(cpu["user_s"] + cpu["sys_s"], 1)
     if not (d / f"{top}.def").is_file() or "[ERROR" in log:

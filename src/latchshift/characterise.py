@@ -46,7 +46,6 @@ from __future__ import annotations
 import fcntl
 import hashlib
 import json
-import math
 import os
 import re
 import subprocess
@@ -68,8 +67,8 @@ CACHE = BUILD / "char_cache"
 KEYS = ("slew_index", "load_index", "slew_lower_pct", "slew_upper_pct", "delay_pct", "tstep_ps", "tstep_ps_per_ns",
         "tstep_ps_per_pf", "start_ns", "settle_ns", "settle_ns_per_pf", "settled_tol", "pin_cap_point", "digits",
         "resim_fraction", "resim_tolerance", "datasheet_slew", "datasheet_load", "constraint_slew_points",
-        "constraint_load_point", "constraint_search_ns", "bisect_resolution_ps", "latch_leak_settle_ns",
-        "settle_retry_factor")
+        "constraint_load_point", "constraint_search_ns", "bisect_resolution_ps", "constraint_near_ns",
+        "latch_leak_settle_ns", "settle_retry_factor")
 COMB_KINDS = ("inv", "buf", "nand2", "nor2")     # plus kind = "custom" cells without a step sequence
 LATCH_KINDS = ("cfglatch",)
 TIE_KINDS = ("tiehi", "tielo")
@@ -124,9 +123,11 @@ def settings() -> dict:
                               "indices into slew_index")
     if not 0 <= s["constraint_load_point"] < len(s["load_index"]):
         raise LatchshiftError("tech/template.toml: [characterisation] constraint_load_point is not an index of load_index")
-    if not (s["constraint_search_ns"] > 0 and s["bisect_resolution_ps"] > 0 and s["latch_leak_settle_ns"] > 0):
+    if not (s["constraint_search_ns"] > 0 and s["bisect_resolution_ps"] > 0 and s["latch_leak_settle_ns"] > 0
+            and 0 < s["constraint_near_ns"] < s["constraint_search_ns"]):
         raise LatchshiftError("tech/template.toml: [characterisation] constraint_search_ns, bisect_resolution_ps and "
-                              "latch_leak_settle_ns must be positive")
+                              "latch_leak_settle_ns must be positive, constraint_near_ns between 0 and "
+                              "constraint_search_ns")
     return s
 
 
@@ -864,14 +865,18 @@ XP, XN = "((x + abs(x)) / 2)", "((abs(x) - x) / 2)"      # max(x, 0), max(-x, 0)
 
 
 def _search(tag: str, cell: cells.Cell, kind: str, edge: str, wl_slew: float, d_slew: float, load: float,
-            vin: float, vout: float, lo: float | None = None) -> dict:
+            vin: float, vout: float, lo: float | None = None, near: str | None = None) -> dict:
     """One bisection of x (ns) on the extracted latch; the run passes when Q ends on the written (setup,
     width) or kept (hold) value.
     setup: Q holds !v; the bit lines turn to v x ns before WL's 50 % falling point (edge 'rise': v = 1).
     hold: Q holds !v; the bit lines turn to v, are written, then turn back to !v x ns after WL's 50 %
           falling point (edge: the direction of that late change; the kept value v is its opposite).
     width: Q holds !v; WL low, the bit lines turn to v, WL pulses high for x ns between its 50 % points
-          (edge 'rise': v = 1); the narrowest full-swing pulse (a triangle, x = the ramp) is the lower end."""
+          (edge 'rise': v = 1); the narrowest full-swing pulse (a triangle, x = the ramp) is the lower end.
+    near: the tag of an earlier search of the same deck (a neighbouring grid point): the bisection starts within
+    constraint_near_ns of its result, and takes the whole range [lo, hi] if that bracket does not hold the
+    boundary (its lower end passes or its upper end fails). It ends when the bracket is bisect_resolution_ps
+    narrow, either way."""
     s = settings()
     dp = s["delay_pct"] / 100
     B = s["constraint_search_ns"]
@@ -978,10 +983,12 @@ def _search(tag: str, cell: cells.Cell, kind: str, edge: str, wl_slew: float, d_
     tstep = _tstep(cell, max(wl_slew, d_slew), load)
     # the run lasts as long as this x needs: Q read at tq, the transient ends two steps later
     alters += [f"let tq = ({tend}) * 1e-9", f"let tstp = tq + {_num(2 * tstep)}e-12"]
-    iterations = max(1, math.ceil(math.log2((hi - lo) * 1000 / s["bisect_resolution_ps"])))
+    if near is not None and kind == "width":
+        raise LatchshiftError(f"{cell.name}: a width search starts from its whole range (near = {near})")
     return dict(tag=tag, kind=kind, edge=edge, v=v, wl_slew=wl_slew, d_slew=d_slew, load=load,
                 comment=f"{kind} {edge}: WL slew {_num(wl_slew)} ns, bit-line slew {_num(d_slew)} ns, load {_num(load)} pF",
-                alters=alters, lo=_num(lo), hi=_num(hi), iterations=iterations, node=P["q"], high=bool(v),
+                alters=alters, lo=_num(lo), hi=_num(hi), near=near, span=_num(s["constraint_near_ns"]),
+                res=_num(s["bisect_resolution_ps"] / 1000), node=P["q"], high=bool(v),
                 threshold=_num(vout / 2), tstep=_num(tstep))
 
 
@@ -1274,7 +1281,12 @@ def _latch_constraints(cell: cells.Cell, b: _Bench, wl_slews: list[float], d_sle
             ss = []
             for i, ws in enumerate(wl_slews):
                 for j, ds in enumerate(d_slews if kind != "width" else [d_slews[0]]):
-                    ss.append(_search(f"{kind[0]}{edge[0]}{i}_{j}", cell, kind, edge, ws, ds, load, b.vin, b.vout))
+                    # setup and hold start near the grid point one WL slew before (the first row: one bit-line
+                    # slew before), whose result is close; width and the first point search the whole range
+                    near = None if kind == "width" or i == j == 0 else \
+                        f"{kind[0]}{edge[0]}{i - 1}_{j}" if i else f"{kind[0]}{edge[0]}0_{j - 1}"
+                    ss.append(_search(f"{kind[0]}{edge[0]}{i}_{j}", cell, kind, edge, ws, ds, load, b.vin, b.vout,
+                                      near=near))
             decks[(kind, edge)] = ss
 
     def one(key):

@@ -15,7 +15,9 @@ CHECKS = {
 }
 
 
-def run(cell: str, check: str):
+def run(cell: str, check: str, done=None):
+    """The check's result, recorded for the summary. done: a Result already measured for this cell and check
+    (the KLayout checks of every cell run as one batch, verify.drc_klayout_contexts)."""
     from . import simulate, verify
     cells.get(cell)
     if check not in CHECKS:
@@ -24,7 +26,11 @@ def run(cell: str, check: str):
     for t in CHECKS[check]:
         tool(t)
     try:
-        if check.startswith("drc_"):
+        if done is not None:
+            if (done.cell, done.check) != (cell, check):
+                raise LatchshiftError(f"{cell}: {check}: given the result of {done.cell}: {done.check}")
+            res = done
+        elif check.startswith("drc_"):
             _, deck, context = check.split("_")
             res = verify.drc(cell, deck, context)
         elif check == "lvs":

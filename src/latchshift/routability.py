@@ -123,7 +123,8 @@ def design(v: Path) -> dict:
     return {"top": TOP, "instances": insts, "inputs": ins, "outputs": outs, "settings": settings(),
             "title": "gcd's logic (ORFS's design) on latchshift's VDDH cells, flip-flops cut into ports, "
                      "written by latchshift.routability",
-            "sources": [TEMPLATES / "gcd_synth.ys.j2", Path(__file__)]}
+            "sources": [TEMPLATES / "gcd_synth.ys.j2", Path(__file__)],
+            "pex": False}           # its timing comes from OpenRCX (sta): no Magic parasitic netlist
 
 
 # ----- parasitics and timing ------------------------------------------------------------------------

@@ -47,35 +47,47 @@ def jobs() -> int:
 
 
 @contextlib.contextmanager
-def slot():
-    """One of jobs() slots (a lock file each under build/slots) for the duration of one tool process: the
-    pools of characterisation, test workers and checks together never run more tools than there are cores.
-    A process waits in turn (the queue lock) and polls the slots until one is free."""
+def slot(k: int = 1):
+    """k of jobs() slots (a lock file each under build/slots; k is clamped to jobs()) for the duration of one
+    tool process: the pools of characterisation, test workers and checks together never run more tool threads
+    than there are cores (a multi-threaded OpenROAD takes one slot per thread). A process waits in turn (the
+    queue lock, held while it gathers its k slots) and polls the slots until enough are free."""
     d = BUILD / "slots"
     d.mkdir(parents=True, exist_ok=True)
     n = jobs()
+    k = max(1, min(int(k), n))
+    held: list = []
     with open(d / "queue.lock", "w") as q:
         fcntl.flock(q, fcntl.LOCK_EX)
         try:
-            while True:
-                for k in range(n):
-                    f = open(d / f"slot{k}.lock", "w")
+            mine: set[int] = set()
+            while len(held) < k:
+                for i in range(n):
+                    if len(held) == k:
+                        break
+                    if i in mine:
+                        continue
+                    f = open(d / f"slot{i}.lock", "w")
                     try:
                         fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
                     except BlockingIOError:
                         f.close()
                         continue
-                    break
-                else:
+                    held.append(f)
+                    mine.add(i)
+                if len(held) < k:
                     time.sleep(0.05)
-                    continue
-                break
+        except BaseException:
+            for f in held:
+                f.close()
+            raise
         finally:
             fcntl.flock(q, fcntl.LOCK_UN)
     try:
         yield
     finally:
-        f.close()
+        for f in held:
+            f.close()
 
 
 def spiceinit(cwd: Path) -> Path:
@@ -91,15 +103,16 @@ def spiceinit(cwd: Path) -> Path:
 
 
 def run(cmd: list[str], cwd: Path, log: Path, what: str, timeout: int = 1800, err_log: Path | None = None,
-        cpu: dict | None = None) -> str:
+        cpu: dict | None = None, threads: int = 1) -> str:
     """Run cmd; its output and its error stream go to log. With err_log, the error stream is collected
     there during the run and appended to log at its end (ngspice writes its notes to the error stream,
     unbuffered, and they would cut into the measurements it prints; appended, they stay readable). With
-    cpu, the child's own CPU time (all its threads) goes into cpu["user_s"] and cpu["sys_s"]."""
+    cpu, the child's own CPU time (all its threads) goes into cpu["user_s"] and cpu["sys_s"]. threads: the
+    threads the tool runs, each taking one of the run's slots (slot)."""
     tool(cmd[0])
     if Path(cmd[0]).name == "ngspice":
         spiceinit(cwd)
-    with slot(), open(log, "w") as f, open(err_log or os.devnull, "w") as e:
+    with slot(threads), open(log, "w") as f, open(err_log or os.devnull, "w") as e:
         t0 = time.time()
         p = subprocess.Popen(cmd, cwd=cwd, stdout=f, stderr=e if err_log else subprocess.STDOUT)
         expired = threading.Event()

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import assemble, cells, layout
-from .config import LatchshiftError, cell_build, pdk_root
+from .config import BUILD, LatchshiftError, cell_build, pdk_root
 from .tools import magic, render, run, workdir
 
 
@@ -60,6 +60,98 @@ def drc_klayout_file(gds: Path, top: str, d: Path, what: str, cpu: dict | None =
         key = m.group(1) if m else "?"
         cats[key] = cats.get(key, 0) + 1
     return sum(cats.values()), sorted(cats.items())
+
+
+BATCH_GAP_UM = 50.0      # between the layouts of a batch: beyond every rule's reach (latch-up's 15 um included)
+
+
+def _item_points(item: str) -> list[tuple[float, float]]:
+    """Every (x, y) of a KLayout report item's values (um)."""
+    vals = " ".join(re.findall(r"<value>(.*?)</value>", item, re.S))
+    return [(float(x), float(y)) for x, y in re.findall(r"(-?\d+(?:\.\d*)?(?:e-?\d+)?),(-?\d+(?:\.\d*)?(?:e-?\d+)?)", vals)]
+
+
+def drc_klayout_batch(entries: list[tuple[str, Path, str]], d: Path, what: str) -> dict[str, tuple[int, list]]:
+    """The kit's KLayout deck over many layouts in one run: entries (key, gds, top) placed side by side,
+    BATCH_GAP_UM apart, in one layout (klayout.db), every copied cell renamed after its layout, the deck run
+    once (its start-up costs more than a small cell's checks); each error goes to the layout whose cell it is
+    reported in (an error of the batch's top cell: to the layout it lies on, or the nearest).
+    {key: (count, [(rule, n)])} as drc_klayout_file gives per layout."""
+    import klayout.db as db
+    keys = [k for k, _, _ in entries]
+    if len(set(keys)) != len(keys) or not entries:
+        raise LatchshiftError(f"{what}: a batch needs distinct keys ({keys[:5]})")
+    out = db.Layout()
+    out.dbu = 0.001
+    top = out.create_cell("drc_batch")
+    boxes, x, y, row_h, width = {}, 0.0, 0.0, 0.0, 600.0
+    for key, gds, name in entries:
+        ly = db.Layout()
+        ly.read(str(gds))
+        src = ly.cell(name)
+        if src is None:
+            raise LatchshiftError(f"{what}: {gds} has no cell {name}")
+        before = out.cells()
+        c = out.create_cell(f"batch_{len(boxes)}")
+        c.copy_tree(src)
+        for i in range(before + 1, out.cells()):    # the copied hierarchy: names of its own in the batch file
+            out.rename_cell(i, f"b{len(boxes)}_{out.cell_name(i)}")
+        bb = c.dbbox()
+        if x > 0 and x + bb.width() > width:
+            x, y, row_h = 0.0, y + row_h + BATCH_GAP_UM, 0.0
+        dx, dy = x - bb.left, y - bb.bottom
+        top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(dx, dy)))
+        boxes[key] = (x, y, x + bb.width(), y + bb.height())
+        x += bb.width() + BATCH_GAP_UM
+        row_h = max(row_h, bb.height())
+    gds = d / "drc_batch.gds"
+    out.write(str(gds))
+    report = d / "klayout_drc.xml"
+    deck = pdk_root() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", "topcell=drc_batch",
+         "-rd", f"report={report}", "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true",
+         "-rd", "thr=1"], d, d / "klayout_drc.log", what)
+    if not report.is_file():
+        raise LatchshiftError(f"{what}: KLayout wrote no report ({d / 'klayout_drc.log'})")
+
+    def dist(p, b):
+        return max(b[0] - p[0], 0, p[0] - b[2]) + max(b[1] - p[1], 0, p[1] - b[3])
+    cats: dict[str, dict[str, int]] = {k: {} for k in keys}
+    for item in re.findall(r"<item>(.*?)</item>", report.read_text(), re.S):
+        m = re.search(r"<category>'?([^<']*)'?</category>", item)
+        rule = m.group(1) if m else "?"
+        # the deck reports an error in the cell it lies in (its own coordinates): every copied cell is named
+        # after its layout; an error of the batch's top cell is given by its place
+        mc = re.search(r"<cell>(.*?)</cell>", item)
+        own = re.fullmatch(r"b(\d+)_.*|batch_(\d+)", mc.group(1).strip()) if mc else None
+        if own:
+            key = keys[int(own.group(1) or own.group(2))]
+        else:
+            pts = _item_points(item)
+            if not pts:
+                raise LatchshiftError(f"{what}: a '{rule}' error without a place in {report}")
+            key = min(keys, key=lambda k: min(dist(p, boxes[k]) for p in pts))
+        cats[key][rule] = cats[key].get(rule, 0) + 1
+    return {k: (sum(c.values()), sorted(c.items())) for k, c in cats.items()}
+
+
+def drc_klayout_contexts(pairs: list[tuple[str, str]]) -> dict[tuple[str, str], Result]:
+    """drc(cell, "klayout", context) for every (cell, context) of pairs, in one KLayout run."""
+    d = workdir(BUILD / "drc_batch", "klayout")
+    entries = []
+    for cell, context in pairs:
+        cells.get(cell)
+        gds, top = context_gds(cell, context, d)
+        entries.append((f"{cell}__{context}", gds, top))
+    found = drc_klayout_batch(entries, d, f"drc_klayout ({len(pairs)} layouts in one run)")
+    out = {}
+    for cell, context in pairs:
+        count, rules = found[f"{cell}__{context}"]
+        summary = f"{count} errors" + ("" if not rules else ": " + ", ".join(f"{r} x{n}" for r, n in rules[:6]))
+        out[(cell, context)] = Result(cell, f"drc_klayout_{context}", count == 0,
+                                      summary + " (checked with the other cells in one KLayout run)",
+                                      d / "klayout_drc.xml", rules)
+    return out
 
 
 def drc(cell: str, deck: str, context: str) -> Result:

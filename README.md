@@ -16,6 +16,39 @@ Needs on PATH: python3 (3.11+), magic, netgen, ngspice, klayout, iverilog/vvp, o
 folder (the block reads the kit's sky130hs technology LEF from its platform at run time). `make test` runs the checks in parallel (`JOBS=N` to change; default
 `nproc`). `.ci/run` runs exactly these two commands.
 
+## What the check costs (CI)
+
+Every tool process of a run (make's steps, the test workers and their pools together) takes one of `JOBS`
+slots per thread it runs (`build/slots`, `latchshift.tools.slot`; OpenROAD its `set_thread_count`), so a run
+never runs more tool threads than it has cores. Each make
+step, each test and each tool process writes its CPU (user + sys, children included) into `build/cost/`;
+`make test` ends with the run's CPU total, and `make ci-cost` runs the whole check from an empty `build/`
+and writes `reports/ci_cost.md` (per step, per test file, tool process counts, the costliest tests) beside
+the runs before it (`reports/ci_cost.json`). What makes a run cheap without skipping anything:
+
+- ngspice runs one thread (`.spiceinit` in its work folder, written by `tools.run`; its default second
+  thread doubled the CPU of larger decks and did not shorten them; `tests/test_models.py` counts the
+  threads in `/proc/PID/task`);
+- decks load the kit's model section from a file of its own (`config.model_lib`: the section's lines of
+  `combined/sky130.lib.spice`, including the kit's own model files): ngspice reads every section's includes
+  of a library file, 5.7 s of CPU per process with the kit's file, 0.2 s with the section alone, the same
+  figures digit for digit (`tests/test_models.py`);
+- Magic extracts the LVS netlist without capacitance (the same netlist, `tests/test_extract.py`; the 2x2
+  macro in 6 s against 225 s);
+- the latches' setup / hold / width searches run each transient only as long as its x needs (flip-flops,
+  which resolve slowly near the boundary, read Q as long after the clock edge as before; their figures moved
+  by at most 2.7 ps, 0.3 %); cells measured not to settle at the table's half periods start at the longer
+  ones (`settle_scale` in cell.toml) instead of running twice;
+- setup and hold searches start within `constraint_near_ns` of the neighbouring grid point's result and
+  take the whole range when that bracket does not hold the boundary; every search still ends at
+  `bisect_resolution_ps` (the tables moved by at most 0.06 ps);
+- the LUT and LE truth-table runs use a 200 ps largest step, checked against 50 ps runs in
+  `tests/test_lut.py` / `tests/test_le.py` (every sample within `run_option_max_frac` of its rail);
+- the KLayout deck checks every cell's two contexts in one run (`verify.drc_klayout_contexts`: the layouts
+  side by side, every copied cell renamed after its layout, each error given to the layout whose cell it is
+  reported in; `tests/test_damaged.py` puts a damaged copy between two good layouts);
+- gcd's build extracts no parasitic netlist (its timing comes from OpenRCX).
+
 ## The row template
 
 `tech/template.toml` is the one table: row height 3.33 um, our site `lsc_core3v33` (0.48 um), track
@@ -127,7 +160,8 @@ Per cell, each a pytest test and a column of the summary:
   upper row, sharing its VSS, and one below the flipped lower row, sharing its VDDH, so that a VDDL row's
   track lies beside a VDDH row's rail): zero errors.
 - `drc_klayout_taps`, `drc_klayout_array`: the kit's `sky130A_mr.drc` with feol, beol and offgrid on, on
-  the same layouts: zero errors.
+  the same layouts: zero errors (in `make test` every cell's two layouts in one KLayout run, each error
+  given to its layout; `python -m latchshift check CELL drc_klayout_taps` runs one layout alone).
 - `lvs`: Magic extraction, netgen with the kit's setup against the hand-written CDL. Cells without
   devices (fill, tap) must show exactly the CDL's ports; each tap also passes LVS of an inverter of its
   row kind (`lsc_inv_1` between `lsc_tap`, `lsc_invl_1` between `lsc_tapl`) placed between two copies,

@@ -40,5 +40,5 @@ Constraints of the data (D) against CLK falling, and the CLK high pulse that wri
 
 | corner | setup rise (ps) | setup fall (ps) | hold rise (ps) | hold fall (ps) | CLK min pulse width (ps) |
 |---|---|---|---|---|---|
-| tt | 223 | 716 | -191 | -702 | 100 |
+| tt | 222 | 716 | -191 | -702 | 100 |
 | ss | 480 | 1.18e+03 | -408 | -1.14e+03 | 100 |
