@@ -309,7 +309,7 @@ def check(corner: str, out: Path | None = None, reverse_selects: bool = False, c
         shutil.rmtree(d)
     d.mkdir(parents=True)
     table = model_table([w for _, w in cfgs], d / "model")
-    with lut._single_threaded(), ThreadPoolExecutor(jobs or os.cpu_count() or 1) as ex:
+    with ThreadPoolExecutor(jobs or os.cpu_count() or 1) as ex:
         futs = [ex.submit(truth_run, n, w, corner, netlist, d, table[i], reverse_selects)
                 for i, (n, w) in enumerate(cfgs)]
         return [f.result() for f in futs]
@@ -402,7 +402,7 @@ def write_report(out: Path | None = None, dest: Path = REPORT) -> str:
         shutil.rmtree(d)
     d.mkdir(parents=True)
     netlist = Path(res["pex_netlist"])
-    with lut._single_threaded(), ThreadPoolExecutor(len(template()["corners"])) as ex:
+    with ThreadPoolExecutor(len(template()["corners"])) as ex:
         runs = list(ex.map(lambda c: bench_run(c, netlist, d), list(template()["corners"])))
     t, s = template(), settings()
     H = t["row"]["height"]

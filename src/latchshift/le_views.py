@@ -389,7 +389,7 @@ def characterise(corner: str, d: Path | None = None) -> dict:
     res = le.ensure_built()
     netlist = Path(res["pex_netlist"])
     d = Path(d) if d else le.WORK / "liberty"
-    with le.lut._single_threaded(), ThreadPoolExecutor(len(ls["loads"]) + 1) as ex:
+    with ThreadPoolExecutor(len(ls["loads"]) + 1) as ex:
         grid = [ex.submit(grid_point, corner, ld, netlist, d) for ld in ls["loads"]]
         cons = ex.submit(constraints, corner, netlist, d, ls["loads"][len(ls["loads"]) // 2])
         pts = [g.result() for g in grid]

@@ -35,7 +35,6 @@ import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from contextlib import contextmanager
 from pathlib import Path
 
 from . import block, cells, verify
@@ -370,20 +369,6 @@ def port_nets(netlist: Path, reverse_selects: bool = False) -> list[str]:
     return [swap.get(p, p) for p in got]
 
 
-@contextmanager
-def _single_threaded():
-    """ngspice runs side by side: one OpenMP thread each (its default takes every core per run)."""
-    old = os.environ.get("OMP_NUM_THREADS")
-    os.environ["OMP_NUM_THREADS"] = "1"
-    try:
-        yield
-    finally:
-        if old is None:
-            del os.environ["OMP_NUM_THREADS"]
-        else:
-            os.environ["OMP_NUM_THREADS"] = old
-
-
 def truth_run(name: str, word: int, corner: str, netlist: Path, d: Path, expected: list[int],
               reverse_selects: bool = False, step_ps: float | None = None) -> dict:
     """One transient: configuration word on M0..M15 (DC, VDDH levels), every code on I0..I3 (VDDL
@@ -449,7 +434,7 @@ def check(corner: str, out: Path | None = None, reverse_selects: bool = False, c
         shutil.rmtree(d)
     d.mkdir(parents=True)
     table = model_table([w for _, w in cfgs], d / "model")
-    with _single_threaded(), ThreadPoolExecutor(jobs or os.cpu_count() or 1) as ex:
+    with ThreadPoolExecutor(jobs or os.cpu_count() or 1) as ex:
         futs = [ex.submit(truth_run, n, w, corner, netlist, d, table[i], reverse_selects)
                 for i, (n, w) in enumerate(cfgs)]
         return [f.result() for f in futs]
@@ -539,7 +524,7 @@ def bench(out: Path | None = None) -> dict:
                  ("ours_sch", corner, sch, ours_sch, "vddl", "vddh"),
                  ("kit_vddl", corner, bench_kit.kit_spice(), kit_lut_instances("VDDL"), "vddl", "vddl"),
                  ("kit_vddh", corner, bench_kit.kit_spice(), kit_lut_instances("VDDH"), "vddh", "vddh")]
-    with _single_threaded(), ThreadPoolExecutor(len(jobs)) as ex:
+    with ThreadPoolExecutor(len(jobs)) as ex:
         runs = list(ex.map(lambda j: bench_run(*j, d), jobs))
     t = template()
     H = t["row"]["height"]

@@ -371,8 +371,7 @@ def write_report(dest: Path = REPORT) -> str:
     corners = list(template()["corners"])
     reqs = [fabric.load_request(ROOT / "tests" / "cases" / f"fabric_path_{n}.toml") for n in ("comb", "reg")]
     from concurrent.futures import ThreadPoolExecutor
-    from .lut import _single_threaded
-    with _single_threaded(), ThreadPoolExecutor(len(reqs) * len(corners)) as ex:
+    with ThreadPoolExecutor(len(reqs) * len(corners)) as ex:
         runs = list(ex.map(lambda rc: simulate(*rc), [(r, c) for r in reqs for c in corners]))
     f = res["tile"]["facts"]
     lines = [f"# {TOP}: 2x2 tile macro", "",

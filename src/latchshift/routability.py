@@ -242,11 +242,16 @@ def gates(f: dict) -> list[str]:
         bad.append(f"{f['block']}: utilization {f['utilization_pct']} % below {min_utilization(f['block'])} %")
     if f["router_violations"] > lim["max_router_violations"]:
         bad.append(f"{f['block']}: router {f['router_violations']} violations (limit {lim['max_router_violations']})")
-    for deck in ("drc_magic", "drc_klayout"):
-        if f[deck] > lim["max_drc_errors"]:
-            bad.append(f"{f['block']}: {deck} {f[deck]} errors (limit {lim['max_drc_errors']})")
+    return bad + drc_lvs_gates(f["block"], f)
+
+
+def drc_lvs_gates(name: str, f: dict) -> list[str]:
+    """Magic and KLayout DRC counts against max_drc_errors and LVS, of a block or an assembly."""
+    lim = template()["routability"]
+    bad = [f"{name}: {deck} {f[deck]} errors (limit {lim['max_drc_errors']})"
+           for deck in ("drc_magic", "drc_klayout") if f[deck] > lim["max_drc_errors"]]
     if "Circuits match uniquely" not in f["lvs"]:
-        bad.append(f"{f['block']}: lvs: {f['lvs']}")
+        bad.append(f"{name}: lvs: {f['lvs']}")
     return bad
 
 
@@ -271,15 +276,16 @@ def collect(kit: dict | None = None) -> dict:
         "le": lambda: le.ensure_built(),
         "tile": lambda: tile.ensure_built(),
     }
+    built = {}
     for name, _ in BLOCKS:
         say(f"{name}: build" + (" (reused if unchanged)" if name in ("gcd", "lut", "le", "tile") else ""))
-        res = builds[name]()
+        res = built[name] = builds[name]()
         f = facts(name, res)
         if name == "gcd":
             f["sta"] = res["sta"]
         out["blocks"].append(f)
     say("macro2x2: four tiles abutted, DRC and LVS (reused if unchanged)")
-    out["assembly"] = assembly_facts(tile.ensure_built(), macro.ensure_built())
+    out["assembly"] = assembly_facts(built["tile"], macro.ensure_built())
     if kit is None:
         say("ORFS's gcd on the kit's sky130hs cells")
         kit = kitflow.run(BUILD / "routability" / "kit_gcd", settings()["threads"])
@@ -318,12 +324,7 @@ def assembly_row(a: dict) -> str:
 
 def assembly_gates(a: dict) -> list[str]:
     """The tile's or the macro's DRC counts and LVS against [routability]'s limits: [] when they pass."""
-    lim = template()["routability"]
-    bad = [f"{a['assembly']}: {deck} {a[deck]} errors (limit {lim['max_drc_errors']})"
-           for deck in ("drc_magic", "drc_klayout") if a[deck] > lim["max_drc_errors"]]
-    if "Circuits match uniquely" not in a["lvs"]:
-        bad.append(f"{a['assembly']}: lvs: {a['lvs']}")
-    return bad
+    return drc_lvs_gates(a["assembly"], a)
 
 
 def write_report(r: dict, dest: Path = REPORT) -> str:

@@ -176,7 +176,7 @@ def extract(gds: Path, top: str, d: Path, what: str, flat: str = "", pex: bool =
     script = render("magic_extract.tcl.j2", d / f"extract_{name}.tcl", gds=gds, top=top, flat=flat,
                     extdir=extdir, lvs_netlist=lvs_net, pex_netlist=pex_net)
     magic(script, d, what, cpu)
-    for p in (lvs_net, pex_net) if pex else (lvs_net,):
+    for p in (x for x in (lvs_net, pex_net) if x is not None):
         if not p.is_file():
             raise LatchshiftError(f"{what}: Magic extraction wrote no {p.name} ({script.with_suffix('.log')})")
     return lvs_net, pex_net
