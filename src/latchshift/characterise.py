@@ -51,6 +51,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from functools import lru_cache
@@ -1467,9 +1468,38 @@ def resim_arc(cell: cells.Cell) -> dict:
     raise LatchshiftError(f"{cell.name}: no timing arc to re-simulate")
 
 
+def _once(kind: str, cell_name: str, corner_name: str, params: dict, compute):
+    """compute() once per inputs: its result kept beside the characterisation cache under the cell's
+    inputs_key and params, so that make and make test (the table check and its damaged copy) never simulate
+    the same point twice."""
+    cell = cells.get(cell_name)
+    corner(corner_name)
+    h = hashlib.sha256(f"{inputs_key(cell, corner_name)}\n{json.dumps(params, sort_keys=True)}".encode()).hexdigest()
+    d = CACHE / "once"
+    d.mkdir(parents=True, exist_ok=True)
+    path = d / f"{cell_name}__{corner_name}__{kind}__{h[:16]}.json"
+    with open(path.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.is_file():
+            try:
+                return json.loads(path.read_text())["result"]
+            except (json.JSONDecodeError, KeyError):
+                pass
+        result = compute()
+        tmp = path.with_suffix(f".tmp{os.getpid()}.{threading.get_ident()}")
+        tmp.write_text(json.dumps({"params": params, "result": result}, sort_keys=True))
+        os.replace(tmp, path)
+        return result
+
+
 def resimulate(cell_name: str, corner_name: str, slew: float, load: float, step: str = "") -> dict:
     """One extra transient of resim_arc at (slew ns, load pF), off the grid: delays and transitions in ns.
-    step names the work folder (default resim_<corner>)."""
+    step names the work folder (default resim_<corner>). Simulated once per inputs (_once)."""
+    return _once("resim", cell_name, corner_name, {"slew": slew, "load": load},
+                 lambda: _resimulate(cell_name, corner_name, slew, load, step))
+
+
+def _resimulate(cell_name: str, corner_name: str, slew: float, load: float, step: str) -> dict:
     cell = cells.get(cell_name)
     arc = resim_arc(cell)
     corner(corner_name)
@@ -1495,7 +1525,13 @@ def resimulate(cell_name: str, corner_name: str, slew: float, load: float, step:
 
 def remeasure_constraints(cell_name: str, corner_name: str, wl_slew: float, d_slew: float, step: str = "") -> dict:
     """Setup, hold (both edges) and width of the latch bisected again at one (WL slew, bit-line slew) pair,
-    off the constraint grid, at the tables' load: {setup: {rise, fall}, hold: {rise, fall}, width}."""
+    off the constraint grid, at the tables' load: {setup: {rise, fall}, hold: {rise, fall}, width}. Measured
+    once per inputs (_once)."""
+    return _once("constraints", cell_name, corner_name, {"wl_slew": wl_slew, "d_slew": d_slew},
+                 lambda: _remeasure_constraints(cell_name, corner_name, wl_slew, d_slew, step))
+
+
+def _remeasure_constraints(cell_name: str, corner_name: str, wl_slew: float, d_slew: float, step: str) -> dict:
     cell = cells.get(cell_name)
     if method(cell) != "latch":
         raise LatchshiftError(f"{cell_name}: no constraints to re-measure")
