@@ -47,7 +47,9 @@ the runs before it (`reports/ci_cost.json`). What makes a run cheap without skip
 - the KLayout deck checks every cell's two contexts in one run (`verify.drc_klayout_contexts`: the layouts
   side by side, every copied cell renamed after its layout, each error given to the layout whose cell it is
   reported in; `tests/test_damaged.py` puts a damaged copy between two good layouts);
-- gcd's build extracts no parasitic netlist (its timing comes from OpenRCX).
+- gcd's build extracts no parasitic netlist (its timing comes from OpenRCX);
+- an off-grid re-simulation or constraint re-measurement is kept once per inputs beside the
+  characterisation cache (`characterise._once`): the table check and its halved-table copy share one run.
 
 ## The row template
 
