@@ -7,6 +7,7 @@
 """
 import json
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -103,23 +104,30 @@ def test_bad_jobs_is_one_line(monkeypatch):
 
 
 def test_a_tool_takes_a_slot_per_thread(monkeypatch, tmp_path):
-    """With two slots, a two-thread run and a one-thread run never overlap; a run of more threads than slots
-    takes them all (and runs)."""
+    """With four slots, a two-thread run and a one-thread run overlap at most three slots' worth; a run of more
+    threads than half the slots takes half of them (and runs beside the others)."""
     from concurrent.futures import ThreadPoolExecutor
 
     from latchshift import tools
-    monkeypatch.setenv("LATCHSHIFT_JOBS", "2")
+    monkeypatch.setenv("LATCHSHIFT_JOBS", "4")
     monkeypatch.setenv("LATCHSHIFT_COST_DIR", str(tmp_path / "cost"))
     monkeypatch.setattr(tools, "BUILD", tmp_path)
+    threads = [2, 1, 5, 1, 1, 2]
 
-    def one(k, threads):
+    def one(k):
         d = tmp_path / f"r{k}"
         d.mkdir()
-        tools.run(["sleep", "0.3"], d, d / "sleep.log", f"sleep {k}", threads=threads)
-    with ThreadPoolExecutor(4) as ex:
-        list(ex.map(one, range(4), [2, 1, 5, 1]))
+        tools.run(["sleep", "0.3"], d, d / "sleep.log", f"sleep {k}", threads=threads[k])
+    with ThreadPoolExecutor(len(threads)) as ex:
+        first = ex.submit(one, 2)                  # the five-thread run starts first
+        time.sleep(0.1)
+        list(ex.map(one, [k for k in range(len(threads)) if k != 2]))
+        first.result()
     rows = [json.loads(line) for line in (tmp_path / "cost" / "tools.jsonl").read_text().splitlines()]
-    two = [r for r in rows if r["what"] in ("sleep 0", "sleep 2")]
-    for r in two:      # nothing else ran beside a run holding both slots
-        assert not [o for o in rows if o is not r and o["t0"] < r["t1"] and r["t0"] < o["t1"]], r
-    assert len(rows) == 4
+    assert len(rows) == len(threads)
+    big = next(r for r in rows if r["what"] == "sleep 2")
+    assert any(o is not big and o["t0"] < big["t1"] and big["t0"] < o["t1"] for o in rows), "ran alone"
+    slots = {f"sleep {k}": min(t, 2) for k, t in enumerate(threads)}
+    for r in rows:     # the slots held while r ran, r's own included: never more than four
+        at = r["t0"] + 0.01
+        assert sum(slots[o["what"]] for o in rows if o["t0"] <= at < o["t1"]) <= 4, r

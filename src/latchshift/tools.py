@@ -48,14 +48,15 @@ def jobs() -> int:
 
 @contextlib.contextmanager
 def slot(k: int = 1):
-    """k of jobs() slots (a lock file each under build/slots; k is clamped to jobs()) for the duration of one
-    tool process: the pools of characterisation, test workers and checks together never run more tool threads
-    than there are cores (a multi-threaded OpenROAD takes one slot per thread). A process waits in turn (the
-    queue lock, held while it gathers its k slots) and polls the slots until enough are free."""
+    """k of jobs() slots (a lock file each under build/slots) for the duration of one tool process: the pools
+    of characterisation, test workers and checks together never run more tool threads than there are cores (a
+    multi-threaded OpenROAD takes one slot per thread, but never more than half of them: on two cores a
+    four-thread router, whose last iterations use one, must not stop every other tool). A process waits in
+    turn (the queue lock, held while it gathers its k slots) and polls the slots until enough are free."""
     d = BUILD / "slots"
     d.mkdir(parents=True, exist_ok=True)
     n = jobs()
-    k = max(1, min(int(k), n))
+    k = max(1, min(int(k), n // 2))
     held: list = []
     with open(d / "queue.lock", "w") as q:
         fcntl.flock(q, fcntl.LOCK_EX)
