@@ -131,3 +131,28 @@ def test_a_tool_takes_a_slot_per_thread(monkeypatch, tmp_path):
     for r in rows:     # the slots held while r ran, r's own included: never more than four
         at = r["t0"] + 0.01
         assert sum(slots[o["what"]] for o in rows if o["t0"] <= at < o["t1"]) <= 4, r
+
+
+@pytest.mark.parametrize("cpu_min,met", [(100.0, "met"), (100.05, "unmet")])
+def test_cpu_goal_at_and_just_past_its_target(cpu_min, met):
+    runs = [{"label": "r", "cores": 8, "cpu_s": cpu_min * 60, "wall_s": 60.0}]
+    [cpu, two, eight] = cost.goals(runs)
+    assert cpu[0].startswith("CPU") and cpu[3] == met
+    assert two[3] == "unmet" and "no 2-core run" in two[2]      # none recorded
+    assert eight[3] == "met"
+
+
+@pytest.mark.parametrize("wall_min,met", [(60.0, "met"), (60.05, "unmet")])
+def test_two_core_wall_goal_at_and_just_past_its_target(wall_min, met):
+    table = {"ci": {"goal_cpu_core_min": 100, "goal_wall_min_2_cores": 60, "goal_wall_min_8_cores": 20}}
+    runs = [{"label": "two", "cores": 2, "cpu_s": 1.0, "wall_s": wall_min * 60},
+            {"label": "eight", "cores": 8, "cpu_s": 1.0, "wall_s": 20.05 * 60}]
+    [_, two, eight] = cost.goals(runs, table)
+    assert two[3] == met and "(two)" in two[2]
+    assert eight[3] == "unmet"
+
+
+def test_goals_read_the_table():
+    from latchshift.config import template
+    g = template()["ci"]
+    assert (g["goal_cpu_core_min"], g["goal_wall_min_2_cores"], g["goal_wall_min_8_cores"]) == (100, 60, 20)

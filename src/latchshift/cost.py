@@ -156,7 +156,27 @@ def _cm(s: float | None) -> str:
     return "-" if s is None else f"{s / 60:.1f}"
 
 
-def render(runs: list[dict]) -> str:
+def goals(runs: list[dict], table: dict | None = None) -> list[tuple[str, str, str, str]]:
+    """(goal, target, measured, met / unmet) from tech/template.toml's [ci]: the latest run's CPU, the
+    latest two-core and eight-core runs' wall time (unmet while no such run is recorded)."""
+    if table is None:
+        import tomllib
+        with open(ROOT / "tech" / "template.toml", "rb") as f:
+            table = tomllib.load(f)
+    g = table["ci"]
+    cur = runs[-1]
+    out = [("CPU of the whole check (core-minutes)", f"<= {g['goal_cpu_core_min']}",
+            f"{_cm(cur['cpu_s'])} ({cur['label']})",
+            "met" if cur["cpu_s"] / 60 <= g["goal_cpu_core_min"] else "unmet")]
+    for cores, key in ((2, "goal_wall_min_2_cores"), (8, "goal_wall_min_8_cores")):
+        r = next((r for r in reversed(runs) if r["cores"] == cores), None)
+        out.append((f"wall time of the whole check on {cores} cores (minutes)", f"<= {g[key]}",
+                    f"{_cm(r['wall_s'])} ({r['label']})" if r else f"no {cores}-core run recorded",
+                    "met" if r and r["wall_s"] / 60 <= g[key] else "unmet"))
+    return out
+
+
+def render(runs: list[dict], table: dict | None = None) -> str:
     cur = runs[-1]
     shown = runs[-3:]
     head = " | ".join(f"{r['label']} ({r['date']}, {r['cores']} cores)" for r in shown)
@@ -187,6 +207,8 @@ def render(runs: list[dict]) -> str:
                        "{n} ({n_build} / {n_test}), {c}, {peak}".format(c=_cm(r["tools"][t]["cpu_s"]),
                                                                          **r["tools"][t])))
     out.append(row("all tools at once (most)", lambda r: str(r.get("peak_tools", "-"))))
+    out += ["", "## Goals", "", "| goal | target | measured | status |", "|---|---|---|---|"]
+    out += [f"| {a} | {b} | {c} | {d} |" for a, b, c, d in goals(runs, table)]
     out += ["", f"## The costliest tests of the latest run ({cur['label']})", "", "| test | CPU s | wall s |",
             "|---|---|---|"]
     out += [f"| `{t['test']}` | {t['cpu_s']:.0f} | {t['wall_s']:.0f} |" for t in cur["top_tests"]]
