@@ -156,3 +156,12 @@ def test_goals_read_the_table():
     from latchshift.config import template
     g = template()["ci"]
     assert (g["goal_cpu_core_min"], g["goal_wall_min_2_cores"], g["goal_wall_min_8_cores"]) == (100, 60, 20)
+
+
+@pytest.mark.parametrize("jobs,want", [("1", 1), ("2", 2), ("4", 4), ("8", 4)])
+def test_openroad_threads_at_most_the_slots(monkeypatch, jobs, want):
+    from latchshift import block
+    from latchshift.config import template
+    monkeypatch.setenv("LATCHSHIFT_JOBS", jobs)
+    assert template()["tile"]["threads"] == 4
+    assert block.openroad_threads(template()["tile"]) == want

@@ -26,7 +26,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import cells, layout, lef, verify
+from . import cells, layout, lef, tools, verify
 from .config import BUILD, ROOT, LatchshiftError, pdk_root, template, tool
 from .tools import render, run
 
@@ -115,6 +115,13 @@ def floorplan_for(insts: list[tuple[str, str, dict]], s: dict) -> dict:
             "core": [r(x0), r(y0), r(x0 + width), r(y0 + rows * H)]}
 
 
+def openroad_threads(s: dict) -> int:
+    """The section's OpenROAD threads, at most the run's tool slots (tools.jobs): on two cores a four-thread
+    router spent half again the CPU of one thread. The routed result does not depend on the count (the LUT at
+    1 and 4, the configuration array, the LE and gcd at 2 and 4 threads: the same iterations and wire length)."""
+    return max(1, min(int(s["threads"]), tools.jobs()))
+
+
 def render_flow(d: Path, top: str, verilog: Path, s: dict, paths: dict, floorplan=None, pins=None,
                 boundary_pdn=False, insts=None) -> Path:
     """d/flow.tcl: the OpenROAD flow (templates/flow.tcl.j2) of the netlist with the settings s (a block's
@@ -133,7 +140,7 @@ def render_flow(d: Path, top: str, verilog: Path, s: dict, paths: dict, floorpla
                   tap_pitch=tap_pitch, strap_width=s["strap_width"], strap_spacing=s["strap_spacing"],
                   strap_pitch=s.get("strap_pitch", tap_pitch),
                   utilization=s["utilization"], core_margin=s["core_margin"], density=s["placement_density"],
-                  threads=s["threads"], vddl_band=s["vddl_band"],
+                  threads=openroad_threads(s), vddl_band=s["vddl_band"],
                   fill_cells=sorted(fills[0::2], key=lambda n: -int(cells.get(n).params["sites"])),
                   tap_variants=taps, fill_variants=fills,
                   tracks=t["tracks"], pdn_script=FLOW / "pdn.tcl", rows_script=FLOW / "rows.tcl",
