@@ -165,3 +165,13 @@ def test_openroad_threads_at_most_the_slots(monkeypatch, jobs, want):
     monkeypatch.setenv("LATCHSHIFT_JOBS", jobs)
     assert template()["tile"]["threads"] == 4
     assert block.openroad_threads(template()["tile"]) == want
+
+
+def test_report_shows_the_first_run_and_the_latest_two(monkeypatch, tmp_path):
+    monkeypatch.setenv("LATCHSHIFT_COST_DIR", str(RECORD))
+    dest = tmp_path / "ci_cost.md"
+    for label in ("before", "second", "third", "fourth"):
+        text = cost.report(label, dest)
+    head = next(line for line in text.splitlines() if line.startswith("| step |"))
+    assert "before (" in head and "third (" in head and "fourth (" in head and "second (" not in head
+    assert len(json.loads(dest.with_suffix(".json").read_text())["runs"]) == 4

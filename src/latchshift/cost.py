@@ -178,13 +178,14 @@ def goals(runs: list[dict], table: dict | None = None) -> list[tuple[str, str, s
 
 def render(runs: list[dict], table: dict | None = None) -> str:
     cur = runs[-1]
-    shown = runs[-3:]
+    shown = runs if len(runs) <= 3 else [runs[0]] + runs[-2:]      # the first run (before) and the latest two
     head = " | ".join(f"{r['label']} ({r['date']}, {r['cores']} cores)" for r in shown)
     sep = "|---" * (len(shown) + 1) + "|"
     out = ["# The check's CPU cost", "",
            "Written by `python -m latchshift.cost report` (`make ci-cost` runs the whole check from an empty build/ "
            "and then this) from the run's record in build/cost/; not edited by hand. CPU is user + sys of every "
-           "process (core-minutes); wall in minutes. Earlier runs stay beside the latest (reports/ci_cost.json).",
+           "process (core-minutes); wall in minutes. The first run recorded and the latest two are shown; every run "
+           "stays in reports/ci_cost.json.",
            "", "## Total and per step (core-minutes; wall minutes)", "",
            f"| step | {head} |", sep]
 
