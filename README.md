@@ -18,6 +18,20 @@ folder (the block reads the kit's sky130hs technology LEF from its platform at r
 
 ## What the check costs (CI)
 
+Measured (`reports/ci_cost.md`, from the runs' records): before this work the whole check (`.ci/run` on a
+fresh clone) took 252.6 core-minutes and 52.2 minutes on 8 cores. After it, 106.1 core-minutes and 29.8 minutes
+under `taskset -c 2-7` (6 cores; commit d2c2167), and 131.4 core-minutes and **67.2 minutes under `taskset -c
+0,1`** (2 cores; commit e2b974e, the routers still at 4 threads): on two cores the check does not yet end within
+CI's 60 minutes. A later two-core run with the routers at two threads (f773cab, beside a four-core run on the
+same machine) had spent 43 minutes in `make` when it was stopped (CPU time grows when runs share a machine:
+the tile's router took 30 core-minutes alone on 6 cores and 40 to 46 beside other runs). What still costs most,
+per run on 6 cores: the tile's detailed routing (30 core-minutes: 32 router iterations, one of them 13
+core-minutes), the characterisation (30: the flip-flop `lsc_lcff_dcvs`'s setup / hold / width searches are 20
+of it, 19 bisection steps per grid point with Q read as late as before), the LE's truth tables (10: 19
+configurations x 2 corners written through the word and bit lines) and the four blocks that `make test` places
+and routes (LE, LUT, configuration array, gcd: 13 together). The goals (CPU <= 100 core-minutes, 2 cores <= 60
+minutes, 8 cores <= 20 minutes, tech/template.toml `[ci]`) are rows of the unmet list until a run meets them.
+
 Every tool process of a run (make's steps, the test workers and their pools together) takes one of `JOBS`
 slots per thread it runs (`build/slots`, `latchshift.tools.slot`; OpenROAD its `set_thread_count`), so a run
 never runs more tool threads than it has cores. Each make
