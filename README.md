@@ -31,6 +31,11 @@ of it, 19 bisection steps per grid point with Q read as late as before), the LE'
 configurations x 2 corners written through the word and bit lines) and the four blocks that `make test` places
 and routes (LE, LUT, configuration array, gcd: 13 together). The goals (CPU <= 100 core-minutes, 2 cores <= 60
 minutes, 8 cores <= 20 minutes, tech/template.toml `[ci]`) are rows of the unmet list until a run meets them.
+The last run (41a4244, all 8 cores, nothing else running) passed in 43.0 minutes and 155.8 core-minutes: the
+same work cost half again the CPU of the 6-core run four hours earlier (characterisation 41.7 against 29.8,
+the tile's router 49.2 against 30.1), so CPU figures from different hours of this machine differ by that much.
+In that run the tile's router also waited five minutes for its four slots while the characterisation held
+them all (a multi-slot request holds the queue): `make` took 31 minutes.
 
 Every tool process of a run (make's steps, the test workers and their pools together) takes one of `JOBS`
 slots per thread it runs (`build/slots`, `latchshift.tools.slot`; OpenROAD its `set_thread_count`), so a run
